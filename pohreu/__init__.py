@@ -1,0 +1,1 @@
+"""Pohreu: measurement, design and bench post-processing code for the 2.45 GHz current-reuse LNA."""
