@@ -1,18 +1,52 @@
-* sparam trial
+* Pohreu S-parameter bench: 50 ohm ports, 0.1 to 20 GHz, the ISM band and 2.45 GHz
+* Port k is a 1 V AC source behind 50 ohm; the other port ends in 50 ohm (its source at 0).
+* Two runs, one a drive case, with the AC sources altered between them. The deck writes port
+* voltages to raw files and prints no figure: pohreu.post_sparam computes S, K and |delta| from
+* them (S_kk = 2 V_k - 1, S_jk = 2 V_j) and prints the figures.
 .include ../circuits/ind_q10.spice
 .include ../circuits/pohreu.spice
+
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 XDUT rfin rfout vdd 0 en pohreu
+
+* ports (DC-blocked inside the LNA; the sources carry no DC)
 V1 p1 0 dc 0 ac 1
 R1 p1 rfin 50
-R2 rfout 0 50
+V2 p2 0 dc 0 ac 0
+R2 p2 rfout 50
+
 .control
+* the stack current, the DC branch current of Ls's ideal inductor, gates every RF figure
 op
-print v(xdut.tap) v(xdut.tank) v(xdut.xcore.vb1) v(xdut.xcore.vb2) i(vdd)
-ac lin 3 2.4e9 2.5e9
-let s21 = db(2*v(rfout))
-print s21
-echo "s21_db = 10"
+write op.raw l.xdut.xls.l1#branch
+
+* drive 1; each file gets four plots: 0.1-20 GHz at 30 a decade, the band 2.40-2.4835 GHz
+* (19 points), 1-4 GHz at 10 MHz (the tank's peak), and 2.45 GHz alone
+unset appendwrite
+ac dec 30 0.1e9 20e9
+write sp_drive1.raw v(rfin) v(rfout)
+set appendwrite
+ac lin 19 2.40e9 2.4835e9
+write sp_drive1.raw v(rfin) v(rfout)
+ac lin 301 1e9 4e9
+write sp_drive1.raw v(rfin) v(rfout)
+ac lin 1 2.45e9 2.45e9
+write sp_drive1.raw v(rfin) v(rfout)
+
+* drive 2: the same sweeps
+alter v1 ac=0
+alter v2 ac=1
+unset appendwrite
+ac dec 30 0.1e9 20e9
+write sp_drive2.raw v(rfin) v(rfout)
+set appendwrite
+ac lin 19 2.40e9 2.4835e9
+write sp_drive2.raw v(rfin) v(rfout)
+ac lin 301 1e9 4e9
+write sp_drive2.raw v(rfin) v(rfout)
+ac lin 1 2.45e9 2.45e9
+write sp_drive2.raw v(rfin) v(rfout)
+unset appendwrite
 .endc
 .end

@@ -1,17 +1,57 @@
-* pohreu_core trial
+* pohreu_core: the drawn core of Pohreu, the 2.45 GHz current-reuse LNA on IHP SG13G2.
+* Ports: IN (after Lg) SRC (to Ls) TANK and TAP (across L1) RFOUT VDD VSS EN.
+* DC: VDD -> RM -> M2 -> TAP -> L1 -> TANK -> M1 -> Ls -> VSS, one current (about 1 mA at tt)
+* amplified twice: M1 into the tank at TANK, M2 (gate fed from TANK through CC) into RM || 50 ohm.
+* The three inductors are lumped ind_q10 models outside this cell (circuits/pohreu.spice).
+* Sizes were tuned at tt with the first-cut bias (the run is named in docs/design-notes.md); the
+* design script (python3 -m pohreu.design) gives the first-order values they started from.
 .subckt pohreu_core IN SRC TANK TAP RFOUT VDD VSS EN
+
+* --- input stage: inductively degenerated common source ------------------------------------
+* CIN: DC block between the pad side (IN) and M1's gate; 2.4 pF, -j27 ohm at 2.45 GHz, counted
+* in the series input loop with Lg + Ls (a larger one only costs area).
 XCIN IN G1 cap_cmim w=40u l=40u
+* M1: L = 0.13 um (lowest Cgg per gm: the kit's 0.13 um device carries less current per um
+* than 0.2 um at the same gm/Id, but per gate area it is the same and Cgd is less); W = 96 um in
+* 24 fingers of 4 um; at 1 mA gm/Id is about 13 (gm1 about 13 mS), Cgg with overlaps about 0.12 pF.
 XM1 TANK G1 SRC VSS sg13_lv_nmos w=96u l=0.13u ng=24
+* CM: the gate-source capacitor of the published design; 0.30 pF, 71 % of Ct = Cgs1 + CM, so
+* Cgs1's process spread moves the input resonance little, and Lg stays under 10 nH.
 XCM G1 SRC cap_cmim w=14u l=14u
+* RB1: feeds VB1 to the gate; 23 kohm of rhigh, 460 times the source resistance, so its
+* thermal noise current at the gate is small beside the source's.
 XRB1 VB1 G1 VSS rhigh w=0.5u l=7u
+
+* --- tank at TANK (node x of the published design), across the lumped L1 (6.8 nH) -----------
+* CT: with M1's drain capacitance and the CC-Cgs2 branch it resonates L1 at 2.45 GHz; 0.26 pF.
 XCT TANK TAP cap_cmim w=13u l=13u
+* RT: about 0.97 kohm of rppd, the largest single conductance of the tank (L1's Q-10 loss
+* about 1.05 kohm, M1's rds about 1.1 kohm): Req about 0.33 kohm, loaded Q about 3. RT and RM
+* are rppd like the bias resistor, so their corner moves the gain opposite to gm and cancels.
 XRT TANK TAP VSS rppd w=1u l=3.5u
+
+* --- second stage: common source M2, source at TAP (AC ground through CB) -----------------
+* CC: carries the tank voltage to M2's gate; 1.35 pF, about 5 times Cgs2, so little is lost.
 XCC TANK G2 cap_cmim w=30u l=30u
+* RB2: feeds VB2 to M2's gate; 23 kohm of rhigh, 70 times Req, so it barely loads the tank.
 XRB2 VB2 G2 VSS rhigh w=0.5u l=7u
+* M2: W = 192 um in 48 fingers (twice M1): at the same 1 mA its gm/Id is higher (gm2 about
+* 16 mS, for gain without a larger Req), and its VGS lower, for headroom at ss_cold with its
+* body effect (its source sits at TAP, its body at VSS).
 XM2 D2 G2 TAP VSS sg13_lv_nmos w=192u l=0.13u ng=48
+* CB: holds TAP at AC ground for M2's source and the tank; 9.6 pF, -j6.8 ohm at 2.45 GHz,
+* small beside 1/gm2 (about 60 ohm).
 XCB TAP VSS cap_cmim w=80u l=80u
+
+* --- output ---------------------------------------------------------------------------------
+* RM: about 53 ohm of rppd (the kit adds end resistance), M2's drain load in parallel with the
+* 50 ohm load: sets the output match (S22) and RL = RM || 50 ohm for the gain.
 XRM VDD D2 VSS rppd w=4u l=0.55u
+* COUT: output DC block; 8.4 pF, -j7.7 ohm at 2.45 GHz (a 2.4 pF one left S22 near -10 dB).
 XCOUT D2 RFOUT cap_cmim w=75u l=75u
+* CDEC: supply decoupling inside the core, 9.6 pF, so RM's top is at AC ground on chip.
 XCDEC VDD VSS cap_cmim w=80u l=80u
+
+* --- bias: constant-gm beta multiplier, start-up, enable, VB1 replica, VB2 ----------------
 XBIAS VDD VSS EN VB1 VB2 pohreu_bias
 .ends pohreu_core
