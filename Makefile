@@ -4,6 +4,7 @@
 # make design  the design script: sizes and predicted figures
 # make compression   transient compression at tt, ss_cold and ff_cold (review R2)
 # make signoff the whole sign-off run, every corner and the mismatch samples
+# make plots   docs/sparam.png and docs/nf.png from the last sign-off run's bench folders
 CONFIG := signoff/pohreu.toml
 PYTHON ?= python3
 
@@ -23,6 +24,9 @@ compression:
 
 signoff:
 	signoff run $(CONFIG)
+
+plots:
+	$(PYTHON) -m pohreu.plots build/signoff/pohreu
 
 clean:
 	rm -rf build .pytest_cache

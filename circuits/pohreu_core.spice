@@ -23,12 +23,15 @@ XCM G1 SRC cap_cmim w=14u l=14u
 XRB1 VB1 G1 VSS rhigh w=0.5u l=7u
 
 * --- tank at TANK (node x of the published design), across the lumped L1 (6.8 nH) -----------
-* CT: with M1's drain capacitance and the CC-Cgs2 branch it resonates L1 at 2.45 GHz; 0.26 pF.
+* CT: 0.26 pF across L1. With M1's drain capacitance and the CC-Cgs2 branch the tank resonates
+* near 2.7 GHz, above the band on purpose: the series input loop's response falls with frequency,
+* so the product of the two peaks in the band (S21 peak 2.475 GHz at tt) and stays flat across it.
 XCT TANK TAP cap_cmim w=13u l=13u
-* RT: about 0.97 kohm of rppd, the largest single conductance of the tank (L1's Q-10 loss
-* about 1.05 kohm, M1's rds about 1.1 kohm): Req about 0.33 kohm, loaded Q about 3. RT and RM
-* are rppd like the bias resistor, so their corner moves the gain opposite to gm and cancels.
-XRT TANK TAP VSS rppd w=1u l=3.5u
+* RT: about 1.15 kohm of rppd, the largest single conductance of the tank (L1's Q-10 loss about
+* 1.05 kohm, M1's rds about 1.1 kohm): Req about 0.36 kohm, loaded Q about 3.5 (over the plan's
+* 3: the corner spread of S21 stays under 1 dB, see docs/design-notes.md). RT and RM are rppd like
+* the bias resistor, so their corner moves the gain opposite to gm and cancels.
+XRT TANK TAP VSS rppd w=1u l=4.2u
 
 * --- second stage: common source M2, source at TAP (AC ground through CB) -----------------
 * CC: carries the tank voltage to M2's gate; 1.35 pF, about 5 times Cgs2, so little is lost.

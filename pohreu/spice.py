@@ -53,21 +53,17 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, workdir, timeout=600, name="run.sp"):
+def run(deck, workdir, name="run.sp"):
     """Write deck (a whole ngspice deck, title line first) into workdir and run it in batch mode.
 
-    Returns ngspice's combined output. Raises SpiceError on a non-zero exit, an 'Error' line
-    that stopped the simulation, or a time-out.
+    Returns ngspice's combined output. Raises SpiceError on a non-zero exit or an 'Error' line.
+    No wall-clock limit is set: the decks bound their own work by points and steps.
     """
     wd = pathlib.Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
     (wd / ".spiceinit").write_text(spiceinit())
     (wd / name).write_text(deck)
-    try:
-        p = subprocess.run(["ngspice", "-b", name], cwd=wd, capture_output=True, text=True,
-                           timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise SpiceError(f"ngspice timed out after {timeout} s on {wd / name}") from e
+    p = subprocess.run(["ngspice", "-b", name], cwd=wd, capture_output=True, text=True)
     out = p.stdout + p.stderr
     (wd / (name + ".log")).write_text(out)
     if p.returncode != 0:

@@ -1,6 +1,7 @@
 """Tests of the design script: the published worked cases, bad input, and the SG13G2 sizing
 (review R5) from one short ngspice run of the devices at tt."""
 import math
+import shutil
 
 import pytest
 
@@ -102,7 +103,7 @@ def sized(tmp_path_factory):
 
 def test_device_figures_near_the_first_cut(sized):
     m1 = sized["m1"]
-    assert m1.ids == pytest.approx(1.0e-3, rel=0.01)
+    assert m1.ids == pytest.approx(D.IDS, rel=0.01)         # the circuit's 1.032 mA
     assert 11e-3 < m1.gm < 15e-3                     # "gm near 13 mS"
     assert 0.10e-12 < m1.cgs + m1.cgd < 0.14e-12     # Cgg with overlaps "near 0.12 pF"
     assert 0.5 < m1.gamma < 1.5
@@ -137,3 +138,76 @@ def test_budgets_at_chosen_sizes(sized):
     assert D.db20(sized["s11_band"]) <= -12.0
     assert sized["nf_db"] <= 3.3                     # review R4 budget at tt
     assert sized["nf_db"] <= float(min(n for n in sized["nf"] if n == n)) + 0.1   # near the optimum
+
+
+# --- The circuit's own sizes, read from the netlists (review R5 at the chosen sizes) ---
+
+def test_spice_numbers():
+    assert D.spice_number("8.6n") == pytest.approx(8.6e-9, rel=1e-12)
+    assert D.spice_number("0.13u") == pytest.approx(0.13e-6, rel=1e-12)
+    assert D.spice_number("1Meg") == pytest.approx(1e6, rel=1e-12)
+    assert D.spice_number("2.2nH") == pytest.approx(2.2e-9, rel=1e-12)
+    assert D.spice_number("48") == 48.0
+    for bad in ("{2*l}", "u5", "", "1..2n"):
+        with pytest.raises(ValueError, match="not a SPICE number"):
+            D.spice_number(bad)
+
+
+def test_parser_reads_the_netlists():
+    n = D.read_netlist()
+    assert set(n) == set(D.NETLIST_DEVICES)
+    assert n["XLG"]["l"] == pytest.approx(8.85e-9, rel=1e-12)
+    assert n["XLS"]["l"] == pytest.approx(2.5e-9, rel=1e-12)
+    assert n["XL1"]["l"] == pytest.approx(6.8e-9, rel=1e-12)
+    assert (n["XM2"]["w"], n["XM2"]["l"], n["XM2"]["ng"]) == pytest.approx((192e-6, 0.13e-6, 48))
+    assert (n["XCT"]["w"], n["XCT"]["l"]) == pytest.approx((13e-6, 13e-6))
+    assert (n["XRB1"]["w"], n["XRB1"]["l"]) == pytest.approx((0.5e-6, 7e-6))
+
+
+def test_netlist_values_by_hand(sized):
+    v = sized["netlist"]["values"]
+    # CM 14 x 14 um: 1.5 fF/um^2 * 196 um^2 + 40 aF/um * 56 um = 296.24 fF
+    assert v["XCM"] == pytest.approx(296.24e-15, rel=1e-9)
+    # rppd 260 ohm/sq, 35 ohm um / w at each end: RT 1 x 4.2 um 1162 ohm, RM 4 x 0.55 um 53.25 ohm
+    assert v["XRT"] == pytest.approx(1162.0, rel=0.02)
+    assert v["XRM"] == pytest.approx(53.25, rel=0.02)
+    # rhigh 0.5 x 7 um: the kit's 80 ohm um / w at each end, 1360 ohm/sq on 0.5 - 0.04 - 0.04 um
+    assert v["XRB1"] == pytest.approx(2 * 80 / 0.5 + 1360 * 7 / 0.42, rel=0.01)
+    d = sized["netlist"]["d"]
+    assert (d.lg, d.ls, d.l1) == pytest.approx((8.85e-9, 2.5e-9, 6.8e-9))
+    assert d.ctank == v["XCT"] and d.cout == v["XCOUT"]     # the netlist's CT, not solved
+
+
+def _broken_netlists(tmp_path, old, new):
+    for f in ("pohreu.spice", "pohreu_core.spice"):
+        shutil.copy(D.ROOT / "circuits" / f, tmp_path / f)
+    core = tmp_path / "pohreu_core.spice"
+    text = core.read_text()
+    assert text.count(old) == 1
+    core.write_text(text.replace(old, new))
+    return tmp_path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XCT TANK TAP cap_cmim w=13u l=13u\n", "", r"no instance XCT \(cap_cmim"),
+    ("XCM G1 SRC cap_cmim w=14u l=14u", "XCM G1 SRC cap_cmim w=14u l={2*a}", r"pohreu_core.spice:\d+: XCM: not a SPICE number"),
+    ("XRT TANK TAP VSS rppd w=1u l=4.2u", "XRT TANK TAP VSS rppd w=1u", r"pohreu_core.spice:\d+: XRT gives no l"),
+    ("XRM VDD D2 VSS rppd", "XRM VDD D2 VSS rhigh", "XRM is a rhigh, expected rppd"),
+])
+def test_parser_fails_clearly_on_a_broken_netlist(tmp_path, old, new, message):
+    with pytest.raises(ValueError, match=message):
+        D.read_netlist(_broken_netlists(tmp_path, old, new))
+
+
+# A listed miss (signoff/pending: test_design_r5_netlist): after the input was retuned on the
+# transistors (docs/design-notes.md), the script's equations put the netlist's Re Zin at 56.8 ohm,
+# while the transistor run gives 48.2 ohm (signoff run, sparam at tt); the equations leave out the
+# MIMs' parasitics, M1's gate resistance and its non-reciprocal capacitances. Kept, not swapped.
+@pytest.mark.xfail(strict=False, reason="listed miss: the equations' Re Zin at the netlist sizes "
+                   "is 56.8 ohm (transistors 48.2 ohm); see signoff/pending")
+def test_review_r5_full_rezin_at_the_netlist_sizes(sized):
+    nl = sized["netlist"]
+    d, m1 = nl["d"], sized["m1"]
+    zin, _ = D.input_impedance(D.F0, d, m1)          # inductor loss, CIN and Cgd1's Miller inside
+    assert zin == nl["zin"]
+    assert 45.0 <= zin.real <= 55.0

@@ -1,0 +1,60 @@
+"""The README's plots, from a sign-off run's bench folders (no simulation of its own).
+
+python3 -m pohreu.plots [RUN]   RUN defaults to build/signoff/pohreu (after `signoff run`).
+Reads RUN/spec/sparam/CORNER/sparam.s2p and RUN/spec/noise/CORNER/nf_sweep.csv for the four
+corners and writes docs/sparam.png and docs/nf.png (small PNGs). A missing file is an error.
+"""
+import pathlib
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+import skrf  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+BAND = (2.40, 2.4835)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    run = pathlib.Path(argv[0] if argv else "build/signoff/pohreu")
+    out = pathlib.Path("docs")
+    fig, ax = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+    for c in CORNERS:
+        net = skrf.Network(str(run / "spec" / "sparam" / c / "sparam.s2p"))
+        keep = (net.f >= 1e9) & (net.f <= 4e9)
+        f = net.f[keep] / 1e9
+        ax[0].plot(f, net.s_db[keep, 1, 0], label=c)
+        ax[1].plot(f, net.s_db[keep, 0, 0], label=c)
+    for a, name in zip(ax, ["S21 (dB)", "S11 (dB)"]):
+        a.axvspan(*BAND, color="0.9")
+        a.set_xlabel("frequency (GHz)")
+        a.set_ylabel(name)
+        a.grid(True, lw=0.3)
+    ax[0].axhline(8, color="k", lw=0.6, ls="--")
+    ax[1].axhline(-8, color="k", lw=0.6, ls="--")
+    ax[0].legend(fontsize=7)
+    fig.suptitle(f"Pohreu S-parameters, schematic, four corners ({run})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "sparam.png")
+    fig, a = plt.subplots(figsize=(4.5, 3.2), dpi=90)
+    for c in CORNERS:
+        d = np.loadtxt(run / "spec" / "noise" / c / "nf_sweep.csv", delimiter=",", skiprows=1)
+        a.plot(d[:, 0], d[:, 1], label=c)
+    a.axvspan(*BAND, color="0.9")
+    a.axhline(5, color="k", lw=0.6, ls="--")
+    a.set_ylim(0, 10)
+    a.set_xlabel("frequency (GHz)")
+    a.set_ylabel("noise figure (dB)")
+    a.grid(True, lw=0.3)
+    a.legend(fontsize=7)
+    a.set_title(f"Pohreu noise figure, schematic ({run})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "nf.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

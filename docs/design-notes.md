@@ -46,3 +46,111 @@ the repository; the benches and the sign-off run replace its figures in README a
   headroom) and RT raised to 0.97 kohm (Req about 0.33 kohm, loaded Q about 3.2): S21 10.1 dB at
   2.45 GHz, NF 2.78 dB. RT is the largest single conductance of the tank but not its majority;
   the rest (M1's rds) also scales as 1/I, so it tracks the bias resistor too.
+
+### Bias block (circuits/pohreu_bias.spice; DC, transient and mismatch runs of the stack with the
+### bias in scratch decks at the four corners, and signoff sim of the benches)
+- Start-up never released (first try: 9.7 mA at tt, the VGS/R loop latched). Cause: the "weak"
+  0.15/20 um NMOS pull-down of the sense node drew 1 uA, and two series PMOS sense copies starved
+  each other. Fix: one sense per current rail with a 0.15/100 um pull-down (0.2 uA), combined by
+  a NAND, and the kicks in series with EN-gated switches.
+- A beta multiplier alone was too temperature-dependent: its current went x0.76 at -40 C and
+  x1.43 at 125 C, and to 0.63 of its tt value at ss_cold, so gm1 moved -11 %/+8 % over
+  temperature and the ss_cold stack fell near 0.66 mA (the compression budget needs 0.8 mA).
+  Cause: at this density M1 needs x0.93 and x1.23 of the current for a constant gm, less than a
+  beta multiplier's near-PTAT slope. Fix: a VGS/R cell (falling with temperature) feeds 38 % of
+  the replica current: gm1 within 4 % (tt) and 6 % (ss) from -40 to 125 C, 0.85 mA at ss_cold.
+- TAP from the beta-multiplier current alone ran 0.27 to 0.46 V over temperature and left no VB2
+  headroom at ss_hot. Fix: TAP from the mixed current, one unit of each rail: 0.29 V at ss_cold,
+  0.37 V at ss_hot; VB2 at least 0.20 V under VDD.
+- A longer replica (L 0.26 um) for better matching did not track M1 (its current ratio to M1 ran
+  3.05 to 4.54 over temperature). Fix: the replica keeps M1's length and 4 um fingers; N = 8
+  (1.56 um2 a device). The stack current's mismatch sigma is then 5.1 to 5.7 % (20 seeds), over
+  the 4 % first aimed at; N = 6 would give about 4.1 % for 40 uA more bias. N = 8 was kept: the
+  locked mismatch row is met with room (S21 8.94 dB at worst of 20 seeds, sigma 0.38 dB, in the
+  signoff sim sparam run at tt).
+- When the core's M2 was doubled, TAP rose 44 mV: the replica M2R and the diode MD no longer sat
+  at M2's current density. Fix: M2R 24 um (1/8 of M2) and MD 1 um (1/192 of M2).
+- MD with a 0.5 um finger gave a TAP sigma of 13 mV. Fix: a 1 um finger (about 10 mV).
+
+### Input match retuned after the design script's check (signoff sim sparam at tt)
+- Seen: the transistor run's Zin at 2.45 GHz was 44.4 - j4.3 ohm (S11 -22.5 dB): 0.6 ohm under
+  the 50 +- 5 ohm of review R5, though the design script's full Zin of the same sizes said 51 ohm.
+- Cause: the script's loop leaves out the MIMs' parasitics and M1's gate resistance and
+  non-reciprocal capacitances; the tuning had stopped at a good S11 rather than at 50 ohm.
+- Fix: Ls 2.2 -> 2.5 nH, Lg 8.6 -> 8.85 nH: Zin 50.0 + j0.0 ohm in the tuning run with the real
+  bias, S11 -34.6 dB and -19.7 dB at worst in band (signoff sim sparam at tt). The extra
+  degeneration cost 0.5 dB of S21, bought back with RT 0.97 -> 1.15 kohm (S21 9.76 dB at tt;
+  loaded Q about 3.5, over the plan's 3, with the corner spread of S21 0.75 dB in the sign-off
+  run, so the plan's reason for Q 3, detuning over the MIM corner, is met).
+
+### The tank sits above the band (design script's netlist check)
+- Seen: the design script puts the tank's own resonance near 2.67 GHz (a transistor run of the
+  tank as M1's drain sees it, without M1, crosses zero phase at 2.83 GHz), while the S21 peak is
+  at 2.48 GHz; the core's first comment said CT resonates L1 at 2.45 GHz.
+- Cause: the series input loop's response falls with frequency, so the product peaks below the
+  tank; the tuning centred the S21 peak, not the tank.
+- Fix: kept (a flat, stagger-tuned band: review R1 asks for the S21 peak in 2.40 to 2.50 GHz);
+  the comment in circuits/pohreu_core.spice now says so.
+
+### Design script against the transistors (python3 -m pohreu.design, netlist column)
+- NF predicted 0.66 dB high (3.44 against 2.78 dB): the script's noise terms leave out the
+  feedback of M1's drain noise through Cgd1 (0.45 against 0.23 in F when solved with Cgd1 as a
+  branch). Not changed in the equations; the script prints its figure beside the sign-off run's.
+- S22 predicted 5 dB too good: output_impedance leaves out Cgd2's feedback from M2's drain to its
+  gate (with it: Zout 50.1 - j21.1 ohm, S22 -13.7 dB; the transistors give 48.0 - j21.2 ohm).
+  Not changed; reported.
+
+### Supply bench stopped at ss_cold (signoff run)
+- Seen: `TRAN: Timestep too small; time = 0.000200309 ... trouble with node "inb"`: case B's EN
+  edge at ss_cold, after Ls and Lg were changed; bias_start gave no value at ss_cold and the
+  planted fault could then catch nothing.
+- Cause: ngspice's step control at the 1 us EN edge with 0.5 us as the largest step (the kit's MOS
+  trap); the same deck passed with a 10 us edge, with trtol=1, or with 0.1 us steps.
+- Fix: the largest step is 0.1 us (9 s a corner): all four corners and the fault run pass.
+
+### Kit observation (not a Pohreu failure)
+- The kit's resistors_mod_mismatch.lib draws nsmm_rsh, nsmm_w and nsmm_l as
+  gauss(1, 1, ...), which in ngspice is a mean of 1 with a spread of 1, not a mean of 0: in the
+  mismatch runs every resistor may sit about one mismatch sigma (rsh 1.5 %) off on average. The
+  kit file is not the project's to change; the mismatch row uses the kit as it is.
+
+### Measurement code (pytest known-answer tests)
+- The poly-resistor noise check passed whatever the value. Cause: pytest.approx's default absolute
+  tolerance (1e-12) is far above 4kT (1.7e-20). Fix: compare a ratio near 1, with Re Z from an AC
+  run, since rhigh's impedance has about 15 degrees of phase.
+- An ASCII raw file cut inside its last number still parsed. Cause: the count of values stays the
+  same when only digits are lost. Fix: ngspice ends every point with a blank line, so a complete
+  block must end in two newlines.
+- Noise raw files broke the name parsing. Cause: noise vector names hold spaces ("body 1/f
+  noise"), and PSP writes two vectors both named ..._flicker. Fix: the variable table is split on
+  tabs; duplicated names stay reachable through items().
+- The stack current was not found by its name. Cause: `write op.raw l.xdut.xls.l1#branch` stores
+  it as i(l.xdut.xls.l1). Fix: the reader also tries that name.
+- After a .noise sweep the current plot is the integrated noise, and a single-point run makes no
+  integrated plot. Fix: the 2.45 GHz file is written straight after its run, the sweep's spectra
+  come from `setplot previous`, and the post checks each plot's name.
+- The series RLC test could not catch swapped ports (it is symmetric). Fix: an active stand-in
+  with feedback, checked against scikit-rf's y2s.
+
+### Noise shares (review R4; signoff run, noise bench at tt and ss_hot, noise_contrib.txt)
+The five largest of each corner (share of F - 1):
+
+| device | tt (NF 2.81 dB) | ss_hot (NF 3.61 dB) |
+|---|---|---|
+| Lg's Q-10 loss (r.xdut.xlg.r1) | 31.0 % | 28.9 % |
+| M1 | 22.6 % | 25.1 % |
+| RM | 11.2 % | 11.6 % |
+| L1's loss | 9.9 % | 10.3 % |
+| RT | 9.1 % | 8.6 % |
+| (then Ls's loss, M2) | 7.4 %, 6.8 % | 6.8 %, 6.7 % |
+
+The inductors' losses make 48 % of F - 1 at tt: the budget's 1.1 dB for them was about right.
+
+### Compression bench run time
+- Seen: with 4 ps steps and 31 power steps of 60 ns, one corner took 5 to 7 minutes once the real
+  bias (about 50 devices) was in (the same deck took 25 s with ideal gate sources).
+- Cause: PSP evaluations per time point, not convergence (2.5 iterations a point at tt and
+  ss_hot alike).
+- Fix: 8 ps steps (51 points a period), 26 steps of 50 ns from -42 dBm: 100 to 132 s a corner,
+  and IP1dB moved from -29.58 to -29.49 dBm (signoff sim compression at tt, before and after, on
+  the netlist before the input retune).
