@@ -34,6 +34,14 @@ def bench_deck(name, dut, corner="tt", temp=None):
     return "\n".join(out) + "\n"
 
 
+def standin(body):
+    """A stand-in for the LNA with its ports: `body` between RFIN, RFOUT and VSS, and 1 mA from VDD
+    to VSS through an ind_q10 named XLS, so that the stack-current vector l.xdut.xls.l1#branch
+    exists (the supply is an ideal source, so RDC's noise reaches no port)."""
+    return (".subckt pohreu RFIN RFOUT VDD VSS EN\n" + body.strip("\n") + "\n"
+            "XLS VDD NDC ind_q10 l=1.2n\nRDC NDC VSS 1.2k\n.ends pohreu\n")
+
+
 @pytest.fixture
 def run_bench(tmp_path):
     """run_bench(name, dut, corner, temp, edit) -> the run folder, after ngspice has run the

@@ -8,6 +8,7 @@ resistors (r3_cmc rppd and rhigh) make thermal noise in .noise, 4 k T R.
 import numpy as np
 import pytest
 
+from conftest import standin
 from pohreu import noisefig, post_noise, rawfile, spice
 
 LOSS_DB = 3.0
@@ -24,15 +25,11 @@ RA, RB = t_pad(LOSS_DB)
 # Stand-in for the LNA, same ports: the pad from RFIN to RFOUT, and 1 mA from VDD to VSS through
 # an ind_q10 named XLS so that the stack-current vector l.xdut.xls.l1#branch exists (the supply
 # is an ideal source, so RDC's noise reaches no port).
-PAD = f"""
-.subckt pohreu RFIN RFOUT VDD VSS EN
+PAD = standin(f"""
 RA RFIN MID {RA!r}
 RB MID RFOUT {RA!r}
 RC MID VSS {RB!r}
-XLS VDD NDC ind_q10 l=1.2n
-RDC NDC VSS 1.2k
-.ends pohreu
-"""
+""")
 
 
 def test_pad_values():

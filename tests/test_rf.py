@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 import skrf
 
+from conftest import standin
 from pohreu import post_sparam, rf
 
 F0 = 2.45e9
@@ -13,15 +14,11 @@ CS = 1 / ((2 * np.pi * F0) ** 2 * LS)  # series resonance at 2.45 GHz
 
 # Stand-in for the LNA, same ports: the series RLC from RFIN to RFOUT, and 1 mA from VDD to VSS
 # through an ind_q10 named XLS so that the stack-current vector l.xdut.xls.l1#branch exists.
-RLC = f"""
-.subckt pohreu RFIN RFOUT VDD VSS EN
+RLC = standin(f"""
 RS RFIN N1 {RS!r}
 LS N1 N2 {LS!r}
 CS N2 RFOUT {CS!r}
-XLS VDD NDC ind_q10 l=1.2n
-RDC NDC VSS 1.2k
-.ends pohreu
-"""
+""")
 
 
 def skrf_rlc(f):
@@ -69,16 +66,12 @@ def test_series_rlc_through_the_sparam_bench(run_bench, capsys):
 # A unilateral-ish amplifier with feedback, to catch swapped ports: it is neither symmetric nor
 # reciprocal. Y11 = 1/RIN + jwCF, Y12 = -jwCF, Y21 = GM - jwCF, Y22 = 1/ROUT + jwCF.
 RIN, GM, ROUT, CF = 100.0, 0.05, 200.0, 30e-15
-AMP = f"""
-.subckt pohreu RFIN RFOUT VDD VSS EN
+AMP = standin(f"""
 RIN RFIN VSS {RIN!r}
 GM RFOUT VSS RFIN VSS {GM!r}
 ROUT RFOUT VSS {ROUT!r}
 CF RFIN RFOUT {CF!r}
-XLS VDD NDC ind_q10 l=1.2n
-RDC NDC VSS 1.2k
-.ends pohreu
-"""
+""")
 
 
 def skrf_amp(f):
