@@ -16,7 +16,7 @@ RS src rfin 50
 RL rfout 0 50
 .control
 op
-write compression_op.raw l.xdut.xls.l1#branch
+write op.raw l.xdut.xls.l1#branch
 save v(rfout) v(src) l.xdut.xls.l1#branch
 * 8 ps steps: 51 points a period, enough for the fundamental (checked against 4 ps at tt)
 tran 8p 1300n 0 8p

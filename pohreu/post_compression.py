@@ -7,7 +7,7 @@ source's EMF is taken the same way and checked against the staircase.
 Gain is Pout (into the 50 ohm load) over the available input power; its first step is the
 small-signal reference. IP1dB is where the gain falls 1 dB below it (linear interpolation in dB
 between steps). Prints gain_ss_db, ip1db_tr_dbm, op1db_dbm, and comp_max_db (the largest
-compression reached); with no 1 dB crossing, or a sweep that ends before 3 dB of compression,
+compression reached); under 0.3 mA of stack current in op.raw, or with no 1 dB crossing, or a sweep that ends before 3 dB of compression,
 no IP1dB is printed and the exit status is 1 (review R9: no crossing, no figure).
 """
 import pathlib
@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 from pohreu import rawfile
-from pohreu.post_sparam import run_folder
+from pohreu.post_sparam import BiasNotStarted, check_started, run_folder
 
 F0 = 2.45e9
 TSTEP = 50e-9
@@ -72,6 +72,7 @@ def crossing(pin, gain, drop):
 
 
 def figures(folder):
+    check_started(folder)      # op.raw: an unstarted bias is a failed run, never a figure
     plot = rawfile.read_plot(pathlib.Path(folder) / "compression.raw", plotname="transient")
     t = np.real(plot.scale)
     pin, pout = compression_curve(t, np.real(plot["v(src)"]), np.real(plot["v(rfout)"]))
@@ -89,7 +90,12 @@ def figures(folder):
 
 
 def main(argv=None):
-    figs, why = figures(run_folder(argv))
+    try:
+        figs, why = figures(run_folder(argv))
+    except BiasNotStarted as e:
+        print(f"istack_ma = {e.istack_ma:.6g}")
+        print(f"post_compression: {e}", file=sys.stderr)
+        return 1
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")
     if why:
