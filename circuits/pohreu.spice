@@ -12,4 +12,17 @@ XLS SRC VSS ind_q10 l=2.5n
 * L1: the tank inductor between TANK and TAP; small enough that the loaded Q stays near 3.
 XL1 TANK TAP ind_q10 l=6.8n
 XCORE IN SRC TANK TAP RFOUT VDD VSS EN pohreu_core
+* Wire loads: the nets that leave the core for the lumped inductors and the pads are never
+* extracted, so each keeps an estimate from the floorplan for good: Metal5 at about 0.1 fF/um to
+* substrate, 5 fF for an inductor's terminal, 25 fF for an 80 um TopMetal2 pad.
+* RFIN: the pad, 100 um to Lg and Lg's terminal.
+CWRFIN RFIN VSS 40f
+* IN, SRC: 50 um from the core's left edge to Lg and Ls, and their terminals.
+CWIN IN VSS 10f
+CWSRC SRC VSS 10f
+* TANK, TAP: 50 um from the core's top edge to L1, and its terminals.
+CWTANK TANK VSS 10f
+CWTAP TAP VSS 10f
+* RFOUT: 100 um from the core's right edge to the pad, and the pad.
+CWRFOUT RFOUT VSS 35f
 .ends pohreu
