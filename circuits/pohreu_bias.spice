@@ -9,21 +9,23 @@
 *    its PMOS diode is rail PA.
 * 2. CTAT: a VGS/R cell with an rppd resistor, 1.7 uA a branch; its PMOS diode is rail PC.
 *    The beta multiplier alone gives a nearly PTAT current (x0.76 at -40 C, x1.43 at 125 C) and
-*    0.62 of it at ss_cold; M1 at its density needs x0.93 and x1.23 for constant gm, and the stack
-*    must keep 0.8 mA at ss_cold. Summing the two (62 % PTAT by current) holds gm1 within 4 % (tt)
-*    and 6 % (ss) from -40 to 125 C and gives 0.85 mA at ss_cold.
+*    0.62 of it at ss_cold; M1 at its density needs x0.93 and x1.23 for constant gm. The first cut
+*    summed the two at 62 % PTAT by current; hot and fast (ff_hot: low VT, so a small VGS/R
+*    current, and a high rppd) it lost 17 % of gm1 and S21 fell to 7.85 dB. Now 82 % PTAT: gm1
+*    from 11.1 mS (ss_cold, 0.69 mA) to 13.2 mS (ff_cold), 12.6 mS at tt.
 * 3. VB1: a 1/8 replica of the stack. M1R under M2R, each at its stack device's finger, L and
-*    current density, fed with 25 units of PA and 29 of PC (132 uA) into M2R's drain, which is
+*    current density, fed with 31 units of PA and 13 of PC (122 uA) into M2R's drain, which is
 *    M1R's gate (VB1): M1R then carries the feed with its drain at the replica's TAP, within
-*    40 mV of the stack's TAP (M1's rds makes that matter: about 1 %/10 mV). Stack 1.03 mA.
+*    40 mV of the stack's TAP (M1's rds makes that matter: about 1 %/10 mV).
 *    This works because TAP is low (about 0.3 V): VB1 - TAP leaves M2R above its Vdsat.
+*    Stack 0.96 mA at tt.
 * 4. VB2: a diode MD at M2's density on an rppd resistor fed with one unit of each rail, so
 *    VB2 = I*R + VGS2 and TAP = I*R + 30 mV (MD's narrow-finger offset): 0.29 V at ss_cold
 *    (M1 needs Vdsat + 0.1 = 0.24 V; VB2 then sits 0.21 V under VDD), 0.37 V at ss_hot.
 * 5. Start-up, in DC: while either rail carries no current, S is high and injects current into
 *    both loops, so no zero-current state (of either loop) is a DC solution; running, S is at VSS.
 * 6. Enable: an inverter makes ENB; EN gates the rails, the start-up and the gate pull-downs.
-* Bias current 148 uA at tt (budget 150 uA); leakage with EN low 40 nA at tt, 0.2 uA at ss_hot.
+* Bias current 140 uA at tt (budget 150 uA); leakage with EN low 40 nA at tt, 1.1 uA at ff_hot.
 * Stack current spread (kit mismatch, 20 seeds): 5 to 6 %, M1R's 3 mV sigma VT in the main.
 *
 * If M1 or M2 changes size, M1R, M2R (1/8 of M1, M2) and MD (1/192 of M2) follow it.
@@ -100,9 +102,9 @@ XMKC PC S KC VSS sg13_lv_nmos w=0.5u l=0.5u
 XMKC2 KC EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * --- 3. VB1: replica of the stack, 1/8 --------------------------------------------------------
-* Feed: 25 units of rail A (81 uA at tt, the PTAT part) and 29 of rail C (49 uA, the CTAT part).
-XMRA VB1 PA VDD VDD sg13_lv_pmos w=200u l=1u ng=25
-XMRC VB1 PC VDD VDD sg13_lv_pmos w=232u l=1u ng=29
+* Feed: 31 units of rail A (100 uA at tt, the PTAT part) and 13 of rail C (22 uA, the CTAT part).
+XMRA VB1 PA VDD VDD sg13_lv_pmos w=248u l=1u ng=31
+XMRC VB1 PC VDD VDD sg13_lv_pmos w=104u l=1u ng=13
 * M2R: 1/8 of M2 (6 fingers of 4 um), gate at VB2, body at VSS like M2: its source holds M1R's
 * drain at TAP.
 XM2R VB1 VB2 TAPR VSS sg13_lv_nmos w=24u l=0.13u ng=6

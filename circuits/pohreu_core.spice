@@ -3,14 +3,17 @@
 * DC: VDD -> RM -> M2 -> TAP -> L1 -> TANK -> M1 -> Ls -> VSS, one current (about 1 mA at tt)
 * amplified twice: M1 into the tank at TANK, M2 (gate fed from TANK through CC) into RM || 50 ohm.
 * The three inductors are lumped ind_q10 models outside this cell (circuits/pohreu.spice).
-* Sizes were tuned at tt with the first-cut bias (the run is named in docs/design-notes.md); the
-* design script (python3 -m pohreu.design) gives the first-order values they started from.
+* Sizes were re-centred over the five locked corners (the runs are named in doc/design-notes.md);
+* the design script (python3 -m pohreu.design) gives the first-order values they started from.
+* MIMs: the first pin is the top plate (TopMetal1), the second the bottom plate (Metal5, about
+* 7 aF/um2 and 27.5 aF/um of edge to substrate); each bottom plate faces the less sensitive node.
 .subckt pohreu_core IN SRC TANK TAP RFOUT VDD VSS EN
 
 * --- input stage: inductively degenerated common source ------------------------------------
 * CIN: DC block between the pad side (IN) and M1's gate; 2.4 pF, -j27 ohm at 2.45 GHz, counted
-* in the series input loop with Lg + Ls (a larger one only costs area).
-XCIN IN G1 cap_cmim w=40u l=40u
+* in the series input loop with Lg + Ls (a larger one only costs area). Bottom plate on IN,
+* where its 17 fF adds to the pad side's wire instead of to Cgs1 + CM.
+XCIN G1 IN cap_cmim w=40u l=40u
 * M1: L = 0.13 um (lowest Cgg per gm: the kit's 0.13 um device carries less current per um
 * than 0.2 um at the same gm/Id, but per gate area it is the same and Cgd is less); W = 96 um in
 * 24 fingers of 4 um; at 1 mA gm/Id is about 13 (gm1 about 13 mS), Cgg with overlaps about 0.12 pF.
@@ -22,39 +25,53 @@ XCM G1 SRC cap_cmim w=14u l=14u
 * thermal noise current at the gate is small beside the source's.
 XRB1 VB1 G1 VSS rhigh w=0.5u l=7u
 
-* --- tank at TANK (node x of the published design), across the lumped L1 (6.8 nH) -----------
-* CT: 0.26 pF across L1. With M1's drain capacitance and the CC-Cgs2 branch the tank resonates
-* near 2.7 GHz, above the band on purpose: the series input loop's response falls with frequency,
-* so the product of the two peaks in the band (S21 peak 2.475 GHz at tt) and stays flat across it.
-XCT TANK TAP cap_cmim w=13u l=13u
-* RT: about 1.15 kohm of rppd, the largest single conductance of the tank (L1's Q-10 loss about
-* 1.05 kohm, M1's rds about 1.1 kohm): Req about 0.36 kohm, loaded Q about 3.5 (over the plan's
-* 3: the corner spread of S21 stays under 1 dB, see docs/design-notes.md). RT and RM are rppd like
-* the bias resistor, so their corner moves the gain opposite to gm and cancels.
-XRT TANK TAP VSS rppd w=1u l=4.2u
+* --- tank at TANK (node x of the published design), across the lumped L1 (9 nH) -------------
+* CT: 0.11 pF across L1 (bottom plate on TAP, an AC ground). With M1's drain capacitance, CC's
+* bottom plate and the CC-Cgs2 branch the tank resonates above the band on purpose: the series
+* input loop's response falls with frequency, so the product of the two peaks in the band (S21
+* peak 2.45 GHz at tt) and stays flat across it. L1 went from 6.8 to 9 nH with CT from 0.26 to
+* 0.11 pF: the same resonance at a higher Req for the gain that the corners lost.
+XCT TANK TAP cap_cmim w=8.5u l=8.5u
+* RT: 1.6 kohm of rppd beside L1's Q-10 loss (1.4 kohm) and M1's rds (about 1 kohm): Req about
+* 0.43 kohm, loaded Q about 3.1; RT keeps the gain's spread over the corners under 1 dB. RT and
+* RM are rppd like the bias resistor, so their corner moves the gain opposite to gm and cancels.
+XRT TANK TAP VSS rppd w=1u l=6u
 
 * --- second stage: common source M2, source at TAP (AC ground through CB) -----------------
 * CC: carries the tank voltage to M2's gate; 1.35 pF, about 5 times Cgs2, so little is lost.
-XCC TANK G2 cap_cmim w=30u l=30u
+* Bottom plate on TANK (10 fF of the tank's 0.3 pF), not on M2's gate behind the divider.
+XCC G2 TANK cap_cmim w=30u l=30u
 * RB2: feeds VB2 to M2's gate; 23 kohm of rhigh, 70 times Req, so it barely loads the tank.
 XRB2 VB2 G2 VSS rhigh w=0.5u l=7u
 * M2: W = 192 um in 48 fingers (twice M1): at the same 1 mA its gm/Id is higher (gm2 about
 * 16 mS, for gain without a larger Req), and its VGS lower, for headroom at ss_cold with its
 * body effect (its source sits at TAP, its body at VSS).
 XM2 D2 G2 TAP VSS sg13_lv_nmos w=192u l=0.13u ng=48
-* CB: holds TAP at AC ground for M2's source and the tank; 9.6 pF, -j6.8 ohm at 2.45 GHz,
-* small beside 1/gm2 (about 60 ohm).
-XCB TAP VSS cap_cmim w=80u l=80u
+* CB: holds TAP at AC ground for M2's source and the tank; 9.8 pF, -j6.7 ohm at 2.45 GHz,
+* small beside 1/gm2 (about 65 ohm). Two MIMs of 57 x 57 um: the kit allows 75 x 75 um a device.
+XCB1 TAP VSS cap_cmim w=57u l=57u
+XCB2 TAP VSS cap_cmim w=57u l=57u
 
 * --- output ---------------------------------------------------------------------------------
-* RM: about 53 ohm of rppd (the kit adds end resistance), M2's drain load in parallel with the
-* 50 ohm load: sets the output match (S22) and RL = RM || 50 ohm for the gain.
-XRM VDD D2 VSS rppd w=4u l=0.55u
+* RM: 66 ohm of rppd (the kit adds end resistance), M2's drain load in parallel with the 50 ohm
+* load: sets the output match (S22 about -10 dB) and RL = RM || 50 ohm for the gain.
+XRM VDD D2 VSS rppd w=4u l=0.75u
 * COUT: output DC block; 8.4 pF, -j7.7 ohm at 2.45 GHz (a 2.4 pF one left S22 near -10 dB).
+* Bottom plate (50 fF) on RFOUT, the 50 ohm side, not on M2's drain.
 XCOUT D2 RFOUT cap_cmim w=75u l=75u
-* CDEC: supply decoupling inside the core, 9.6 pF, so RM's top is at AC ground on chip.
-XCDEC VDD VSS cap_cmim w=80u l=80u
+* CDEC: supply decoupling inside the core, 9.8 pF, so RM's top is at AC ground on chip; two MIMs
+* of 57 x 57 um like CB.
+XCDEC1 VDD VSS cap_cmim w=57u l=57u
+XCDEC2 VDD VSS cap_cmim w=57u l=57u
 
 * --- bias: constant-gm beta multiplier, start-up, enable, VB1 replica, VB2 ----------------
 XBIAS VDD VSS EN VB1 VB2 pohreu_bias
+* --- MIM bottom plates, until the core is drawn and extracted: (w + 1.2 um)^2 x 7 aF/um2 plus
+* 4 (w + 1.2 um) x 27.5 aF/um (the Metal5 plate overlaps the MIM by 0.6 um) ------------------
+* CIN 40 um on IN, CM 14 um on SRC, CC 30 um on TANK, COUT 75 um on RFOUT, CT 8.5 um on TAP.
+CPIN IN VSS 16.4f
+CPCM SRC VSS 3.3f
+CPCC TANK VSS 10.2f
+CPOUT RFOUT VSS 49f
+CPCT TAP VSS 3.1f
 .ends pohreu_core
