@@ -30,7 +30,7 @@ RLC outc 0 50
 .control
 save i(vdda) i(vddb) i(vddc) v(vdda) l.xa.xls.l1#branch l.xb.xls.l1#branch l.xc.xls.l1#branch
 * steps of 0.1 us at most: with 0.5 us, ngspice stopped with "timestep too small" at case B's EN
-* edge at ss_cold (docs/design-notes.md)
+* edge at ss_cold (doc/design-notes.md)
 tran 0.1u 262u 0 0.1u
 write supply.raw i(vdda) i(vddb) i(vddc) v(vdda) l.xa.xls.l1#branch l.xb.xls.l1#branch l.xc.xls.l1#branch
 .endc

@@ -1,8 +1,9 @@
 """The README's plots, from a sign-off run's bench folders (no simulation of its own).
 
-python3 -m pohreu.plots [RUN]   RUN defaults to build/signoff/pohreu (after `signoff run`).
-Reads RUN/spec/sparam/CORNER/sparam.s2p and RUN/spec/noise/CORNER/nf_sweep.csv for the four
-corners and writes docs/sparam.png and docs/nf.png (small PNGs). A missing file is an error.
+python3 -m pohreu.plots [RUN [NETLIST]]   RUN defaults to build/signoff/pohreu (after
+`signoff run`); NETLIST names what the run simulated (default "extracted core").
+Reads RUN/spec/sparam/CORNER/sparam.s2p and RUN/spec/noise/CORNER/nf_sweep.csv for the five
+corners and writes doc/sparam.png and doc/nf.png (small PNGs). A missing file is an error.
 """
 import pathlib
 import sys
@@ -13,14 +14,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 import skrf  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 BAND = (2.40, 2.4835)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     run = pathlib.Path(argv[0] if argv else "build/signoff/pohreu")
-    out = pathlib.Path("docs")
+    netlist = argv[1] if len(argv) > 1 else "extracted core"
+    out = pathlib.Path("doc")
     fig, ax = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
     for c in CORNERS:
         net = skrf.Network(str(run / "spec" / "sparam" / c / "sparam.s2p"))
@@ -36,7 +38,7 @@ def main(argv=None):
     ax[0].axhline(8, color="k", lw=0.6, ls="--")
     ax[1].axhline(-8, color="k", lw=0.6, ls="--")
     ax[0].legend(fontsize=7)
-    fig.suptitle(f"Pohreu S-parameters, schematic, four corners ({run})", fontsize=8)
+    fig.suptitle(f"Pohreu S-parameters, {netlist}, five corners ({run})", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "sparam.png")
     fig, a = plt.subplots(figsize=(4.5, 3.2), dpi=90)
@@ -50,7 +52,7 @@ def main(argv=None):
     a.set_ylabel("noise figure (dB)")
     a.grid(True, lw=0.3)
     a.legend(fontsize=7)
-    a.set_title(f"Pohreu noise figure, schematic ({run})", fontsize=8)
+    a.set_title(f"Pohreu noise figure, {netlist} ({run})", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "nf.png")
     return 0

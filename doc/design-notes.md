@@ -5,9 +5,9 @@ that made them. "Tuning run" below means an ngspice AC and .noise run of the who
 (kit models through `pohreu/spice.py`) with the bias block replaced by two ideal gate voltages
 (VB1 0.54 V, VB2 1.0 V, stack current 1.04 mA): a scratch deck used while sizing, not kept in
 the repository; the benches and the sign-off run replace its figures in README and
-`docs/review.md`.
+`doc/design_review.rst`.
 
-## Issue 2: the LNA at typical
+## The LNA at typical (first circuit, four corners, schematic)
 
 ### Device choice for M1 (tuning run of the device alone)
 - Seen: at the same gate voltage the kit's 0.13 um sg13_lv_nmos carries less current than the
@@ -154,3 +154,86 @@ The inductors' losses make 48 % of F - 1 at tt: the budget's 1.1 dB for them was
 - Fix: 8 ps steps (51 points a period), 26 steps of 50 ns from -42 dBm: 100 to 132 s a corner,
   and IP1dB moved from -29.58 to -29.49 dBm (signoff sim compression at tt, before and after, on
   the netlist before the input retune).
+
+## Corners and mismatch on the schematic (five corners, crossings)
+
+Runs here are `signoff sim signoff/pohreu.toml sparam noise supply --samples 0` at the five
+locked corners, on the schematic with the wire loads and the MIM bottom-plate loads, unless
+named otherwise.
+
+### Gain low at ff_hot (review R10)
+- Seen: ff, 1.08 V, 125 C, res wcs, cap bcs gave S21 7.85 dB (the first circuit, centred at
+  9.8 dB at tt); gm1 11.0 mS against 13.2 mS at tt, stack 0.96 mA; detuning by the low MIMs cost
+  only about 0.2 dB of it.
+- Cause: the bias summed 62 % PTAT (beta multiplier) with 38 % VGS/R current. Fast and hot, the
+  VGS/R current is small (low VT, and VGS falls with temperature) and the high rppd lowers the
+  PTAT part, so the stack got no more current at 125 C than at 27 C, where M1 needs x1.23 for the
+  same gm.
+- Tried first, no use: TAP raised 20 mV (bias XRT 120 -> 140 um) for M1's VDS: +0.05 dB at
+  ff_hot; reverted.
+- Tank and output re-centred: L1 6.8 -> 9 nH with CT 0.26 -> 0.11 pF (same resonance, more Req),
+  RT 1.15 -> 1.6 kohm, RM 53 -> 66 ohm (RM of 72 ohm left S22 at -9.3 dB), Ls 2.5 -> 2.6 nH:
+  S21 11.58 (tt), 10.91 (ss_hot), 11.61 (ss_cold), 11.84 (ff_cold), 10.07 dB (ff_hot).
+- Fix in the bias: the replica's feed from 25 units of rail A and 29 of rail C (62 % PTAT) to
+  31 and 13 (82 % PTAT), which also trims the stack to 0.96 mA at tt (1.32 mW): gm1 11.8 mS at
+  ff_hot, 11.1 mS at ss_cold (0.69 mA), 12.6 mS at tt. A 34 + 14 feed gave 11.84 dB at tt and
+  11.29 at ff_hot for 1.44 mW; 31 + 13 was kept for the power.
+
+| S21 (dB) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| first circuit (README's sign-off run; ff_hot from the crossing run that found it) | 9.76 | 9.22 | 9.98 | 9.85 | 7.85 |
+| tank, output, Ls re-centred, plate loads | 11.58 | 10.91 | 11.61 | 11.84 | 10.07 |
+| and Lg 8.45 nH, feed 31 + 13 (kept) | 11.33 | 11.19 | 10.56 | 11.30 | 10.75 |
+
+### The band's S11 at ss_cold with the MIMs' bottom plates (review R13)
+- Seen: with the bottom-plate loads in the schematic (CIN's 16.4 fF on IN, CM's 3.3 fF on SRC)
+  and Lg 8.85 nH, the band's S11 was -9.79 dB at ss_cold (cap wcs) against -13.4 dB at ff_hot.
+- Cause: the input loop resonates low when the MIMs are high; the plates add to it.
+- Fix: CIN turned so that its bottom plate is on IN (the pad side), not G1; Lg 8.85 -> 8.45 nH:
+  -11.55 dB at ss_cold, -12.05 dB at ff_hot, -16.6 dB at tt.
+
+### The kept circuit, five corners (signoff sim sparam noise supply, and compression, on the commit "Re-centred over the five corners")
+
+| row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| S21 (dB) | 11.33 | 11.19 | 10.56 | 11.30 | 10.75 |
+| NF (dB) | 2.63 | 3.33 | 2.32 | 2.14 | 3.32 |
+| S11 in band, worst (dB) | -16.61 | -13.19 | -11.55 | -16.56 | -12.05 |
+| K, least | 6.49 | 6.38 | 6.64 | 6.93 | 6.03 |
+| stack current (mA) | 0.963 | 1.072 | 0.691 | 0.929 | 1.055 |
+| supply power (mW) | 1.32 | 1.32 | 0.86 | 1.41 | 1.30 |
+| IP1dB, transistors (dBm; `make compression`) | -30.79 | -29.58 | -32.22 | -31.11 | -29.56 |
+
+### Crossings (`make crossings`: signoff/crossings.toml, sparam, noise and supply, schematic)
+Every crossing of the architecture's Corners section was run once; each meets every locked row
+(S21 8 to 14 dB, NF 5 dB, band S11 -8 dB, K above 1, |delta| below 1, stack current after the
+ramp 0.3 mA; the power row is the typical corner's, shown here for reference). Names: rb/rw and
+cb/cw are the resistors and MIMs at bcs or wcs; sf and fs with typical passives.
+
+| where | s21_low | nf | s11_band | k_min | delta_max | power | bias_start |
+|---|---|---|---|---|---|---|---|
+| ss_hot_rb_cb | 11.95 | 3.151 | -13.74 | 6.771 | 0.8891 | 1.72 | 1.389 |
+| ss_hot_rb_cw | 11.88 | 3.198 | -13.53 | 7.055 | 0.8496 | 1.72 | 1.389 |
+| ss_hot_rw_cb | 11.21 | 3.283 | -11.5 | 6.025 | 0.8777 | 1.325 | 1.072 |
+| ss_cold_rb_cb | 11.4 | 2.147 | -15.61 | 7.045 | 0.886 | 1.093 | 0.8799 |
+| ss_cold_rb_cw | 11.21 | 2.204 | -11.9 | 7.42 | 0.8446 | 1.093 | 0.8799 |
+| ss_cold_rw_cb | 10.71 | 2.256 | -12.79 | 6.203 | 0.8743 | 0.8571 | 0.6913 |
+| ff_cold_rw_cw | 10.5 | 2.321 | -10.75 | 6.455 | 0.8288 | 1.1 | 0.7283 |
+| ff_cold_rb_cw | 11.06 | 2.211 | -11.09 | 7.264 | 0.844 | 1.405 | 0.9288 |
+| ff_cold_rw_cb | 10.71 | 2.248 | -13.25 | 6.055 | 0.8738 | 1.1 | 0.7283 |
+| ff_hot_rb_cb | 11.52 | 3.176 | -14.8 | 6.742 | 0.889 | 1.692 | 1.37 |
+| ff_hot_rw_cw | 10.63 | 3.381 | -11.98 | 6.381 | 0.834 | 1.3 | 1.055 |
+| ff_hot_rb_cw | 11.37 | 3.238 | -12.34 | 7.011 | 0.8495 | 1.692 | 1.37 |
+| sf_cold | 10.84 | 2.218 | -15.44 | 6.81 | 0.8589 | 0.9743 | 0.7858 |
+| sf_hot | 11.57 | 3.204 | -18.32 | 6.481 | 0.8632 | 1.518 | 1.228 |
+| fs_cold | 10.22 | 2.282 | -14.52 | 6.996 | 0.8587 | 0.9323 | 0.7528 |
+| fs_hot | 11.12 | 3.255 | -17.13 | 6.582 | 0.8628 | 1.459 | 1.182 |
+| ff_hot_typ | 11.16 | 3.241 | -16.58 | 6.496 | 0.8628 | 1.473 | 1.194 |
+| tt_low | 10.95 | 2.664 | -16.34 | 6.67 | 0.8608 | 1.147 | 0.9271 |
+| tt_high | 11.69 | 2.594 | -16.87 | 6.329 | 0.8602 | 1.503 | 0.9946 |
+
+Least S21 10.22 dB (fs_cold), greatest 11.95 dB (ss_hot_rb_cb); worst band S11 -10.75 dB
+(ff_cold_rw_cw). None is mended or listed: none misses a row.
+
+### Mismatch at ff_hot (`make mismatch-ff-hot`, 20 seeds, schematic)
+S21 from 9.73 to 11.29 dB (worst sample 10, mean 10.65 dB): every sample at least 8.5 dB.
