@@ -1,57 +1,38 @@
 """Pohreu design script: the published current-reuse LNA equations, rebuilt, and the SG13G2 sizing.
 
-    python3 -m pohreu.design [--cm 0.2e-12] [--s21-db 10] [--plot docs/nf_vs_cm.png]
-                             [--circuits circuits]
+    python3 -m pohreu.design [--cm 0.2e-12] [--s21-db 10] [--plot doc/nf_vs_cm.png]
 
 The published design is the 2.45 GHz current-reuse LNA in 0.18 um CMOS (Journal of Integrated
-Circuits and Systems, 2013, vol. 8 no. 1, pp. 32-42), sections III.A (input impedance (18)-(19),
-current gain (21), power gain (22)) and IV (the worked gain case). Its equations are illegible in
-the copy at hand, so they are rebuilt here from its circuit (Fig. 3, Fig. 4); each assumption is
-stated where it is used. The worked cases are tests/test_design.py.
-
-The SG13G2 part simulates M1, M2 and the rppd resistors at tt with ngspice (pohreu/spice.py),
-sizes Lg, Ls, L1, CM, CIN, CT, RT and RM, sweeps the noise figure against CM (the published
-Fig. 5, redone), picks CM near its optimum and prints the values and the predicted S21, S11, S22
-and NF at 2.45 GHz. It then reads the sizes the circuit was tuned to from circuits/ (pohreu.spice,
-pohreu_core.spice), evaluates them with the same equations, and prints both beside the sign-off
-run's transistor figures. Predictions are first-order small-signal estimates; the transistor
-benches are the judge.
+Circuits and Systems, 2013, vol. 8 no. 1, pp. 32-42): input impedance (18)-(19), current gain
+(21), power gain (22), the worked gain case (IV). Its equations are illegible in the copy at hand,
+so they are rebuilt from its circuit (Fig. 3, Fig. 4), each assumption stated where it is used;
+tests/test_design.py holds the worked cases. The flow simulates M1, M2 and rppd at tt
+(spice.device_figures), sweeps NF against CM (the published Fig. 5, redone), picks CM near its
+optimum and prints the sizes and the predicted figures: first-order small-signal estimates, which
+the transistor benches judge. pohreu/netlist_check.py puts the drawn sizes through the same
+equations.
 """
 import argparse
 import dataclasses
 import math
 import pathlib
-import re
 
 import numpy as np
 from scipy.optimize import fsolve
 
 from pohreu import spice
 
-K_B = 1.380649e-23
 T0 = 290.0            # noise-figure reference temperature of the source (K)
 F0 = 2.45e9           # band centre
 Q_IND = 10.0          # lumped inductors: ind_q10, series R = w0 L / 10
 RS = 50.0             # port impedance (source and load)
-CMIM_AREA = 1.5e-3    # cap_cmim: 1.5 fF/um^2 ...
-CMIM_PERIM = 40e-12   # ... plus 40 aF/um of perimeter
-RPPD_SHEET = 260.0    # rppd ohm/sq at tt
 F_REST = 0.05         # noise factor not modelled term by term (see noise_terms)
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-
-# Devices and bias as in the circuit (circuits/pohreu_core.spice, circuits/pohreu_bias.spice):
-# M1 96 um in 24 fingers, M2 192 um in 48, both 0.13 um; at tt the bias sets 1.032 mA through the
-# stack (istack_ma of the sign-off run below) and TAP at 0.334 V (operating point of
-# circuits/pohreu.spice at tt). TANK is TAP in DC but for L1's 11 mV series drop, left out here.
-W1, NG1, W2, NG2, L_MOS = 96e-6, 24, 192e-6, 48, 0.13e-6
+# M1 and M2 as in circuits/pohreu_core.spice, (w, ng, l), at the bias the sizing assumes: the
+# stack current (the budget's "about 1.0 mA") and TAP's DC level, also M1's drain (L1 is a DC
+# short).
+M1, M2 = (96e-6, 24, 0.13e-6), (192e-6, 48, 0.13e-6)
 IDS, VTAP = 1.0255e-3, 0.334
-
-# signoff 1.6c, `signoff run signoff/pohreu.toml` at tt, the run README's table quotes (issue 2,
-# build/signoff/pohreu, sparam and noise benches, transistor netlist with the real bias): the
-# figures the predictions are set beside. zin is Z0 (1 + S11) / (1 - S11) at 2.45 GHz from that
-# run's sparam.s2p.
-SIGNOFF_TT = dict(s21_db=9.764, s11_db=-34.58, s11_band_db=-19.73, s22_db=-13.30,
-                  nf_db=2.811, s21_peak_ghz=2.485, zin=complex(48.22, 0.44))
 
 
 def omega(f):
@@ -70,8 +51,17 @@ def parallel(*r):
     return 1 / sum(1 / x for x in r)
 
 
-# --- The published equations, rebuilt ---------------------------------------------------------
-# Input loop (Fig. 4): Lg, then Cgs1 || CM (together Ct) from gate to source, Ls to ground. With
+def db10(x):
+    return 10 * math.log10(x)
+
+
+def db20(x):
+    """dB of a magnitude, floored at -120 dB (an exact match would give log10(0))."""
+    return 20 * math.log10(max(abs(x), 1e-6))
+
+
+# --- Input match: (18) ------------------------------------------------------------------------
+# Lg, then Cgs1 || CM (together Ct) from gate to source, Ls to ground (Fig. 4). With
 # vgs = ig / (jw Ct) and the channel current gm1 vgs also flowing in Ls,
 #   Zin = jw (Lg + Ls) + 1 / (jw Ct) + gm1 Ls / Ct                                   ((18), assumed)
 # Cgd and the gate-noise terms are left out of the published form (as the worked cases need).
@@ -91,6 +81,28 @@ def input_resistance(gm1, ls, ct):
     _positive(gm1=gm1, ls=ls, ct=ct)
     return gm1 * ls / ct
 
+
+def match_input(f, gm1, ct, cin=math.inf, q=Q_IND, rs=RS):
+    """Lg and Ls for a matched loop with Q-q inductors and the DC block CIN in series (review R5):
+        w (Lg + Ls) = 1 / (w Ct) + 1 / (w CIN)        (resonance)
+        gm1 Ls / Ct + w (Lg + Ls) / q = rs            (real part, the inductors' loss inside)
+    The reactance to cancel fixes Lg + Ls and so their loss; Ls supplies the rest of rs."""
+    _positive(f=f, gm1=gm1, ct=ct, cin=cin, q=q, rs=rs)
+    w = omega(f)
+    x = 1 / (w * ct) + 1 / (w * cin)
+    r_loss = x / q
+    if r_loss >= rs:
+        raise ValueError(f"cannot match: the inductors' loss alone, {r_loss:.1f} ohm, reaches "
+                         f"the {rs:g} ohm source (Ct = {ct:.3g} F is too small)")
+    ls = (rs - r_loss) * ct / gm1
+    lg = x / w - ls
+    if lg <= 0:
+        raise ValueError(f"cannot match: the Ls = {ls:.3g} H the real part needs exceeds the "
+                         f"{x / w:.3g} H that resonates the loop, so no positive Lg")
+    return lg, ls
+
+
+# --- Gain: (21) and (22) ----------------------------------------------------------------------
 
 def current_gain(f, gm1, gm2, req, ct):
     """iout / iin = gm1 gm2 Req / (w Ct), (21) at resonance: vgs1 = iin / (w Ct), the tank turns
@@ -115,232 +127,7 @@ def transducer_gain(f, gm1, gm2, req, ct, ls, rm=RS, rload=RS, rs=RS, r_loss=0.0
     return (2 * current_gain(f, gm1, gm2, req, ct) * rl / (rs + rin)) ** 2 * rs / rload
 
 
-def db10(x):
-    return 10 * math.log10(x)
-
-
-def db20(x):
-    """dB of a magnitude, floored at -120 dB (an exact match would give log10(0))."""
-    return 20 * math.log10(max(abs(x), 1e-6))
-
-
-# --- Matching with lossy inductors (review R5) --------------------------------------------------
-
-def match_input(f, gm1, ct, cin=math.inf, q=Q_IND, rs=RS):
-    """Lg and Ls for a matched loop with Q-q inductors and the DC block CIN in series:
-        w (Lg + Ls) = 1 / (w Ct) + 1 / (w CIN)        (resonance)
-        gm1 Ls / Ct + w (Lg + Ls) / q = rs            (real part, the inductors' loss inside)
-    The reactance to cancel fixes Lg + Ls and so their loss; Ls supplies the rest of rs."""
-    _positive(f=f, gm1=gm1, ct=ct, cin=cin, q=q, rs=rs)
-    w = omega(f)
-    x = 1 / (w * ct) + 1 / (w * cin)
-    r_loss = x / q
-    if r_loss >= rs:
-        raise ValueError(f"cannot match: the inductors' loss alone, {r_loss:.1f} ohm, reaches "
-                         f"the {rs:g} ohm source (Ct = {ct:.3g} F is too small)")
-    ls = (rs - r_loss) * ct / gm1
-    lg = x / w - ls
-    if lg <= 0:
-        raise ValueError(f"cannot match: the Ls = {ls:.3g} H the real part needs exceeds the "
-                         f"{x / w:.3g} H that resonates the loop, so no positive Lg")
-    return lg, ls
-
-
-# --- SG13G2 device figures ---------------------------------------------------------------------
-
-@dataclasses.dataclass
-class Mos:
-    """Small-signal figures of one sg13_lv_nmos at its bias (PSP operating-point values)."""
-    gm: float
-    gds: float
-    cgs: float     # gate to source and bulk: intrinsic cgs + cgb, plus the source overlap
-    cgd: float     # gate to drain: intrinsic cgd plus the drain overlap
-    cdb: float     # drain to bulk: junction cjd plus intrinsic cdd
-    sid: float     # drain thermal-noise current density, A^2/Hz
-    ids: float
-    vgs: float
-    temp: float    # K
-
-    @property
-    def gamma(self):
-        return self.sid / (4 * K_B * self.temp * self.gm)
-
-
-DEVICE_DECK = """\
-* M1 and M2 of Pohreu at their bias, and rppd and rhigh resistors at two lengths for each width
-{header}
-.options method=gear reltol=1e-4
-* M1: drain at TANK's DC level, source and bulk at VSS. The B source closes a loop on the gate
-* that sets the drain current; its clamp keeps Newton off the GIDL branch at negative gate bias.
-VD1 d1 0 {vds1}
-B1 g1 0 V = max(0.2, min(1.0, 0.5 + 1e5*({ids} + i(VD1))))
-XM1 d1 g1 0 0 sg13_lv_nmos w={w1} l={lg} ng={ng1}
-* M2: source at TAP, bulk at VSS (body effect), drain at VDD less the RM drop
-VD2 d2 0 {vd2}
-VS2 s2 0 {vtap}
-B2 g2 0 V = max(0.6, min(1.4, 0.9 + 1e5*({ids} + i(VD2))))
-XM2 d2 g2 s2 0 sg13_lv_nmos w={w2} l={lg} ng={ng2}
-{resistors}
-.control
-op
-{prints}
-.endc
-.end
-"""
-PSP = ["gm", "gds", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cjd", "cdd", "sid", "ide"]
-R_LENGTHS = (5e-6, 15e-6)
-
-
-def parse_prints(out, names):
-    """Values of ngspice 'name = value' print lines; a missing or unparsed name raises."""
-    found = {}
-    for line in out.splitlines():
-        m = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if m:
-            found[m.group(1).lower()] = float(m.group(2))
-    missing = [n for n in names if n.lower() not in found]
-    if missing:
-        raise spice.SpiceError(f"ngspice printed no value for {', '.join(missing)}")
-    return {n: found[n.lower()] for n in names}
-
-
-def device_figures(workdir, corner="tt", w1=W1, ng1=NG1, w2=W2, ng2=NG2, lg=L_MOS, ids=IDS,
-                   vtap=VTAP, vdd=1.2, rm_guess=50.0, r_widths=(2e-6, 10e-6), rh_widths=()):
-    """Simulate M1 (VDS = vtap), M2 (VDS = vdd - ids rm_guess - vtap, VSB = vtap), rppd at
-    r_widths and rhigh at rh_widths.
-
-    Returns (m1, m2, rppd, rhigh) with rppd[w] = (end resistance of both ends, ohm per metre of
-    length), rhigh likewise: two lengths per width separate the kit's end resistance from the
-    body. 1 V across them: the kit's poly resistors are linear to 0.1 % there (checked at 10 mV)."""
-    kinds = [("rppd", rw) for rw in r_widths] + [("rhigh", rw) for rw in rh_widths]
-    res_lines, vec = [], []
-    for i, (kind, rw) in enumerate(kinds):
-        for j, rl in enumerate(R_LENGTHS):
-            res_lines.append(f"VR{i}{j} r{i}{j} 0 1\nXR{i}{j} r{i}{j} 0 0 {kind} w={rw} l={rl}")
-            vec.append(f"i(vr{i}{j})")
-    for m in ("xm1", "xm2"):
-        vec += [f"@n.{m}.nsg13_lv_nmos[{p}]" for p in PSP]
-    vec += ["v(g1)", "v(g2)"]
-    deck = DEVICE_DECK.format(header=spice.header(corner, vdd=vdd), vds1=vtap, ids=ids,
-                              vd2=vdd - ids * rm_guess, vtap=vtap, w1=w1, ng1=ng1, w2=w2,
-                              ng2=ng2, lg=lg,
-                              resistors="\n".join(res_lines),
-                              prints="\n".join(f"print {v}" for v in vec))
-    v = parse_prints(spice.run(deck, workdir, name="devices.sp"), vec)
-    temp = spice.CORNERS[corner][4] + 273.15
-
-    def mos(m, vs):
-        p = {q: v[f"@n.{m}.nsg13_lv_nmos[{q}]"] for q in PSP}
-        return Mos(gm=p["gm"], gds=p["gds"], cgs=p["cgg"] - p["cgd"] + p["cgsol"],
-                   cgd=p["cgd"] + p["cgdol"], cdb=p["cjd"] + p["cdd"], sid=p["sid"],
-                   ids=p["ide"], vgs=vs, temp=temp)
-
-    res = {"rppd": {}, "rhigh": {}}
-    for i, (kind, rw) in enumerate(kinds):
-        r = [1 / abs(v[f"i(vr{i}{j})"]) for j in range(len(R_LENGTHS))]
-        per_m = (r[1] - r[0]) / (R_LENGTHS[1] - R_LENGTHS[0])
-        res[kind][rw] = (r[0] - per_m * R_LENGTHS[0], per_m)
-    return mos("xm1", v["v(g1)"]), mos("xm2", v["v(g2)"] - vtap), res["rppd"], res["rhigh"]
-
-
-def cmim_side(c):
-    """Side of a square cap_cmim of capacitance c: 1.5 fF/um^2 s^2 + 40 aF/um 4 s = c (10 nm grid)."""
-    _positive(c=c)
-    a, b = CMIM_AREA, 4 * CMIM_PERIM
-    s = (-b + math.sqrt(b * b + 4 * a * c)) / (2 * a)
-    return round(s * 1e8) / 1e8
-
-
-def cmim_value(w, l=None):
-    """cap_cmim of w x l (square when l is None): area and perimeter terms."""
-    l = w if l is None else l
-    return CMIM_AREA * w * l + CMIM_PERIM * 2 * (w + l)
-
-
-def rppd_length(r, width, rppd):
-    """rppd length for r at this width, the kit's end resistance counted (10 nm grid)."""
-    r_end, per_m = rppd[width]
-    length = round((r - r_end) / per_m * 1e8) / 1e8
-    if length < 0.5e-6:
-        raise ValueError(f"rppd of {r:.1f} ohm at w = {width * 1e6:g} um needs l < 0.5 um: widen it")
-    return length
-
-
-def resistor_value(table, width, length):
-    """Resistance of a poly resistor of this width and length from device_figures' table."""
-    if width not in table:
-        raise ValueError(f"no resistor measured at w = {width * 1e6:g} um")
-    r_end, per_m = table[width]
-    return r_end + per_m * length
-
-
-# --- The sizes drawn in the netlists ----------------------------------------------------------
-# instance: (file under circuits/, model, parameters read)
-NETLIST_DEVICES = {
-    "XLG": ("pohreu.spice", "ind_q10", ("l",)),
-    "XLS": ("pohreu.spice", "ind_q10", ("l",)),
-    "XL1": ("pohreu.spice", "ind_q10", ("l",)),
-    **{x: ("pohreu_core.spice", "cap_cmim", ("w", "l")) for x in ("XCM", "XCIN", "XCT", "XCC", "XCOUT")},
-    **{x: ("pohreu_core.spice", "rppd", ("w", "l")) for x in ("XRT", "XRM")},
-    **{x: ("pohreu_core.spice", "rhigh", ("w", "l")) for x in ("XRB1", "XRB2")},
-    **{x: ("pohreu_core.spice", "sg13_lv_nmos", ("w", "l", "ng")) for x in ("XM1", "XM2")},
-}
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
-               "g": 1e9}
-SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*")
-PARAM = re.compile(r"(\w+)\s*=\s*(\S+)")
-
-
-def spice_number(text):
-    """A SPICE number with its scale suffix ('8.6n', '0.5u', '48'); anything else raises."""
-    m = SPICE_NUMBER.fullmatch(text.strip().lower())
-    if not m:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * SPICE_SCALE.get(m.group(2), 1.0)
-
-
-def read_netlist(circuits=ROOT / "circuits", devices=NETLIST_DEVICES):
-    """{instance: {parameter: value}} for each instance in devices, read from its netlist file.
-
-    An instance line is 'Xname nodes... model p=v ...' ('+' continuation lines joined, '*' and
-    ';' comments dropped). A missing instance, a second one of that name, another model, or a
-    parameter that is absent or not a plain number raises ValueError naming the file and line."""
-    found = {}
-    for fname in sorted({f for f, _, _ in devices.values()}):
-        path = pathlib.Path(circuits) / fname
-        lines = []
-        for no, raw in enumerate(path.read_text().splitlines(), 1):
-            text = raw.split(";")[0].rstrip()
-            if text.startswith("+") and lines:
-                lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
-            elif text.strip() and not text.lstrip().startswith("*"):
-                lines.append((no, text))
-        for no, text in lines:
-            words = PARAM.sub(" ", text).split()
-            name = words[0].upper()
-            if name not in devices or devices[name][0] != fname:
-                continue
-            where = f"{path}:{no}"
-            if name in found:
-                raise ValueError(f"{where}: a second instance {name}")
-            model, params = devices[name][1], devices[name][2]
-            if words[-1].lower() != model:
-                raise ValueError(f"{where}: {name} is a {words[-1]}, expected {model}")
-            given = {k.lower(): v for k, v in PARAM.findall(text)}
-            missing = [k for k in params if k not in given]
-            if missing:
-                raise ValueError(f"{where}: {name} gives no {', '.join(missing)}")
-            try:
-                found[name] = {k: spice_number(given[k]) for k in params}
-            except ValueError as e:
-                raise ValueError(f"{where}: {name}: {e}") from None
-    missing = [f"{n} ({devices[n][1]} in {devices[n][0]})" for n in devices if n not in found]
-    if missing:
-        raise ValueError(f"{circuits}: no instance {', '.join(missing)}")
-    return found
-
-
-# --- Sizing -----------------------------------------------------------------------------------
+# --- Tank and second stage --------------------------------------------------------------------
 
 @dataclasses.dataclass
 class Design:
@@ -386,6 +173,8 @@ def tank_device_capacitance(m1, req, cc, cg2):
     return m1.cdb + m1.cgd * (1 + 1 / (m1.gm * req)) + cc * cg2 / (cc + cg2)
 
 
+# --- Sizing -----------------------------------------------------------------------------------
+
 def size(m1, m2, cm, s21_db=10.0, qload=2.0, cin_ratio=5.0, cc=1.35e-12, rb1=20e3, rb2=40e3, f=F0):
     """Size the LNA around M1 and M2 for one CM. Assumptions:
     - output: RM || rds2 = 50 ohm (S22); M2 works into RL = RM || rds2 || 50 ohm;
@@ -419,57 +208,28 @@ def size(m1, m2, cm, s21_db=10.0, qload=2.0, cin_ratio=5.0, cc=1.35e-12, rb1=20e
                   rb1=rb1, rb2=rb2)
 
 
-def netlist_values(n, rppd, rhigh):
-    """Element values of the netlist sizes n (read_netlist): inductors as drawn, cap_cmim by
-    area and perimeter, rppd and rhigh from the simulated sheet and end resistance (SI units)."""
-    v = {x: n[x]["l"] for x in ("XLG", "XLS", "XL1")}
-    v.update({x: cmim_value(n[x]["w"], n[x]["l"]) for x in ("XCM", "XCIN", "XCT", "XCC", "XCOUT")})
-    v.update({x: resistor_value(rppd, n[x]["w"], n[x]["l"]) for x in ("XRT", "XRM")})
-    v.update({x: resistor_value(rhigh, n[x]["w"], n[x]["l"]) for x in ("XRB1", "XRB2")})
-    return v
-
-
-def netlist_design(v, m1, m2, f=F0):
-    """The Design the netlists draw (values v from netlist_values), with nothing solved: CT is
-    the netlist's, so the tank need not resonate at f. Req is the tank's parallel resistance at
-    f, 1 / (1/RT + gds1 + kcc^2/RB2 + L1's loss conductance), and Ct, kcc and the TANK device
-    capacitance follow from it as in size()."""
-    w, l1 = omega(f), v["XL1"]
-    rl, cg2, kcc = second_stage(m2, v["XRM"], v["XCC"])
-    r, x = w * l1 / Q_IND, w * l1
-    g_l1 = r / (r * r + x * x)
-    req = 1 / (1 / v["XRT"] + m1.gds + kcc ** 2 / v["XRB2"] + g_l1)
-    return Design(cm=v["XCM"], ct=m1.cgs + v["XCM"] + m1.cgd * (1 + m1.gm * req), cin=v["XCIN"],
-                  lg=v["XLG"], ls=v["XLS"], req=req, kcc=kcc, cc=v["XCC"],
-                  c_dev=tank_device_capacitance(m1, req, v["XCC"], cg2), l1=l1, rt=v["XRT"],
-                  ctank=v["XCT"], g_l1=g_l1, rm=v["XRM"], rl=rl, cd2=m2.cdb + m2.cgd,
-                  rb1=v["XRB1"], rb2=v["XRB2"], cout=v["XCOUT"])
-
+# --- Noise ------------------------------------------------------------------------------------
 
 def noise_terms(d, m1, m2, f=F0):
     """Noise factor terms of the matched LNA, each referred to the 50 ohm source at T0.
 
-    At match the loop is 2 Rs (Rs + inductor loss R_L + gm1 Ls / Ct), so vs gives
-    vgs1 = vs / (jw Ct 2 Rs). M1's drain noise id also flows in Ls and moves vgs1 by
-    -Ls id / (Ct 2 Rs): its output is id (Rs + R_L) / (2 Rs). Noise at TANK and at the output
-    only sees the later gain. RB1's noise current at G1 acts as a source voltage of it times the
-    source-side impedance Rs + R_Lg + j(w Lg - 1/(w CIN)). The rest is the stated estimate
-    F_REST: M1's gate resistance, CIN's series resistance and the bias (about 0.01 each). M1's
-    induced gate noise and the feedback of its drain noise through Cgd1 are left out: a
-    transistor-level .noise run of the first cut's chosen sizes (M2 96 um, 1.0 mA) at tt (ideal
-    bias) found them roughly cancelling (gate noise +0.06, drain term 0.18 against this
-    formula's 0.28; M1 in all 0.25)."""
-    w, t = omega(f), m1.temp
+    At match vs gives vgs1 = vs / (jw Ct 2 Rs). M1's drain noise id also flows in Ls and moves
+    vgs1 by -Ls id / (Ct 2 Rs): its output is id (Rs + R_L) / (2 Rs), R_L the inductors' loss.
+    Noise at TANK and at the output sees only the later gain; RB1's noise current at G1 acts
+    through Rs + R_Lg + j(w Lg - 1/(w CIN)). F_REST estimates M1's gate resistance, CIN's loss and
+    the bias. M1's induced gate noise and its drain noise fed back through Cgd1 are left out: a
+    .noise run of the first cut (M2 96 um, 1.0 mA, tt, ideal bias) found them roughly cancelling."""
+    w, t, k4 = omega(f), m1.temp, 4 * spice.K_B
     r_lg, r_ls = omega(F0) * d.lg / Q_IND, omega(F0) * d.ls / Q_IND
     after_tank = (d.req * d.kcc * m2.gm) ** 2           # TANK current to output current, squared
-    src = (m1.gm / (w * d.ct * 2 * RS)) ** 2 * after_tank * 4 * K_B * T0 * RS
+    src = (m1.gm / (w * d.ct * 2 * RS)) ** 2 * after_tank * k4 * T0 * RS
     xs = w * d.lg - 1 / (w * d.cin)
     return {
         "Lg, Ls loss": (t / T0) * (r_lg + r_ls) / RS,
         "M1 drain": m1.sid * ((RS + r_lg + r_ls) / (2 * RS)) ** 2 * after_tank / src,
-        "tank (RT, L1, RB2)": 4 * K_B * t * (1 / d.rt + d.g_l1 + d.kcc ** 2 / d.rb2) * after_tank / src,
+        "tank (RT, L1, RB2)": k4 * t * (1 / d.rt + d.g_l1 + d.kcc ** 2 / d.rb2) * after_tank / src,
         "M2 drain": m2.sid / src,
-        "RM": 4 * K_B * t / d.rm / src,
+        "RM": k4 * t / d.rm / src,
         "RB1": (t / T0) * ((RS + r_lg) ** 2 + xs ** 2) / (d.rb1 * RS),
         "rest (estimate)": F_REST,
     }
@@ -479,7 +239,7 @@ def nf_db(d, m1, m2, f=F0):
     return db10(1 + sum(noise_terms(d, m1, m2, f).values()))
 
 
-# --- Small-signal predictions over frequency (same approximations, no Cgd feed-forward) --------
+# --- The whole chain over frequency (same approximations, no Cgd feed-forward) ----------------
 
 def tank_impedance(f, d, m1):
     w = omega(f)
@@ -502,29 +262,22 @@ def input_impedance(f, d, m1):
     return zin, yg
 
 
-def output_impedance(f, d, m2):
-    """(Zout at RFOUT, Zd at M2's drain): Zd = RM || rds2 || Cd2, then COUT in series."""
-    zd = 1 / (1 / d.rm + m2.gds + 1j * omega(f) * d.cd2)
-    return zd + (0 if math.isinf(d.cout) else 1 / (1j * omega(f) * d.cout)), zd
-
-
 def sparams(f, d, m1, m2):
-    """S11, S21, S22 at f from the chain vs -> iin -> vgs1 -> TANK -> G2 -> RFOUT."""
+    """S11, S21, S22 at f from the chain vs -> iin -> vgs1 -> TANK -> G2 -> RFOUT; at the output
+    Zd = RM || rds2 || Cd2 at M2's drain, then COUT in series."""
     zin, yg = input_impedance(f, d, m1)
     vgs1 = 1 / (RS + zin) / yg                          # per volt of source behind Rs
-    zout, zd = output_impedance(f, d, m2)
+    zd = 1 / (1 / d.rm + m2.gds + 1j * omega(f) * d.cd2)
+    zout = zd + (0 if math.isinf(d.cout) else 1 / (1j * omega(f) * d.cout))
     vout = vgs1 * m1.gm * tank_impedance(f, d, m1) * d.kcc * m2.gm * zd * RS / (zout + RS)
     return (zin - RS) / (zin + RS), 2 * vout, (zout - RS) / (zout + RS)
 
 
 def predict(d, m1, m2, f=F0):
-    """The predicted figures of one design: S-parameters and NF at f, the worst S11 in the band,
-    the S21 peak and the tank's zero-phase frequency on a 5 MHz grid from 2.0 to 2.9 GHz, Re Zin
-    by the review R5 formula with Ct as in size() (Cgd1's Miller term in) and with the
-    architecture's Ct = Cgs1 + CM, and the full Zin."""
+    """S-parameters and NF at f, the worst S11 in the band, the S21 peak and the tank's zero
+    phase (5 MHz grid), Re Zin by review R5's formula (Ct with and without Miller), the full Zin."""
     r_loss = omega(F0) * (d.lg + d.ls) / Q_IND
-    band = np.linspace(2.40e9, 2.4835e9, 21)
-    sweep = np.linspace(2.0e9, 2.9e9, 181)
+    band, sweep = np.linspace(2.40e9, 2.4835e9, 21), np.linspace(2.0e9, 2.9e9, 181)
     return dict(s=sparams(f, d, m1, m2), nf_db=nf_db(d, m1, m2, f), terms=noise_terms(d, m1, m2, f),
                 s11_band=max(abs(sparams(x, d, m1, m2)[0]) for x in band),
                 s21_peak_f=sweep[np.argmax([abs(sparams(x, d, m1, m2)[1]) for x in sweep])],
@@ -545,6 +298,8 @@ def refine_match(d, m1, f=F0):
     return dataclasses.replace(d, lg=x[0] * 1e-9, ls=x[1] * 1e-9)
 
 
+# --- The flow ---------------------------------------------------------------------------------
+
 def pick_cm(grid, nf, share, req, window_db=0.1, min_share=0.70, req_max=300.0):
     """CM near the NF optimum: among grid points within window_db of the lowest NF, the lowest
     NF that also keeps CM 70 % or more of Cgs1 + CM and Req within its 300 ohm budget; if none
@@ -557,17 +312,10 @@ def pick_cm(grid, nf, share, req, window_db=0.1, min_share=0.70, req_max=300.0):
 
 
 def design(workdir, cm=None, s21_db=10.0, qload=2.0, cin_ratio=5.0, cc=1.35e-12, rb1=20e3,
-           rb2=40e3, rt_w=2e-6, rm_w=10e-6, cm_grid=None, circuits=ROOT / "circuits", **dev):
-    """The whole flow. Returns a dict: devices, the CM sweep, the chosen design and predictions,
-    and under "netlist" the sizes read from circuits/ with their predictions (None when circuits
-    is None). The netlist's M1 and M2 must be the devices simulated (dev, or the defaults)."""
-    n = None if circuits is None else read_netlist(circuits)
-    r_widths, rh_widths = [rt_w, rm_w], []
-    if n:
-        r_widths += [n[x]["w"] for x in ("XRT", "XRM") if n[x]["w"] not in r_widths]
-        rh_widths = sorted({n[x]["w"] for x in ("XRB1", "XRB2")})
-    m1, m2, rppd, rhigh = device_figures(workdir, r_widths=tuple(r_widths),
-                                         rh_widths=tuple(rh_widths), **dev)
+           rb2=40e3, rt_w=2e-6, rm_w=10e-6, cm_grid=None, m1=M1, m2=M2, ids=IDS, vtap=VTAP):
+    """The whole flow. Returns a dict: devices, the CM sweep, the chosen design and its
+    predictions."""
+    m1, m2, rppd, _ = spice.device_figures(workdir, m1, m2, ids, vtap, r_widths=(rt_w, rm_w))
     opts = dict(s21_db=s21_db, qload=qload, cin_ratio=cin_ratio, cc=cc, rb1=rb1, rb2=rb2)
     grid = np.linspace(0.01e-12, 1.2e-12, 1191) if cm_grid is None else np.asarray(cm_grid)
     nf, lg, req = (np.full(grid.size, np.nan) for _ in range(3))
@@ -583,19 +331,54 @@ def design(workdir, cm=None, s21_db=10.0, qload=2.0, cin_ratio=5.0, cc=1.35e-12,
     if cm is None:
         cm, budgets_met = pick_cm(grid, nf, grid / (grid + m1.cgs), req)
     d = refine_match(size(m1, m2, cm, **opts), m1)
-    out = dict(m1=m1, m2=m2, rppd=rppd, rhigh=rhigh, grid=grid, nf=nf, lg=lg, req=req, d=d,
-               rt_w=rt_w, rm_w=rm_w, budgets_met=budgets_met, **predict(d, m1, m2), netlist=None)
-    if n:
-        drawn = [n[x][k] for x in ("XM1", "XM2") for k in ("w", "ng", "l")]
-        sim = [dev.get(k, x) for k, x in (("w1", W1), ("ng1", NG1), ("lg", L_MOS), ("w2", W2),
-                                          ("ng2", NG2), ("lg", L_MOS))]
-        if not np.allclose(drawn, sim, rtol=1e-9, atol=0):
-            raise ValueError(f"the netlist's M1, M2 (w, ng, l) {drawn} are not the devices "
-                             f"simulated, {sim}: pass the netlist's sizes, or no circuits")
-        v = netlist_values(n, rppd, rhigh)
-        nd = netlist_design(v, m1, m2)
-        out["netlist"] = dict(sizes=n, values=v, d=nd, **predict(nd, m1, m2))
-    return out
+    return dict(m1=m1, m2=m2, rppd=rppd, grid=grid, nf=nf, lg=lg, req=req, d=d, rt_w=rt_w,
+                rm_w=rm_w, budgets_met=budgets_met, **predict(d, m1, m2))
+
+
+def report_lines(r, d, m1):
+    """The loop, the tank and the predicted figures of one design d (r: predict's dict)."""
+    cs, (s11, s21, s22), z = m1.cgs + d.cm, r["s"], r["zin"]
+    return [f"CM {d.cm * 1e12:.3f} pF: {d.cm / cs:.0%} of Cgs1 + CM, {d.cm / d.ct:.0%} of Ct "
+            f"{d.ct * 1e12:.3f} pF (Miller Cgd1 (1 + gm1 Req) = {(d.ct - cs) * 1e15:.0f} fF)",
+            f"Req {d.req:.0f} ohm (RT {d.req / d.rt:.0%} of its conductance), loaded Q "
+            f"{d.req / (omega(F0) * d.l1):.2f}, kcc {d.kcc:.3f}, TANK device capacitance "
+            f"{d.c_dev * 1e15:.0f} fF",
+            f"Predicted at 2.45 GHz: S21 {db20(s21):.3f} dB, S11 {db20(s11):.3f} dB (worst in "
+            f"the band {db20(r['s11_band']):.3f}), S22 {db20(s22):.3f} dB, NF {r['nf_db']:.3f} dB",
+            f"  S21 peak {r['s21_peak_f'] / 1e9:.3f} GHz, tank zero phase "
+            f"{r['tank_f'] / 1e9:.3f} GHz",
+            f"  Zin {z.real:.3f} {z.imag:+.3f}j ohm (full: the inductors' loss, CIN, Cgd1 across "
+            f"the tank); R5's gm1 Ls / Ct + w (Lg + Ls) / 10: {r['rezin_r5']:.3f} ohm with Ct "
+            f"as sized (Miller in), {r['rezin_r5_cs']:.3f} ohm with Ct = Cgs1 + CM",
+            "  NF terms (noise factor): "
+            + ", ".join(f"{k} {v:.3f}" for k, v in r["terms"].items())]
+
+
+def report(r):
+    m1, m2, d, p = r["m1"], r["m2"], r["d"], print
+    for name, m in (("M1", m1), ("M2", m2)):
+        p(f"{name}: ids {m.ids * 1e3:.3f} mA vgs {m.vgs:.3f} V gm {m.gm * 1e3:.2f} mS gds "
+          f"{m.gds * 1e3:.3f} mS cgs {m.cgs * 1e15:.1f} fF cgd {m.cgd * 1e15:.1f} fF cdb "
+          f"{m.cdb * 1e15:.1f} fF gamma {m.gamma:.2f}")
+    for wdt, (r_end, per_m) in r["rppd"].items():
+        p(f"rppd w {wdt * 1e6:g} um: {per_m * wdt:.1f} ohm/sq, ends {r_end:.2f} ohm")
+    p(f"CM sweep: {r['grid'].size} points, {int(np.isnan(r['nf']).sum())} without a design; lowest "
+      f"NF {np.nanmin(r['nf']):.2f} dB at CM {r['grid'][np.nanargmin(r['nf'])] * 1e12:.2f} pF")
+    if r["budgets_met"] is False:
+        p("WARNING: no CM near the NF optimum keeps CM >= 70 % of Cgs1 + CM and Req <= 300 ohm")
+    p(f"First-order choice:\n  Lg  {d.lg * 1e9:.2f} nH   Ls {d.ls * 1e9:.2f} nH   L1 "
+      f"{d.l1 * 1e9:.2f} nH (ind_q10)")
+    for name, c in (("CM", d.cm), ("CIN", d.cin), ("CT", d.ctank), ("CC", d.cc)):
+        s = spice.cmim_side(c)
+        p(f"  {name:<4}{c * 1e12:.3f} pF  cap_cmim w = l = {s * 1e6:.2f} um "
+          f"({spice.cmim_value(s) * 1e12:.3f} pF)")
+    for name, val, wdt in (("RT", d.rt, r["rt_w"]), ("RM", d.rm, r["rm_w"])):
+        ln = spice.resistor_length(val, wdt, r["rppd"])
+        p(f"  {name:<4}{val:.1f} ohm  rppd w = {wdt * 1e6:.2f} um l = {ln * 1e6:.2f} um "
+          f"({spice.resistor_value(r['rppd'], wdt, ln):.1f} ohm, ends {r['rppd'][wdt][0]:.1f})")
+    p(f"  RB1 {d.rb1 / 1e3:g} kohm, RB2 {d.rb2 / 1e3:g} kohm (inputs); S11 at 2.45 GHz is matched "
+      "by the solve (Lg and Ls zero the full Zin error)")
+    p("\n".join(report_lines(r, d, m1)))
 
 
 def plot(r, path):
@@ -604,112 +387,17 @@ def plot(r, path):
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(5.2, 3.4), dpi=100)
     ax.plot(r["grid"] * 1e12, r["nf"], "b-")
-    ax.axvline(r["d"].cm * 1e12, color="gray", ls=":")
-    ax.text(r["d"].cm * 1e12 + 0.01, 0.94, f"chosen CM {r['d'].cm * 1e12:.3f} pF", fontsize=8,
-            transform=ax.get_xaxis_transform())
-    if r["netlist"]:
-        cm = r["netlist"]["d"].cm * 1e12
-        ax.plot([cm], [r["netlist"]["nf_db"]], "bs", mfc="none", label="netlist sizes, predicted")
-        ax.plot([cm], [SIGNOFF_TT["nf_db"]], "k^", label="netlist sizes, sign-off run (tt)")
-        ax.legend(loc="lower left", fontsize=7)
+    ax.axvline(r["d"].cm * 1e12, color="gray", ls=":", label=f"chosen CM {r['d'].cm * 1e12:.3f} pF")
+    ax.legend(loc="upper center", fontsize=8)
+    ax.set_title("Pohreu: NF and Lg against CM (first-order sizing at each CM, tt)", fontsize=9)
     ax.set_xlabel("CM (pF)")
     ax.set_ylabel("NF at 2.45 GHz (dB)", color="b")
+    ax.grid(alpha=0.3)
     ax2 = ax.twinx()
     ax2.plot(r["grid"] * 1e12, r["lg"] * 1e9, "r--")
     ax2.set_ylabel("Lg (nH)", color="r")
-    ax.set_title("Pohreu: NF and Lg against CM (first-order sizing at each CM, tt)", fontsize=9)
-    ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path)
-
-
-def _mos_line(name, m):
-    return (f"{name}: ids {m.ids * 1e3:.3f} mA vgs {m.vgs:.3f} V gm {m.gm * 1e3:.2f} mS "
-            f"gds {m.gds * 1e3:.3f} mS cgs {m.cgs * 1e15:.1f} fF cgd {m.cgd * 1e15:.1f} fF "
-            f"cdb {m.cdb * 1e15:.1f} fF gamma {m.gamma:.2f}")
-
-
-def _loop_lines(d, m1):
-    cs = m1.cgs + d.cm
-    return [f"CM {d.cm * 1e12:.3f} pF: {d.cm / cs:.0%} of Cgs1 + CM, {d.cm / d.ct:.0%} of Ct "
-            f"{d.ct * 1e12:.3f} pF (Miller Cgd1 (1 + gm1 Req) = {(d.ct - cs) * 1e15:.0f} fF)",
-            f"Req {d.req:.0f} ohm (RT {1 / d.rt * d.req:.0%} of its conductance), loaded Q "
-            f"{d.req / (omega(F0) * d.l1):.2f}, kcc {d.kcc:.3f}, TANK device capacitance "
-            f"{d.c_dev * 1e15:.0f} fF"]
-
-
-def report(r):
-    m1, m2, d = r["m1"], r["m2"], r["d"]
-    s11 = r["s"][0]
-    p = print
-    p(_mos_line("M1", m1))
-    p(_mos_line("M2", m2))
-    for kind in ("rppd", "rhigh"):
-        for wdt, (r_end, per_m) in r[kind].items():
-            p(f"{kind} w {wdt * 1e6:g} um: {per_m * wdt:.1f} ohm/sq, ends {r_end:.2f} ohm")
-    bad = int(np.isnan(r["nf"]).sum())
-    p(f"CM sweep: {r['grid'].size} points, {bad} without a design; lowest NF "
-      f"{np.nanmin(r['nf']):.2f} dB at CM {r['grid'][np.nanargmin(r['nf'])] * 1e12:.2f} pF")
-    if r["budgets_met"] is False:
-        p("WARNING: no CM near the NF optimum keeps CM >= 70 % of Cgs1 + CM and Req <= 300 ohm")
-    p("\n".join(_loop_lines(d, m1)))
-    p("First-order choice:")
-    p(f"  Lg  {d.lg * 1e9:.2f} nH   Ls {d.ls * 1e9:.2f} nH   L1 {d.l1 * 1e9:.2f} nH (ind_q10)")
-    for name, c in (("CM", d.cm), ("CIN", d.cin), ("CT", d.ctank), ("CC", d.cc)):
-        s = cmim_side(c)
-        p(f"  {name:<4}{c * 1e12:.3f} pF  cap_cmim w = l = {s * 1e6:.2f} um "
-          f"({cmim_value(s) * 1e12:.3f} pF)")
-    for name, val, wdt in (("RT", d.rt, r["rt_w"]), ("RM", d.rm, r["rm_w"])):
-        ln_ = rppd_length(val, wdt, r["rppd"])
-        p(f"  {name:<4}{val:.1f} ohm  rppd w = {wdt * 1e6:.2f} um l = {ln_ * 1e6:.2f} um "
-          f"({resistor_value(r['rppd'], wdt, ln_):.1f} ohm, ends {r['rppd'][wdt][0]:.1f})")
-    p(f"  RB1 {d.rb1 / 1e3:g} kohm, RB2 {d.rb2 / 1e3:g} kohm (inputs)")
-    if abs(s11) < 1e-3:
-        p("  (S11 at 2.45 GHz is matched by the solve: Lg and Ls zero the full Zin error)")
-    cols = [("first-order", r)]
-    nl = r["netlist"]
-    if nl:
-        p("Netlist sizes (circuits/pohreu.spice, circuits/pohreu_core.spice):")
-        for x, g in nl["sizes"].items():
-            model = NETLIST_DEVICES[x][1]
-            if model == "ind_q10":
-                p(f"  {x:<6}{model:<13}l={g['l'] * 1e9:g}n")
-                continue
-            geo = " ".join(f"{k}={g[k]:g}" if k == "ng" else f"{k}={g[k] * 1e6:g}u" for k in g)
-            val = ("" if x not in nl["values"] else f"{nl['values'][x] * 1e12:.4g} pF"
-                   if model == "cap_cmim" else f"{nl['values'][x]:.1f} ohm")
-            p(f"  {x:<6}{model:<13}{geo:<22}{val}".rstrip())
-        p("  " + "\n  ".join(_loop_lines(nl["d"], m1)))
-        cols.append(("netlist", nl))
-    so = SIGNOFF_TT
-    p(f"{'Predicted at 2.45 GHz':<34}" + "".join(f"{c:>13}" for c, _ in cols)
-      + f"{'sign-off':>13}  (signoff 1.6c sign-off run, tt)")
-    rows = [("S21 (dB)", lambda x: db20(x["s"][1]), so["s21_db"]),
-            ("S11 (dB)", lambda x: db20(x["s"][0]), so["s11_db"]),
-            ("S11 worst, 2.40-2.4835 GHz (dB)", lambda x: db20(x["s11_band"]), so["s11_band_db"]),
-            ("S22 (dB)", lambda x: db20(x["s"][2]), so["s22_db"]),
-            ("NF (dB)", lambda x: x["nf_db"], so["nf_db"]),
-            ("S21 peak (GHz)", lambda x: x["s21_peak_f"] / 1e9, so["s21_peak_ghz"]),
-            ("tank resonance, zero phase (GHz)", lambda x: x["tank_f"] / 1e9, None),
-            ("Re Zin, R5, Ct with Miller (ohm)", lambda x: x["rezin_r5"], None),
-            ("Re Zin, R5, Ct = Cgs1 + CM (ohm)", lambda x: x["rezin_r5_cs"], None),
-            ("Re Zin, full (ohm)", lambda x: x["zin"].real, so["zin"].real),
-            ("Im Zin, full (ohm)", lambda x: x["zin"].imag, so["zin"].imag)]
-    for label, get, ref in rows:
-        p(f"  {label:<32}" + "".join(f"{get(x):>13.3f}" for _, x in cols)
-          + (f"{ref:>13.3f}" if ref is not None else f"{'-':>13}"))
-    p("  (R5: gm1 Ls / Ct + w (Lg + Ls) / 10, Ct = Cgs1 + CM + Cgd1 (1 + gm1 Req) as the sizing uses,\n"
-      "   or Cgs1 + CM as the architecture writes it; full: input_impedance, with the inductors'\n"
-      "   loss, CIN and Cgd1 across the complex tank)")
-    p(f"  {'NF terms (noise factor)':<32}" + "".join(f"{c:>13}" for c, _ in cols))
-    for k in r["terms"]:
-        p(f"    {k:<30}" + "".join(f"{x['terms'][k]:>13.3f}" for _, x in cols))
-    if nl:
-        ds21 = db20(nl["s"][1]) - so["s21_db"]
-        dnf = nl["nf_db"] - so["nf_db"]
-        for what, dv, lim in (("S21", ds21, 1.5), ("NF", dnf, 0.7)):
-            verdict = "differs by more than" if abs(dv) > lim else "within"
-            p(f"Netlist {what} prediction {verdict} {lim} dB of the sign-off run: {dv:+.2f} dB")
 
 
 def main(argv=None):
@@ -719,18 +407,11 @@ def main(argv=None):
     ap.add_argument("--qload", type=float, default=2.0, help="tank loaded Q (3 or less)")
     ap.add_argument("--ids", type=float, default=IDS, help="stack current, A")
     ap.add_argument("--vtap", type=float, default=VTAP, help="TAP (= TANK) DC level, V")
-    ap.add_argument("--w1", type=float, default=W1, help="M1 width, m")
-    ap.add_argument("--ng1", type=int, default=NG1)
-    ap.add_argument("--w2", type=float, default=W2, help="M2 width, m")
-    ap.add_argument("--ng2", type=int, default=NG2)
-    ap.add_argument("--circuits", default=str(ROOT / "circuits"),
-                    help="folder of pohreu.spice and pohreu_core.spice to evaluate ('' for none)")
     ap.add_argument("--workdir", default="/tmp/pohreu-design")
-    ap.add_argument("--plot", default=str(ROOT / "docs" / "nf_vs_cm.png"),
+    ap.add_argument("--plot", default=str(ROOT / "doc" / "nf_vs_cm.png"),
                     help="PNG of NF and Lg against CM ('' for none)")
     a = ap.parse_args(argv)
-    r = design(a.workdir, cm=a.cm, s21_db=a.s21_db, qload=a.qload, ids=a.ids, vtap=a.vtap,
-               w1=a.w1, ng1=a.ng1, w2=a.w2, ng2=a.ng2, circuits=a.circuits or None)
+    r = design(a.workdir, cm=a.cm, s21_db=a.s21_db, qload=a.qload, ids=a.ids, vtap=a.vtap)
     report(r)
     if a.plot:
         pathlib.Path(a.plot).parent.mkdir(parents=True, exist_ok=True)

@@ -55,7 +55,7 @@ def instances(path, subckt):
         words = text.split()
         head = words[0].lower()
         if head == ".subckt":
-            inside = words[1] == subckt
+            inside = words[1].lower() == subckt.lower()     # SPICE names ignore case
             seen = seen or inside
             continue
         if head == ".ends":

@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from pohreu import rawfile
+from pohreu import picks, rawfile
 from pohreu.post_sparam import BiasNotStarted, check_started, run_folder
 
 F0 = 2.45e9
@@ -79,9 +79,16 @@ def figures(folder):
     gain = pout - pin
     np.savetxt(pathlib.Path(folder) / "compression.csv", np.column_stack([pin, pout, gain]),
                delimiter=",", header="pin_dbm,pout_dbm,gain_db", comments="")
+    return compression_figures(pin, gain)
+
+
+def compression_figures(pin, gain):
+    """(figures, None), or (figures without IP1dB, why) when the gain never falls 1 dB and 3 dB.
+    comp_max_db is gain[0] less the least gain of the steps (pohreu.picks.extreme)."""
+    least = picks.extreme(gain, pin, "least")
     ip1 = crossing(pin, gain, 1.0)
     ip3 = crossing(pin, gain, 3.0)
-    figs = {"gain_ss_db": float(gain[0]), "comp_max_db": float(gain[0] - gain.min())}
+    figs = {"gain_ss_db": float(gain[0]), "comp_max_db": float(gain[0] - least.value)}
     if ip1 is None or ip3 is None:
         return figs, "the sweep never reached 1 dB (or 3 dB) of compression: no IP1dB"
     figs["ip1db_tr_dbm"] = ip1

@@ -11,6 +11,9 @@ may also be given as the one argument). Reads op.raw, sp_drive1.raw and sp_drive
   delta_max    greatest |delta| from 0.1 to 20 GHz
   f_peak_ghz   frequency of the S21 peak (the tank's resonance, review R1)
 
+The three worst figures are picked by pohreu.picks.extreme with their frequencies
+(worst_over_frequency): a point that is not a finite number fails the run.
+
 Under 0.3 mA of stack current the bias has not started: istack_ma is printed, no RF figure,
 the reason goes to stderr and the exit status is 1 (a failed run, never a figure).
 """
@@ -20,7 +23,7 @@ import sys
 
 import numpy as np
 
-from pohreu import rawfile, rf
+from pohreu import picks, rawfile, rf
 
 F0 = 2.45e9
 BAND = (2.40e9, 2.4835e9)
@@ -121,19 +124,28 @@ def peak_frequency(f, y):
     return float(min(max(fp, f[k - 1]), f[k + 1]))
 
 
-def figures(folder):
-    """All figures of a run folder, in print order; raises BiasNotStarted under the gate."""
-    folder = pathlib.Path(folder)
-    istack = check_started(folder)
-    f, s, i0 = s_parameters(folder)
+def worst_over_frequency(f, s):
+    """The worst S11 in the band and the worst K and |delta| over the span, each a picks.Found
+    with its frequency in Hz: s11_band_db (greatest), k_min (least), delta_max (greatest)."""
     in_band = (f >= BAND[0] * (1 - 1e-9)) & (f <= BAND[1] * (1 + 1e-9))
     if in_band.sum() < BAND_POINTS_MIN:
         raise ValueError(f"{in_band.sum()} points in the band, {BAND_POINTS_MIN} needed")
     in_span = (f >= SPAN[0] * (1 - 1e-9)) & (f <= SPAN[1] * (1 + 1e-9))
     if f[0] > SPAN[0] * (1 + 1e-6) or f[-1] < SPAN[1] * (1 - 1e-6):
         raise ValueError(f"sweep {f[0]:.4g} to {f[-1]:.4g} Hz does not cover 0.1 to 20 GHz")
-    k = rf.rollett_k(s[in_span])
-    dlt = np.abs(rf.delta(s[in_span]))
+    return {
+        "s11_band_db": picks.extreme(rf.db(s[in_band, 0, 0]), f[in_band], "greatest"),
+        "k_min": picks.extreme(rf.rollett_k(s[in_span]), f[in_span], "least"),
+        "delta_max": picks.extreme(np.abs(rf.delta(s[in_span])), f[in_span], "greatest"),
+    }
+
+
+def figures(folder):
+    """All figures of a run folder, in print order; raises BiasNotStarted under the gate."""
+    folder = pathlib.Path(folder)
+    istack = check_started(folder)
+    f, s, i0 = s_parameters(folder)
+    worst = worst_over_frequency(f, s)
     s21 = rf.db(s[:, 1, 0])
     figs = {
         "istack_ma": istack,
@@ -141,9 +153,7 @@ def figures(folder):
         "s11_db": float(rf.db(s[i0, 0, 0])),
         "s12_db": float(rf.db(s[i0, 0, 1])),
         "s22_db": float(rf.db(s[i0, 1, 1])),
-        "s11_band_db": float(np.max(rf.db(s[in_band, 0, 0]))),
-        "k_min": float(np.min(k)),
-        "delta_max": float(np.max(dlt)),
+        **{name: found.value for name, found in worst.items()},
         "f_peak_ghz": peak_frequency(f, s21) / 1e9,
     }
     net = rf.network(f, s, name="pohreu")

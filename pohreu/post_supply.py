@@ -6,7 +6,8 @@ run folder ($SIGNOFF_DIR, or the one argument) and prints:
   iq_a_ma, iq_b_ma  stack current (DC current of Ls's ideal inductor), mean over 10 us from 50 us
                     after the case's last edge: A (EN with VDD) 150-160 us, B (EN 100 us after
                     VDD) 251-261 us
-  iq_ma             the lesser of the two (the locked row bias_start; review R8)
+  iq_ma             the lesser of the two (the locked row bias_start; review R8), picked
+                    by pohreu.picks.extreme
   idd_ma            supply current of case A over its window (stack and bias)
   p_mw              supply power of case A: vdd (the ramp's end value) times idd_ma
   ioff_ua           supply current with EN held low (case C), 250-260 us
@@ -19,7 +20,7 @@ import sys
 
 import numpy as np
 
-from pohreu import rawfile
+from pohreu import picks, rawfile
 from pohreu.post_sparam import run_folder
 
 WINDOWS = {"a": (150e-6, 160e-6), "b": (251e-6, 261e-6), "c": (250e-6, 260e-6)}
@@ -36,20 +37,32 @@ def window_mean(t, y, t0, t1):
     return float(np.trapezoid(yy, grid) / (t1 - t0))
 
 
+def lesser_case(iq):
+    """The lesser stack current of the cases ({case: mA}), a picks.Found with its case."""
+    return picks.extreme(list(iq.values()), list(iq), "least")
+
+
 def figures(folder):
     plot = rawfile.read_plot(pathlib.Path(folder) / "supply.raw", plotname="transient")
     t = np.real(plot.scale)
     if t.size < 10 or np.any(np.diff(t) < 0):
         raise rawfile.RawFileError("supply.raw: time axis is short or not increasing")
     vdd = float(np.real(plot["v(vdda)"])[-1])
-    iq = {c: window_mean(t, np.real(plot[STACK.format(case=c)]), *WINDOWS[c]) * 1e3 for c in "ab"}
+    return supply_figures(t, vdd, {c: np.real(plot[STACK.format(case=c)]) for c in "ab"},
+                          {c: np.real(plot[SUPPLY.format(case=c)]) for c in "ac"})
+
+
+def supply_figures(t, vdd, stack, supply):
+    """The printed figures from the time axis, the supply's end value, the stack currents
+    ({case: A}, cases a and b) and the supply sources' currents (cases a and c), in print order."""
+    iq = {c: window_mean(t, stack[c], *WINDOWS[c]) * 1e3 for c in "ab"}
     # ngspice's source current flows into the + terminal: a supply delivering current reads < 0
-    idd = -window_mean(t, np.real(plot[SUPPLY.format(case="a")]), *WINDOWS["a"]) * 1e3
-    ioff = -window_mean(t, np.real(plot[SUPPLY.format(case="c")]), *WINDOWS["c"]) * 1e6
+    idd = -window_mean(t, supply["a"], *WINDOWS["a"]) * 1e3
+    ioff = -window_mean(t, supply["c"], *WINDOWS["c"]) * 1e6
     figs = {
         "iq_a_ma": iq["a"],
         "iq_b_ma": iq["b"],
-        "iq_ma": min(iq["a"], iq["b"]),
+        "iq_ma": lesser_case(iq).value,
         "idd_ma": idd,
         "p_mw": vdd * idd,
         "ioff_ua": ioff,

@@ -92,7 +92,7 @@ the repository; the benches and the sign-off run replace its figures in README a
 - Fix: kept (a flat, stagger-tuned band: review R1 asks for the S21 peak in 2.40 to 2.50 GHz);
   the comment in circuits/pohreu_core.spice now says so.
 
-### Design script against the transistors (python3 -m pohreu.design, netlist column)
+### Design script against the transistors (python3 -m pohreu.netlist_check)
 - NF predicted 0.66 dB high (3.44 against 2.78 dB): the script's noise terms leave out the
   feedback of M1's drain noise through Cgd1 (0.45 against 0.23 in F when solved with Cgd1 as a
   branch). Not changed in the equations; the script prints its figure beside the sign-off run's.
