@@ -104,7 +104,7 @@ XMKC2 KC EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * --- 3. VB1: replica of the stack, 1/8 --------------------------------------------------------
 * Feed: 31 units of rail A (100 uA at tt, the PTAT part) and 13 of rail C (22 uA, the CTAT part).
 XMRA VB1 PA VDD VDD sg13_lv_pmos w=248u l=1u ng=31
-XMRC VB1 PC VDD VDD sg13_lv_pmos w=104u l=1u ng=13
+XMRC VB1 PC VDD VDD sg13_lv_pmos w=176u l=1u ng=22
 * M2R: 1/8 of M2 (6 fingers of 4 um), gate at VB2, body at VSS like M2: its source holds M1R's
 * drain at TAP.
 XM2R VB1 VB2 TAPR VSS sg13_lv_nmos w=24u l=0.13u ng=6

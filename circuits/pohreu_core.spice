@@ -66,12 +66,4 @@ XCDEC2 VDD VSS cap_cmim w=57u l=57u
 
 * --- bias: constant-gm beta multiplier, start-up, enable, VB1 replica, VB2 ----------------
 XBIAS VDD VSS EN VB1 VB2 pohreu_bias
-* --- MIM bottom plates, until the core is drawn and extracted: (w + 1.2 um)^2 x 7 aF/um2 plus
-* 4 (w + 1.2 um) x 27.5 aF/um (the Metal5 plate overlaps the MIM by 0.6 um) ------------------
-* CIN 40 um on IN, CM 14 um on SRC, CC 30 um on TANK, COUT 75 um on RFOUT, CT 8.5 um on TAP.
-CPIN IN VSS 16.4f
-CPCM SRC VSS 3.3f
-CPCC TANK VSS 10.2f
-CPOUT RFOUT VSS 49f
-CPCT TAP VSS 3.1f
 .ends pohreu_core

@@ -1,0 +1,473 @@
+"""Draw pohreu_core (circuits/pohreu_core.spice) with klayout.db: the kit's PCells, wired by hand.
+
+    python3 -m layout.pohreu_core build/gds/pohreu_core.gds
+
+Sizes come from the circuit files (pohreu.netlist.core()); the placement is this script's.
+Floorplan, 300 x 240 um (x right, y up):
+  bottom   VSS rail (Metal5) and VDD rail (TopMetal2) along the edge, the VDD, VSS and EN ports;
+           the bias block (layout/pohreu_bias.py) above them on the left; CDEC1, CDEC2 on the
+           right, their bottom plates on the VSS rail, their top plates under VDD (TopMetal2)
+  top left CIN at the left edge (IN port), the SRC port below it; CM; M1's row (dummy, M1, M1R,
+           dummy) in a ptap ring, the TANK port straight over its drain bus; CC beside it
+  top      M2's row turned upright between CC and CB1: its gate bar faces CC's top plate, its
+           source bus faces CB1's; M2R and MD at its top end, next to M1R. CB1, CB2 in the top
+           right corner, the TAP port on CB1; CT and RT between the TANK and TAP ports
+  right    COUT at the RFOUT edge; RM between M2's drain and VDD
+A row's fingers are vertical: the contacted poly gate bar (Metal1 and Metal2) on one side; on
+the other an inner bus on Metal2 and an outer bus on Metal3, reached from the source and drain
+strips near their ends only (the strips then overlap little on Metal2 and Metal3). The bias
+nets run across on Metal3 and up on Metal4.
+"""
+import pathlib
+import sys
+
+import klayout.db as db
+
+from layout import parts as P
+from pohreu import netlist
+
+WIDTH, TOP = 300.0, 240.0   # the core, um: x from 0, y from 0 to TOP
+GAP = 0.21                 # Activ gap between neighbours in a row (Act.b): two poly pitches
+RING_W, RING_GAP = 0.8, 0.6   # ptap ring bars, and their clearance inside the ring
+RAIL_VSS = (0.0, 6.0)      # Metal5, y
+RAIL_VDD = (7.0, 11.0)     # TopMetal2, y
+BIAS_ORIGIN = (0.0, 13.0)  # the bias block's lower-left corner
+BIAS_MAX = (150.0, 120.0)
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+def um(value):
+    """A size in metres to um, on the 5 nm grid."""
+    return round(value * 1e6 / 0.005) * 0.005
+
+
+def s(value):
+    """A PCell parameter string from um ('4u')."""
+    return f"{value:g}u"
+
+
+def wire(cell, ly, metal, points, width=0.6):
+    """A Manhattan path of `width` through `points` (um), square ends."""
+    path = db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
+    cell.shapes(P.layer(ly, metal)).insert(path.polygon())
+
+
+def stack(cell, ly, x, y, bottom, top, cols=2, rows=2, tcols=1, trows=1):
+    """The kit's via stack from metal `bottom` up to `top`, centred at (x, y)."""
+    v = P.pcell(ly, "via_stack", b_layer=bottom, t_layer=top, vn_columns=cols, vn_rows=rows,
+                vt1_columns=tcols, vt1_rows=trows, vt2_columns=tcols, vt2_rows=trows)
+    P.place(cell, v, x, y)
+
+
+def join(cell, ly, x, y, a, b):
+    """A via stack between metals a and b in either order (nothing if they are the same)."""
+    if a != b:
+        stack(cell, ly, x, y, *sorted((a, b), key=METALS.index))
+
+
+def boxes(cell, ly, name):
+    """The boxes of one layer of a cell (um), left to right."""
+    return sorted((sh.dbbox() for sh in cell.shapes(P.layer(ly, name)).each() if not sh.is_text()),
+                  key=lambda b: (b.left, b.bottom))
+
+
+def mim(cell, ly, inst, x, y):
+    """cap_cmim `inst` with its MIM's lower-left corner at (x, y); its MIM and Metal5 boxes. The
+    first pin of a cap_cmim is its top plate (TopMetal1), the second its bottom plate (Metal5)."""
+    w, l = um(inst.params["w"]), um(inst.params["l"])
+    P.place(cell, P.pcell(ly, "cmim", w=s(w), l=s(l)), x, y)
+    box = db.DBox(x, y, x + w, y + l)
+    return {"mim": box, "m5": box.enlarged(0.6, 0.6)}
+
+
+def tv2(cell, ly, box):
+    """TopVia2 over `box`, joining a top plate (TopMetal1) to TopMetal2."""
+    n = lambda size: max(1, int((size - 1.0 + 1.06) // 1.96))
+    stack(cell, ly, box.center().x, box.center().y, "TopMetal1", "TopMetal2",
+          tcols=n(box.width()), trows=n(box.height()))
+
+
+def resistor(cell, ly, kind, inst, at, rot=0, pad=0):
+    """rppd or rhigh `inst` turned by rot, with the centre of its contact pad `pad` (0: the lower
+    one before turning, 1: the upper) at `at`; returns both pads' Metal1 boxes in that order."""
+    c = P.pcell(ly, kind, w=s(um(inst.params["w"])), l=s(um(inst.params["l"])))
+    r = db.DCplxTrans(1.0, rot, False, 0.0, 0.0)
+    pads = [r * b for b in sorted(boxes(c, ly, "Metal1"), key=lambda b: b.bottom)]
+    dx, dy = at[0] - pads[pad].center().x, at[1] - pads[pad].center().y
+    cell.insert(db.DCellInstArray(c.cell_index(), db.DCplxTrans(dx, dy) * r))
+    return [b.moved(dx, dy) for b in pads]
+
+
+# --- transistor rows ----------------------------------------------------------------------------
+
+class Device:
+    """A device of a row: nmos fingers of width wf and length l, ng of them. A dummy has its
+    gate, source and drain tied to the ring. diode: drain strips joined to the gate bar on
+    Metal1. exits: {terminal ('g', 's', 'd'): way} runs that bar out of the ring on its own
+    metal, way 'left', 'right' or 'up' (across the ring's far bar), or (way, metal) to leave on
+    another metal from a via stack at the bar's centre. to_ring: buses strapped to the ring where
+    they cross its bar. join_gate: gate bar joined to the next device's."""
+
+    def __init__(self, name, wf, l, ng, dummy=False, exits=None, diode=False, to_ring=(),
+                 join_gate=False):
+        self.name, self.wf, self.l, self.ng, self.dummy = name, wf, l, ng, dummy
+        self.exits, self.diode, self.to_ring = exits or {}, diode, to_ring
+        self.join_gate = join_gate
+        self.boxes = {}
+
+
+def row(ly, name, devices, outer, outer_h=1.0):
+    """A cell with `devices` side by side, left to right, in one ptap ring; `outer` ('s' or 'd')
+    is the terminal on the outer bus. Returns the cell and {(device, terminal): (metal, box)} in
+    its own coordinates, with ('ring', 'box') and ('ring', 'bottom') for the ring."""
+    cell = ly.create_cell(name)
+    add = lambda metal, box: cell.shapes(P.layer(ly, metal)).insert(box)
+    wf_row = max(d.wf for d in devices)
+    gate_y = (-1.25, -0.25)
+    inner_y = (wf_row + 0.45, wf_row + 1.45)
+    outer_y = (inner_y[1] + 0.45, inner_y[1] + 0.45 + outer_h)
+    x = 0.0
+    for d in devices:
+        m = P.pcell(ly, "nmos", w=s(d.wf * d.ng), l=s(d.l), ng=str(d.ng))
+        P.place(cell, m, x, 0.0)
+        strips = [b.moved(x, 0) for b in boxes(m, ly, "Metal1")]
+        polys = [b.moved(x, 0) for b in boxes(m, ly, "GatPoly")]
+        x = strips[-1].right + 0.07 + GAP
+        if d.dummy:  # gate, source and drain tied on Metal1 above the Activ, then to the ring
+            for p in polys:
+                P.box(cell, ly, "GatPoly", p.left, p.top, p.right, d.wf + 0.35)
+                stack(cell, ly, p.center().x, d.wf + 0.5, "GatPoly", "Metal1", 1, 1)
+            for st in strips:
+                P.box(cell, ly, "Metal1", st.left, st.top, st.right, d.wf + 0.7)
+            d.tie = db.DBox(strips[0].left, d.wf + 0.3, strips[-1].right, d.wf + 0.7)
+            add("Metal1", d.tie)
+            continue
+        # gate: poly bar, contacts, Metal1 bar, Via1, Metal2 bar
+        g0, g1 = polys[0].left, polys[-1].right
+        P.box(cell, ly, "GatPoly", g0, -0.48, g1, -0.18)
+        nc = max(1, int((g1 - g0 + 0.04) // 0.34))
+        stack(cell, ly, (g0 + g1) / 2, -0.33, "GatPoly", "Metal1", nc, 1)
+        g_right = max(g1 + 0.1, strips[-1].right) if d.diode else g1 + 0.1
+        gate = db.DBox(g0 - 0.1, gate_y[0], g_right, gate_y[1])
+        if d.diode:
+            for st in strips[1::2]:
+                P.box(cell, ly, "Metal1", st.left, gate_y[1], st.right, st.bottom)
+        add("Metal1", gate)
+        add("Metal2", gate)
+        nv = max(1, int((gate.width() + 0.12) // 0.41))
+        stack(cell, ly, gate.center().x, gate.center().y, "Metal1", "Metal2", nv, 2)
+        d.boxes["g"] = ("Metal2", gate)
+        # source (even strips) and drain (odd strips), each strip reached at its bus end only
+        rows_v = max(1, min(2, int((d.wf + 0.12) // 0.41)))
+        pad = rows_v * 0.41 - 0.12
+        vy = d.wf - pad / 2
+        for term, picked in (("s", strips[0::2]), ("d", strips[1::2])):
+            if term == "d" and d.diode:
+                continue
+            metal, by = ("Metal3", outer_y) if term == outer else ("Metal2", inner_y)
+            for st in picked:
+                cx = st.center().x
+                stack(cell, ly, cx, vy, "Metal1", metal, 1, rows_v)
+                P.box(cell, ly, metal, cx - 0.1, vy, cx + 0.1, by[1])
+                if metal == "Metal3":  # its Metal2 landing pad at least 0.75 um long (M2.d)
+                    P.box(cell, ly, "Metal2", cx - 0.1, d.wf - max(pad, 0.75), cx + 0.1, d.wf)
+            bus = db.DBox(picked[0].center().x - 0.1, by[0], picked[-1].center().x + 0.1, by[1])
+            add(metal, bus)
+            d.boxes[term] = (metal, bus)
+    # the ring: four ptap1 bars, Metal1 and pSD closed over the corners (pSD.b)
+    x_lo, x_hi = -RING_GAP, x - GAP + RING_GAP
+    y_lo, y_hi = gate_y[0] - RING_GAP, outer_y[1] + RING_GAP
+    ring = db.DBox(x_lo - RING_W, y_lo - RING_W, x_hi + RING_W, y_hi + RING_W)
+    bars = [db.DBox(ring.left, ring.bottom, ring.right, y_lo),
+            db.DBox(ring.left, y_hi, ring.right, ring.top),
+            db.DBox(ring.left, y_lo + 0.3, x_lo, y_hi - 0.3),
+            db.DBox(x_hi, y_lo + 0.3, ring.right, y_hi - 0.3)]
+    for b in bars:
+        P.place(cell, P.pcell(ly, "ptap1", w=s(b.width()), l=s(b.height())), b.left, b.bottom)
+        add("Metal1", b)
+    for b in bars[2:]:
+        add("Metal1", db.DBox(b.left, ring.bottom, b.right, ring.top))
+        add("pSD", db.DBox(b.left - 0.03, ring.bottom, b.right + 0.03, ring.top))
+    out = {("ring", "box"): ("Metal1", ring), ("ring", "bottom"): ("Metal1", bars[0])}
+    # dummies' ties to the ring's sides; exits; straps to the ring; joined gates
+    for i, d in enumerate(devices):
+        if d.dummy:
+            side = bars[2] if i == 0 else bars[3]
+            xs = side.center().x
+            t = d.tie
+            add("Metal1", db.DBox(min(xs, t.left), t.bottom, max(xs, t.right), t.top))
+            continue
+        for term, way in d.exits.items():
+            metal, b = d.boxes[term]
+            if not isinstance(way, str):
+                (way, to), c = way, b.center()
+                stack(cell, ly, c.x, c.y, metal, to, 1, 2)
+                metal, b = to, db.DBox(c.x - 0.3, c.y - 0.3, c.x + 0.3, c.y + 0.3)
+            b = {"left": db.DBox(ring.left - 1.0, b.bottom, b.right, b.top),
+                 "right": db.DBox(b.left, b.bottom, ring.right + 1.0, b.top),
+                 "up": db.DBox(b.left, b.bottom, b.right, ring.top + 1.0)}[way]
+            add(metal, b)
+            d.boxes[term] = (metal, b)
+        for term in d.to_ring:
+            metal, b = d.boxes[term]
+            side = bars[3] if b.right > bars[3].left else bars[2]
+            stack(cell, ly, side.center().x, b.center().y, "Metal1", metal, 1, 2)
+        if d.join_gate:
+            a, b = d.boxes["g"][1], devices[i + 1].boxes["g"][1]
+            add("Metal2", db.DBox(a.right, a.bottom, b.left, a.top))
+        out.update({(d.name, term): mb for term, mb in d.boxes.items()})
+    return cell, out
+
+
+def place_row(top, cell, terms, trans):
+    """Place a row cell; its terminal boxes in the top cell's coordinates."""
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return {k: trans * b for k, (_, b) in terms.items()}
+
+
+# --- the core -----------------------------------------------------------------------------------
+
+def draw(ly, bias_module=None):
+    """Draw pohreu_core into `ly`; returns its cell. `bias_module` (default layout.pohreu_bias)
+    draws the bias block: draw(ly) -> (cell, {net: (metal, box on its edge)}), at most 150 x 120
+    um; its bottom pins (VDD, VSS, EN) on Metal2 to Metal4, as they run down across the rails."""
+    if bias_module is None:
+        from layout import pohreu_bias as bias_module
+    nl = netlist.core()
+    top = ly.create_cell("pohreu_core")
+
+    def B(metal, x1, y1, x2, y2):
+        P.box(top, ly, metal, x1, y1, x2, y2)
+
+    def W(metal, points, width=0.6):
+        wire(top, ly, metal, points, width)
+
+    def mos(name, **kw):
+        i = nl[name]
+        ng = int(i.params.get("ng", 1))
+        return Device(name.split(".")[-1], um(i.params["w"]) / ng, um(i.params["l"]), ng, **kw)
+
+    def dummy(like):
+        return Device("dummy", like.wf, like.l, 1, dummy=True)
+
+    # ---- M1's row: gate bar below, source on the inner bus, drain (TANK) on the outer one ------
+    m1 = mos("XM1", exits={"g": "left", "s": "left"})
+    m1r = mos("XBIAS.XM1R", exits={"g": "right", "s": "right", "d": "right"}, to_ring=("s",))
+    r1 = place_row(top, *row(ly, "pohreu_m1_row", [dummy(m1), m1, m1r, dummy(m1)], outer="d"),
+                   db.DCplxTrans(66.0, TOP - 34.0))
+    ring1 = r1[("ring", "box")]
+    cin = mim(top, ly, nl["XCIN"], 1.2, TOP - 50.0)
+    cm = mim(top, ly, nl["XCM"], 46.0, TOP - 37.5)
+    cc = mim(top, ly, nl["XCC"], ring1.right + 8.0, TOP - 60.0)
+
+    # ---- M2's row turned upright: gate bar left (to CC), drain inner, source outer (TAP, to CB1);
+    # M2R and MD at the top end, M2's gate and drain leave at the bottom end
+    m2r = mos("XBIAS.XM2R", exits={"g": "left", "d": "left", "s": "left"}, join_gate=True)
+    md = mos("XBIAS.XMD", diode=True, exits={"s": ("left", "Metal4")})
+    m2 = mos("XM2", exits={"g": "right", "d": "right"})
+    row2 = row(ly, "pohreu_m2_row", [dummy(m2), m2r, md, m2, dummy(m2)], outer="s", outer_h=1.5)
+    r2 = place_row(top, *row2, db.DCplxTrans(1.0, 270, False, cc["mim"].right + 5.0, TOP - 29.0))
+    ring2 = r2[("ring", "box")]
+    cb = [mim(top, ly, nl["XCB1"], ring2.right + 7.2, TOP - 61.4)]
+    cb.append(mim(top, ly, nl["XCB2"], cb[0]["mim"].right + 3.2, TOP - 61.4))
+    ct = mim(top, ly, nl["XCT"], 78.0, TOP - 4.0 - um(nl["XCT"].params["l"]))
+    cout = mim(top, ly, nl["XCOUT"], WIDTH - 0.6 - um(nl["XCOUT"].params["w"]), TOP - 150.0)
+    cdec = [mim(top, ly, nl["XCDEC1"], 158.6, 12.0), mim(top, ly, nl["XCDEC2"], 242.4, 12.0)]
+
+    # ---- the bias block, bottom left above the rails -------------------------------------------
+    bias, pins = bias_module.draw(ly)
+    bb = bias.dbbox()
+    if bb.width() > BIAS_MAX[0] + 1e-6 or bb.height() > BIAS_MAX[1] + 1e-6:
+        raise ValueError(f"the bias block is {bb.width():.1f} x {bb.height():.1f} um, "
+                         f"over {BIAS_MAX}")
+    tb = db.DCplxTrans(BIAS_ORIGIN[0] - bb.left, BIAS_ORIGIN[1] - bb.bottom)
+    top.insert(db.DCellInstArray(bias.cell_index(), tb))
+    pin = {net: (metal, tb * box) for net, (metal, box) in pins.items()}
+
+    # ---- IN on CIN's bottom plate; G1: the top plates of CIN and CM, M1's gate bar, RB1 --------
+    P.port(top, ly, "Metal5", 0.0, TOP - 40.0, 2.0, TOP - 20.0, "IN")
+    g1 = r1[("XM1", "g")]
+    gy = g1.center().y
+    B("Metal2", 62.0, g1.bottom, g1.left + 1.0, g1.top)
+    stack(top, ly, 63.0, gy, "Metal2", "TopMetal1")
+    B("TopMetal1", cm["mim"].right - 1.0, gy - 0.95, 63.9, gy + 0.95)
+    cmy = cm["mim"].center().y
+    B("TopMetal1", cin["mim"].right - 1.0, cmy - 2.0, cm["mim"].left + 1.0, cmy + 2.0)
+    rb1 = resistor(top, ly, "rhigh", nl["XRB1"], (70.25, TOP - 38.7), pad=1)
+    stack(top, ly, 70.25, TOP - 38.7, "Metal1", "Metal2", 1, 1)
+    B("Metal2", 70.1, TOP - 38.7, 70.4, gy)
+
+    # ---- SRC: M1's source bus to CM's bottom plate and the port, through this one via stack ----
+    src = r1[("XM1", "s")]
+    sy = src.center().y
+    B("Metal2", 61.5, src.bottom, src.left + 1.0, src.top)
+    B("Metal5", cm["m5"].right - 0.5, sy - 0.8, 63.0, sy + 0.8)
+    stack(top, ly, 62.2, sy, "Metal2", "Metal5", 2, 2)
+    B("Metal5", cm["m5"].left, TOP - 60.0, cm["m5"].left + 6.6, cm["m5"].bottom)
+    P.port(top, ly, "Metal5", 0.0, TOP - 60.0, cm["m5"].left + 6.6, TOP - 53.0, "SRC")
+
+    # ---- TANK: M1's drain bus up to TopMetal2; the port, CC's bottom plate, CT's top plate, RT --
+    tank = r1[("XM1", "d")]
+    ty = tank.center().y
+    for k in range(int((tank.width() - 2.0) // 4.0) + 1):  # 4 um apart: their TopMetal1 (TM1.b)
+        stack(top, ly, tank.left + 1.0 + 4.0 * k, ty, "Metal3", "TopMetal2")
+    B("TopMetal2", tank.left, ty - 1.0, cc["mim"].left + 4.0, ty + 1.0)
+    P.port(top, ly, "TopMetal2", 71.0, ty - 1.0, 75.0, TOP, "TANK")
+    B("Metal5", cc["mim"].left, cc["m5"].top - 0.1, cc["mim"].left + 4.0, ty + 1.0)
+    stack(top, ly, cc["mim"].left + 2.0, ty, "Metal5", "TopMetal2")
+    cty = ct["mim"].center().y
+    B("TopMetal2", 71.0, cty - 1.5, ct["mim"].right - 1.0, cty + 1.5)
+    tv2(top, ly, ct["mim"].enlarged(-0.5, -0.5))
+    rt_y = ct["m5"].bottom - 3.5
+    rt_tap, rt_tank = resistor(top, ly, "rppd", nl["XRT"], (80.0, rt_y), rot=90, pad=1)
+    for p in (rt_tap, rt_tank):
+        stack(top, ly, p.center().x, rt_y, "Metal1", "TopMetal2")
+    B("TopMetal2", 73.0, rt_y - 1.0, rt_tank.center().x + 1.0, rt_y + 1.0)
+
+    # ---- TAP: M2's source bus to CB1's top plate (CB2's beside it); the port; CT's bottom plate,
+    # RT's other end
+    tap = r2[("XM2", "s")]
+    ys = [tap.bottom + 1.0 + 3.0 * k for k in range(int((tap.height() - 2.0) // 3.0) + 1)]
+    for y in ys:
+        stack(top, ly, tap.center().x, y, "Metal3", "TopMetal1")
+    B("TopMetal1", tap.center().x - 0.95, ys[0] - 0.95, cb[0]["mim"].left + 1.0, ys[-1] + 0.95)
+    B("TopMetal1", cb[0]["mim"].right - 1.0, TOP - 45.0, cb[1]["mim"].left + 1.0, TOP - 25.0)
+    xt = cb[0]["mim"].left + 8.0
+    tv2(top, ly, db.DBox(xt, TOP - 38.0, xt + 4.0, cb[0]["mim"].top - 1.0))
+    P.port(top, ly, "TopMetal2", xt, TOP - 38.0, xt + 4.0, TOP, "TAP")
+    B("Metal5", ct["m5"].right - 0.5, cty - 2.5, cb[0]["m5"].left - 1.4, cty + 2.5)
+    stack(top, ly, cb[0]["m5"].left - 2.4, cty, "Metal5", "TopMetal2")
+    B("TopMetal2", cb[0]["m5"].left - 3.4, cty - 1.0, xt + 4.0, cty + 1.0)
+    B("TopMetal2", rt_tap.center().x - 1.0, rt_y - 1.0, xt + 4.0, rt_y + 1.0)
+
+    # ---- G2: CC's top plate to M2's gate bar; RB2 below the bar ---------------------------------
+    g2 = r2[("XM2", "g")]
+    gx = g2.center().x
+    gy2 = cc["mim"].center().y
+    for y in (gy2 - 3.0, gy2, gy2 + 3.0):
+        stack(top, ly, gx, y, "Metal2", "TopMetal1")
+    B("TopMetal1", cc["mim"].right - 1.0, gy2 - 3.95, gx + 0.95, gy2 + 3.95)
+    rb2_vb2, rb2_g2 = resistor(top, ly, "rhigh", nl["XRB2"], (gx, g2.bottom - 0.8), pad=1)
+    stack(top, ly, gx, rb2_g2.center().y, "Metal1", "Metal2", 1, 1)
+    B("Metal2", gx - 0.15, rb2_g2.center().y, gx + 0.15, g2.bottom + 0.1)
+
+    # ---- D2: M2's drain to COUT's top plate and RM; VDD at RM's other end; RFOUT --------------
+    d2 = r2[("XM2", "d")]
+    dx, dy = d2.center().x, TOP - 67.0
+    B("Metal2", d2.left, dy - 0.5, d2.right, d2.bottom + 0.1)
+    stack(top, ly, dx, dy, "Metal2", "TopMetal2")
+    B("TopMetal2", dx - 1.0, dy - 2.0, cout["mim"].left + 16.0, dy + 2.0)
+    xo, yo = cout["mim"].left, cout["mim"].top
+    B("TopMetal2", xo + 8.0, yo - 20.0, xo + 36.0, dy + 2.0)
+    tv2(top, ly, db.DBox(xo + 9.0, yo - 19.0, xo + 35.0, yo - 1.0))
+    rm_vdd, rm_d2 = resistor(top, ly, "rppd", nl["XRM"], (200.0, dy - 7.0), pad=1)
+    stack(top, ly, 200.0, rm_d2.center().y, "Metal1", "Metal2", 4, 1)
+    B("Metal2", 199.6, rm_d2.center().y, 200.4, dy)
+    stack(top, ly, 200.0, dy, "Metal2", "TopMetal2")
+    stack(top, ly, 200.0, rm_vdd.center().y, "Metal1", "Metal3", 4, 1)
+    B("Metal3", 199.6, dy - 14.0, 200.4, rm_vdd.center().y)
+    stack(top, ly, 200.0, dy - 14.0, "Metal3", "TopMetal2")
+    y = cout["mim"].center().y
+    P.port(top, ly, "Metal5", WIDTH - 2.0, y - 15.0, WIDTH, y + 15.0, "RFOUT")
+
+    # ---- VDD, VSS, EN: the bias block's bottom pins down to the rails and the bottom edge -------
+    for net, y in (("VSS", 3.0), ("VDD", 9.0), ("EN", 0.0)):
+        metal, pb = pin[net]
+        x, x0 = pb.center().x, max(0.0, pb.center().x - 1.5)
+        B(metal, pb.left, max(0.0, y - 0.5), pb.right, pb.top)
+        if net == "VSS":
+            join(top, ly, x, y, metal, "Metal5")
+            B("Metal5", x0, RAIL_VSS[0], WIDTH, RAIL_VSS[1])
+            P.port(top, ly, "Metal5", x0, RAIL_VSS[0], x + 1.5, RAIL_VSS[1], "VSS")
+        elif net == "VDD":
+            join(top, ly, x, y, metal, "TopMetal2")
+            B("TopMetal2", x0, RAIL_VDD[0], 203.0, RAIL_VDD[1])
+            P.port(top, ly, "TopMetal2", x0, 0.0, x + 1.5, RAIL_VDD[1], "VDD")
+        else:
+            P.port(top, ly, metal, pb.left, 0.0, pb.right, 1.0, "EN")
+    # VDD over CDEC1 and CDEC2 (TopVia2 onto their top plates) and up to RM
+    B("TopMetal2", 160.0, 25.0, 298.0, 45.0)
+    for c in cdec:
+        tv2(top, ly, db.DBox(c["mim"].left + 2.0, 26.0, c["mim"].right - 2.0, 44.0))
+    B("TopMetal2", 197.0, RAIL_VDD[0], 203.0, dy - 13.0)
+    # VSS: CDEC's bottom plates on the rail, a trunk up to CB's, M2's ring to CB1's, M1's ring
+    for c in cdec:
+        B("Metal5", c["m5"].left + 2.0, RAIL_VSS[1] - 0.1, c["m5"].right - 2.0,
+          c["m5"].bottom + 0.1)
+    B("Metal5", 216.0, cdec[0]["m5"].top - 1.0, 222.0, cb[1]["m5"].bottom + 1.0)
+    B("Metal5", cb[0]["m5"].right - 1.0, TOP - 55.0, cb[1]["m5"].left + 1.0, TOP - 10.0)
+    x_bl, x_br, y_b = ring2.left + 0.4, ring2.right - 0.4, ring2.bottom + 0.4
+    for x in (x_bl, x_br):
+        stack(top, ly, x, y_b, "Metal1", "Metal5")
+    B("Metal5", x_br - 0.5, y_b - 0.5, cb[0]["m5"].left + 1.0, y_b + 0.5)
+    B("Metal5", 74.0, TOP - 66.0, x_bl + 0.35, TOP - 64.0)
+    B("Metal5", x_bl - 0.35, TOP - 66.0, x_bl + 0.35, y_b + 0.3)
+    r1_bottom = r1[("ring", "bottom")]
+    B("Metal5", 74.0, TOP - 66.0, 76.0, r1_bottom.top)
+    stack(top, ly, 75.0, r1_bottom.center().y, "Metal1", "Metal5")
+
+    # ---- VB1, VB2, TR from the bias block's top pins; TAPR between M1R and M2R ----------------
+    # Metal3 runs across and Metal4 up: VB1 in a corridor between M1's ring and CC, TR and VB2
+    # in one between M2's ring and CB1
+    cor = {"VB1": ring1.right + 2.5, "TR": ring2.right + 1.7, "VB2": ring2.right + 3.7}
+    y_top = BIAS_ORIGIN[1] + bb.height()
+    track = {"VB1": y_top + 3.0, "VB2": y_top + 4.6, "TR": y_top + 6.2}
+    end = {"VB1": rb1[0].center().y, "TR": TOP - 26.0, "VB2": TOP - 24.5}
+    for net in ("VB1", "VB2", "TR"):
+        metal, pb = pin[net]
+        x = pb.center().x
+        B(metal, pb.left, pb.bottom, pb.right, pb.top + 1.5)
+        join(top, ly, x, pb.top + 1.0, metal, "Metal4")
+        W("Metal4", [(x, pb.top + 1.0), (x, track[net])])
+        stack(top, ly, x, track[net], "Metal3", "Metal4")
+        W("Metal3", [(x, track[net]), (cor[net], track[net])])
+        stack(top, ly, cor[net], track[net], "Metal3", "Metal4")
+        W("Metal4", [(cor[net], track[net]), (cor[net], end[net])])
+    vb2_m2r, vb1_m2r, tapr_m2r = (r2[("XM2R", k)] for k in "gds")
+    vb1_m1r, tapr_m1r, tr_md = r1[("XM1R", "g")], r1[("XM1R", "d")], r2[("XMD", "s")]
+    # VB1: RB1's lower pad, M1R's gate, and over to M2R's drain on Metal2
+    x, y = rb1[0].center().x, end["VB1"]
+    stack(top, ly, x, y, "Metal1", "Metal2", 1, 1)
+    W("Metal2", [(x, y), (cor["VB1"], y)], 0.3)
+    stack(top, ly, cor["VB1"], y, "Metal2", "Metal4")
+    B("Metal2", vb1_m1r.left, vb1_m1r.bottom, cor["VB1"], vb1_m1r.top)
+    W("Metal2", [(cor["VB1"], y), (cor["VB1"], TOP - 21.0), (vb1_m2r.center().x, TOP - 21.0),
+                 (vb1_m2r.center().x, vb1_m2r.top - 0.3)], 0.3)
+    # TAPR: M1R's drain to M2R's source on Metal3
+    x = cor["VB1"] + 2.0
+    B("Metal3", tapr_m1r.left, tapr_m1r.bottom, x + 0.3, tapr_m1r.top)
+    W("Metal3", [(x, tapr_m1r.center().y), (x, TOP - 23.0), (tapr_m2r.center().x, TOP - 23.0),
+                 (tapr_m2r.center().x, tapr_m2r.top - 0.3)])
+    # TR: MD's source (Metal4) to its corridor
+    x = tr_md.center().x
+    W("Metal4", [(x, tr_md.top - 0.3), (x, end["TR"]), (cor["TR"], end["TR"])])
+    # VB2: the gate bars of M2R and MD over Metal5 to its corridor; RB2's lower pad
+    B("Metal2", vb2_m2r.left, vb2_m2r.bottom, vb2_m2r.right, end["VB2"] + 0.35)
+    stack(top, ly, vb2_m2r.center().x, end["VB2"], "Metal2", "Metal5")
+    W("Metal5", [(vb2_m2r.center().x, end["VB2"]), (cor["VB2"], end["VB2"])])
+    stack(top, ly, cor["VB2"], end["VB2"], "Metal4", "Metal5")
+    x, y = rb2_vb2.center().x, rb2_vb2.center().y
+    stack(top, ly, x, y, "Metal1", "Metal3")
+    W("Metal3", [(x, y), (cor["VB2"], y)])
+    stack(top, ly, cor["VB2"], y, "Metal3", "Metal4")
+    return top
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m layout.pohreu_core OUT.gds")
+        return 2
+    P.kit_env()
+    ly = P.new_layout()
+    top = draw(ly)
+    out = pathlib.Path(argv[0])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    b = top.dbbox()
+    print(f"pohreu_core: {b.width():.1f} x {b.height():.1f} um -> {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
