@@ -39,7 +39,7 @@ mismatch-ff-hot: $(GDS)
 	signoff sim $(CONFIG) sparam --corner ff_hot --samples 20 -j $(JOBS) --out build/mismatch-ff-hot
 	$(PYTHON) -m pohreu.table build/mismatch-ff-hot s21_mismatch
 
-crossings:
+crossings: $(GDS)
 	signoff sim signoff/crossings.toml sparam noise supply --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 	$(PYTHON) -m pohreu.table build/crossings
 

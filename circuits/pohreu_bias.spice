@@ -11,21 +11,21 @@
 *    The beta multiplier alone gives a nearly PTAT current (x0.76 at -40 C, x1.43 at 125 C) and
 *    0.62 of it at ss_cold; M1 at its density needs x0.93 and x1.23 for constant gm. The first cut
 *    summed the two at 62 % PTAT by current; hot and fast (ff_hot: low VT, so a small VGS/R
-*    current, and a high rppd) it lost 17 % of gm1 and S21 fell to 7.85 dB. Now 82 % PTAT: gm1
-*    from 11.1 mS (ss_cold, 0.69 mA) to 13.2 mS (ff_cold), 12.6 mS at tt.
+*    current, and a high rppd) it lost 17 % of gm1 and S21 fell to 7.85 dB. Now 74 % PTAT, with
+*    the stack 0.81 mA at ss_cold (the cold corners' compression) and 1.06 mA at tt.
 * 3. VB1: a 1/8 replica of the stack. M1R under M2R, each at its stack device's finger, L and
-*    current density, fed with 31 units of PA and 13 of PC (122 uA) into M2R's drain, which is
+*    current density, fed with 31 units of PA and 22 of PC (137 uA) into M2R's drain, which is
 *    M1R's gate (VB1): M1R then carries the feed with its drain at the replica's TAP, within
 *    40 mV of the stack's TAP (M1's rds makes that matter: about 1 %/10 mV).
 *    This works because TAP is low (about 0.3 V): VB1 - TAP leaves M2R above its Vdsat.
-*    Stack 0.96 mA at tt.
 * 4. VB2: a diode MD at M2's density on an rppd resistor fed with one unit of each rail, so
 *    VB2 = I*R + VGS2 and TAP = I*R + 30 mV (MD's narrow-finger offset): 0.29 V at ss_cold
 *    (M1 needs Vdsat + 0.1 = 0.24 V; VB2 then sits 0.21 V under VDD), 0.37 V at ss_hot.
 * 5. Start-up, in DC: while either rail carries no current, S is high and injects current into
 *    both loops, so no zero-current state (of either loop) is a DC solution; running, S is at VSS.
 * 6. Enable: an inverter makes ENB; EN gates the rails, the start-up and the gate pull-downs.
-* Bias current 140 uA at tt (budget 150 uA); leakage with EN low 40 nA at tt, 1.1 uA at ff_hot.
+* Bias current 152 uA at tt (budget 150 uA: the feed is 1/8 of a stack raised for ss_cold, see
+* doc/design-notes.md); leakage with EN low 40 nA at tt, 1.2 uA at ff_hot.
 * Stack current spread (kit mismatch, 20 seeds): 5 to 6 %, M1R's 3 mV sigma VT in the main.
 *
 * If M1 or M2 changes size, M1R, M2R (1/8 of M1, M2) and MD (1/192 of M2) follow it.
@@ -102,7 +102,7 @@ XMKC PC S KC VSS sg13_lv_nmos w=0.5u l=0.5u
 XMKC2 KC EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * --- 3. VB1: replica of the stack, 1/8 --------------------------------------------------------
-* Feed: 31 units of rail A (100 uA at tt, the PTAT part) and 13 of rail C (22 uA, the CTAT part).
+* Feed: 31 units of rail A (100 uA at tt, the PTAT part) and 22 of rail C (37 uA, the CTAT part).
 XMRA VB1 PA VDD VDD sg13_lv_pmos w=248u l=1u ng=31
 XMRC VB1 PC VDD VDD sg13_lv_pmos w=176u l=1u ng=22
 * M2R: 1/8 of M2 (6 fingers of 4 um), gate at VB2, body at VSS like M2: its source holds M1R's

@@ -8,17 +8,18 @@ DC current of about 1 mA: an inductively degenerated input stage with a gate-sou
 published 0.18 um, 1 V design (Journal of Integrated Circuits and Systems, 2013, vol. 8 no. 1,
 pp. 32-42, sections III and IV) into SG13G2. There is no logic and no trim.
 
-Status: the whole LNA works in transistors at every corner on the schematic (issue 2). The drawn
-and extracted core, the Verilog-A model and the datasheet are not built yet; `signoff/pending`
-lists them. Only **SIGNOFF PASS** is signed off, and the project is not there yet: its sign-off
-run ends SIGNOFF OPEN.
+Status: the whole LNA meets every locked transistor row at the five locked corners on its drawn
+and extracted core (the core's DRC, LVS and capacitance extraction pass). The Verilog-A model
+(which the rows ip1db and model_s21 judge) and the datasheet are not built yet; `signoff/pending`
+lists them. Only **SIGNOFF PASS** is signed off, and the project is not there yet: the LNA's
+sign-off run ends SIGNOFF OPEN; the drawn core's own run ends SIGNOFF PASS.
 
 ## Block diagram
 
 ```
           Lg (lumped)         pohreu_core (drawn)                                  VDD
  RFIN ---[Lg]--- IN --||-- G1 ---+                                                  |
-                     CIN         |  CM (cap_cmim) G1-SRC                      RM (rppd, 53 ohm)
+                     CIN         |  CM (cap_cmim) G1-SRC                      RM (rppd, 66 ohm)
               VB1 --[RB1 rhigh]--+                                                  |
                                 M1 (CS, 96/0.13 um, drain = TANK)    G2 --- M2 (CS, 192/0.13 um)
                                  | SRC                               |        |  drain D2 --||-- RFOUT
@@ -34,93 +35,104 @@ run ends SIGNOFF OPEN.
 
 | block | file | ports |
 |---|---|---|
-| `pohreu` | `circuits/pohreu.spice` | RFIN RFOUT VDD VSS EN (the core inside Lg 8.85 nH, Ls 2.5 nH, L1 6.8 nH) |
+| `pohreu` | `circuits/pohreu.spice` | RFIN RFOUT VDD VSS EN (the core inside Lg 8.0 nH, Ls 2.6 nH, L1 8.2 nH, and the wire loads of the nets that leave it) |
 | `ind_q10` | `circuits/ind_q10.spice` | A B, param l (ideal L and R = 2 pi 2.45 GHz l / 10: Q 10) |
-| `pohreu_core` | `circuits/pohreu_core.spice` | IN SRC TANK TAP RFOUT VDD VSS EN |
-| `pohreu_bias` | `circuits/pohreu_bias.spice` | VDD VSS EN VB1 VB2 |
+| `pohreu_core` | `circuits/pohreu_core.spice` | IN SRC TANK TAP RFOUT VDD VSS EN (drawn: `layout/pohreu_core.py`, 300 x 240 um) |
+| `pohreu_bias` | `circuits/pohreu_bias.spice` | VDD VSS EN VB1 VB2 (drawn: `layout/pohreu_bias.py`, inside the core) |
 
 ## Results
 
-Every locked row of `signoff/pohreu.limits.toml`, at 2.45 GHz with 50 ohm ports. "Typical" is
-from `signoff sim signoff/pohreu.toml sparam noise supply --corner tt` (`make sim`); "worst" and
-its corner are from the sign-off run `signoff run signoff/pohreu.toml` (as `.ci/run` calls it),
-both on the commit that last changed this table (2026-12-23, issue 2). All figures are on the
-schematic: the rows say "extracted", and the core is not drawn yet (`signoff/pending`: layout).
+Every locked row of `signoff/pohreu.limits.toml`, at 2.45 GHz with 50 ohm ports, from the
+sign-off run `signoff run signoff/pohreu.toml` (as `.ci/run` calls it) on the commit that last
+changed this table (2026-12-24). Every figure marked **extracted** is on the drawn core
+(`build/gds/pohreu_core.gds`, capacitance-only extraction by signoff) inside the lumped
+inductors and their wire loads; **schematic** marks the `--schematic` run of the same benches.
 
-| row | limit | typical (tt) | worst | worst at | status |
-|---|---|---|---|---|---|
-| s21_low, s21_high: S21 | 8 to 14 dB | 9.76 dB | 9.22 / 9.98 dB | ss_hot / ss_cold | met on the schematic |
-| s21_spread_db (goal) | at most 4 dB | | 0.75 dB | over corners | met on the schematic |
-| s21_mismatch: S21, 20 fixed seeds | 8 to 14 dB | 9.76 dB (sigma 0.37 dB) | 8.85 dB | tt sample 12 | met on the schematic |
-| nf: noise figure | at most 5 dB | 2.81 dB | 3.61 dB | ss_hot | met on the schematic |
-| s11_band: S11, 2.40 to 2.4835 GHz | at most -8 dB | -19.73 dB | -12.59 dB | ss_cold | met on the schematic |
-| k_min: Rollett K, 0.1 to 20 GHz | at least 1 | 10.2 | 10.0 | ss_cold | met on the schematic |
-| delta_max: abs(delta), 0.1 to 20 GHz | at most 1 | 0.880 | 0.901 | ff_cold | met on the schematic |
-| power: supply power | at most 2.6 mW (tt) | 1.41 mW | 1.41 mW | tt | met on the schematic |
-| bias_start: stack current after a supply ramp | at least 0.3 mA | 1.03 mA | 0.84 mA | ss_cold | met on the schematic |
-| ip1db: input P1dB from the model | at least -40 dBm | | | | open: the model is issue 3 (transistors: see below) |
-| model_s21: model against transistors | at most 0.7 dB | | | | open: the model is issue 3 |
-| nf_typ (stretch): NF at tt | at most 3.5 dB | 2.81 dB | | tt | met on the schematic |
-| s11_typ (stretch): S11 at tt | at most -12 dB | -34.58 dB | | tt | met on the schematic |
-
-Each corner of the same sign-off run; the last row is from the compression bench instead
-(`make compression`, a signoff sim at each corner), which has no locked row, so the sign-off
-run does not run it:
-
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| S21 (dB) | 9.76 | 9.22 | 9.98 | 9.85 |
-| NF (dB) | 2.81 | 3.61 | 2.34 | 2.29 |
-| S11, worst in band (dB) | -19.73 | -15.21 | -12.59 | -14.33 |
-| Rollett K, least | 10.2 | 10.9 | 10.0 | 10.4 |
-| abs(delta), greatest | 0.880 | 0.857 | 0.853 | 0.901 |
-| stack current after the ramp, lesser case (mA) | 1.026 | 1.057 | 0.842 | 1.036 |
-| input P1dB of the transistors, transient (dBm) | -29.48 | -28.56 | -30.65 | -29.51 |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| s21_low, s21_high: S21 (dB), extracted | 8 to 14 | 10.91 | 10.56 | 10.62 | 10.98 | 9.92 | met |
+| S21 (dB), schematic | (9 to 13 aimed) | 11.32 | 11.05 | 11.27 | 11.33 | 9.88 | |
+| s21_spread_db (goal), extracted | at most 4 dB | | | | | | 1.06 dB, met |
+| s21_mismatch: S21, 20 fixed seeds at tt, extracted | 8 to 14 dB | 10.20 at worst (sample 3), 10.20 to 11.54, sigma 0.33 | | | | | met |
+| nf: noise figure (dB), extracted | at most 5 | 2.59 | 3.32 | 2.21 | 2.10 | 3.36 | met |
+| s11_band: S11, 2.40 to 2.4835 GHz, worst (dB), extracted | at most -8 | -17.26 | -13.37 | -12.38 | -16.02 | -11.81 | met |
+| k_min: Rollett K, least, 0.1 to 20 GHz, extracted | at least 1 | 6.01 | 5.96 | 5.85 | 6.36 | 5.92 | met |
+| delta_max: abs(delta), greatest, extracted | at most 1 | 0.861 | 0.835 | 0.831 | 0.886 | 0.878 | met |
+| power: supply power (mW), extracted (schematic 1.48 at tt) | at most 2.6 at tt | 1.45 | | | | | met |
+| bias_start: stack current after a supply ramp (mA), extracted | at least 0.3 | 1.059 | 1.141 | 0.813 | 1.041 | 1.083 | met |
+| ip1db: input P1dB from the model | at least -40 dBm | | | | | | open: the model is not built yet |
+| model_s21: model against transistors | at most 0.7 dB | | | | | | open: the model is not built yet |
+| nf_typ (stretch): NF at tt, extracted | at most 3.5 dB | 2.59 | | | | | met |
+| s11_typ (stretch): S11 at tt, extracted | at most -12 dB | -19.62 | | | | | met |
+| s21_core (`signoff/pohreu_core.toml`): S21 (dB), extracted | 8 to 14 | 10.91 | 10.56 | 10.62 | 10.98 | 9.92 | met |
+| input P1dB of the transistors (dBm), transient, extracted (`make compression`; no row) | (-37 aimed) | -29.45 | -28.30 | -30.79 | -29.73 | -28.46 | |
 
 Corners (locked): tt 1.2 V 27 C; ss_hot 1.08 V 125 C (res, cap, hbt wcs); ss_cold 1.08 V -40 C
-(wcs); ff_cold 1.32 V -40 C (bcs). Other figures of the same runs: S12 -37.9 dB and S22
--13.3 dB at tt; S21 peak 2.485 GHz at tt (review R1); supply current 1.17 mA at tt (stack
-1.03 mA, bias 0.15 mA); leakage with EN low 0.04 uA at tt, 0.21 uA at ss_hot.
-The sign-off run also plants the fault of `tests/faults/no_startup.patch` (the start-up
-removed); bias_start then fails, so the fault is caught.
+(wcs); ff_cold 1.32 V -40 C (bcs); ff_hot 1.08 V 125 C (res wcs, cap and hbt bcs). Other figures
+of the same run, extracted: S12 -34.2 dB and S22 -9.35 dB at tt (S22 -9.0 dB at worst, ss_cold:
+no row judges it; `doc/design-notes.md`); S21 peak 2.426 GHz at tt; supply current 1.21 mA at tt
+(stack 1.06 mA, bias 0.15 mA); leakage with EN low 0.04 uA at tt, 1.16 uA at ff_hot. The
+sign-off run also plants `tests/faults/no_startup.patch` (the start-up removed from the circuit
+and the layout, GDS rebuilt): bias_start fails, so the fault is caught. The core's run
+(`signoff run signoff/pohreu_core.toml`) passes DRC (the kit's main and maximal decks), LVS and
+extraction, and plants `tests/faults/m1_source_via.patch` (M1's source via stack left out),
+which LVS catches. Mismatch at ff_hot (`make mismatch-ff-hot`, 20 seeds, extracted): 9.23 dB at
+worst. The 19 crossings of the specification's ranges (`make crossings`, extracted) meet every
+row; their table is in `doc/design-notes.md`.
 
-![S21 and S11 at the four corners](docs/sparam.png)
-![noise figure at the four corners](docs/nf.png)
+![S21 and S11 at the five corners](doc/sparam.png)
+![noise figure at the five corners](doc/nf.png)
+![the drawn core](doc/layout.png)
 
-The plots are drawn by `make plots` from the sign-off run's bench folders (the run above).
+The plots are drawn by `make plots` from the sign-off run's bench folders (the run above) and
+from the GDS.
 
 ## Set-up and the two commands
 
-The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), the
-`signoff` command and Python 3 with the packages of `requirements.txt`
-(`python3 -m pip install -r requirements.txt`; `.ci/run` does it).
+The machine needs ngspice 45, Magic, Netgen and KLayout with its Python module (klayout.db), the
+IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), the `signoff` command and Python 3 with
+the packages of `requirements.txt` (`python3 -m pip install -r requirements.txt`; `.ci/run` does
+it).
 
 ```
-make sim     # the LNA's benches at typical: S-parameters, noise, start-up and power at tt
-make test    # the tests: measurement code known answers, design script worked cases
+make sim     # the LNA's benches at typical (S-parameters, noise, start-up and power at tt), on the
+             # extracted core: builds build/gds/pohreu_core.gds first
+make test    # the tests: measurement code known answers, design script worked cases, the layout
+             # rule script on its drawn cases and on the built core
 ```
 
-Other targets: `make design` (the design script), `make plots` (the two plots above), `make compression` (transient IP1dB at tt,
-ss_cold and ff_cold), `make signoff` (the whole sign-off run, every corner and the 20 mismatch
-samples).
+Other targets: `make gds` (the drawn core), `make design` (the design script), `make plots` (the
+plots above), `make compression` (transient IP1dB of the transistors at the five corners),
+`make mismatch-ff-hot` (20 seeds at ff_hot), `make crossings` (the crossings of the
+specification's ranges), `make signoff` (both sign-off runs). `python3 -m pohreu.netlist_check`
+compares the design script's equations with the circuit's sizes; `python3 -m layout.rules GDS`
+measures the kit's LU.b and wide-line spacing rules on a GDS.
 
 **signoff** is a tool this project needs: the machine's sign-off command (`signoff help`). It
-judges the benches against the locked rows; the project does not wrap or reimplement it. Its last
-line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on
-`signoff/pending`. `.ci/run` installs the Python packages, runs `make test`, then
-`signoff run signoff/pohreu.toml`, prints `signoff/pending` and fails on anything but PASS or
-OPEN.
+judges the layout and the benches against the locked rows; the project does not wrap or
+reimplement it. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
+means every failure is on `signoff/pending`. `.ci/run` installs what the project uses, builds the
+GDS, runs `make test`, then `signoff run signoff/pohreu_core.toml` and
+`signoff run signoff/pohreu.toml`, prints `signoff/pending` and its own wall time, and fails on
+anything but PASS or OPEN from either.
 
 ## Layout of the repository
 
 - `circuits/`: the four blocks, hand-written SPICE, one a file, with the reason for each size
   beside the device.
+- `layout/`: klayout.db scripts that draw the core (`pohreu_core.py`, which places the bias of
+  `pohreu_bias.py`) with the kit's PCells, small drawing helpers (`parts.py`), the rule script
+  (`rules.py`) and the picture (`picture.py`).
 - `benches/`: plain ngspice decks (sparam, noise, supply, compression); each writes raw files,
   and a Python post in `pohreu/post_*.py` computes and prints its figures from them.
 - `pohreu/`: measurement code (`rawfile`, `rf`, `noisefig`, `picks`), the design script
-  (`design`), the kit runner for tests (`spice`).
-- `tests/`: pytest known-answer tests; `tests/faults/` the planted fault.
-- `signoff/`: the configuration `pohreu.toml`, the locked `pohreu.limits.toml` (copied unchanged
-  from the shared lock), and `pending`.
-- `docs/review.md`: the design review's findings R1 to R9 and the run or test that closes each;
-  `docs/design-notes.md`: each design failure met, with its cause and fix.
+  (`design`), the netlist reader and check (`netlist`, `netlist_check`), the kit runner and
+  device runs for tests (`spice`), tables and plots (`table`, `plots`).
+- `tests/`: pytest known-answer tests; `tests/cases/` the rule script's drawn cases;
+  `tests/faults/` the planted faults.
+- `signoff/`: the configurations `pohreu.toml` (every row, extracted core) and `pohreu_core.toml`
+  (the drawn core: DRC, LVS, s21_core), the locked `pohreu.limits.toml` and
+  `pohreu_core.limits.toml` (copied unchanged from the shared lock), `crossings.toml` (a design
+  run, not a sign-off), and `pending`.
+- `doc/design_review.rst`: the design review's findings R1 to R14 and the run or test that
+  covers each; `doc/design-notes.md`: each design failure met, with its cause and fix.

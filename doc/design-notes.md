@@ -155,11 +155,11 @@ The inductors' losses make 48 % of F - 1 at tt: the budget's 1.1 dB for them was
   and IP1dB moved from -29.58 to -29.49 dBm (signoff sim compression at tt, before and after, on
   the netlist before the input retune).
 
-## Corners and mismatch on the schematic (five corners, crossings)
+## Corners and mismatch (five corners, crossings), then the drawn core
 
 Runs here are `signoff sim signoff/pohreu.toml sparam noise supply --samples 0` at the five
-locked corners, on the schematic with the wire loads and the MIM bottom-plate loads, unless
-named otherwise.
+locked corners. Until the core was drawn they ran on the schematic with the wire loads and the
+MIM bottom-plate loads (below); since then, on the extracted core, as the sign-off run does.
 
 ### Gain low at ff_hot (review R10)
 - Seen: ff, 1.08 V, 125 C, res wcs, cap bcs gave S21 7.85 dB (the first circuit, centred at
@@ -174,37 +174,61 @@ named otherwise.
 - Tank and output re-centred: L1 6.8 -> 9 nH with CT 0.26 -> 0.11 pF (same resonance, more Req),
   RT 1.15 -> 1.6 kohm, RM 53 -> 66 ohm (RM of 72 ohm left S22 at -9.3 dB), Ls 2.5 -> 2.6 nH:
   S21 11.58 (tt), 10.91 (ss_hot), 11.61 (ss_cold), 11.84 (ff_cold), 10.07 dB (ff_hot).
-- Fix in the bias: the replica's feed from 25 units of rail A and 29 of rail C (62 % PTAT) to
-  31 and 13 (82 % PTAT), which also trims the stack to 0.96 mA at tt (1.32 mW): gm1 11.8 mS at
-  ff_hot, 11.1 mS at ss_cold (0.69 mA), 12.6 mS at tt. A 34 + 14 feed gave 11.84 dB at tt and
-  11.29 at ff_hot for 1.44 mW; 31 + 13 was kept for the power.
+- Fix in the bias: more of the replica's feed from the PTAT rail. 34 + 14 units (rail A + rail
+  C) gave 11.84 dB at tt and 11.29 dB at ff_hot for 1.44 mW; 31 + 13 gave 11.33 and 10.75 dB for
+  1.32 mW, but only 0.69 mA at ss_cold, under the architecture's 0.8 mA for the cold corners'
+  compression. Kept: 31 + 22 (74 % PTAT), 0.81 mA at ss_cold, 1.06 mA and 1.45 mW at tt, within
+  the 1.6 mW that the budget allows for the cold corners' compression. The bias then draws
+  0.152 mA at tt, 2 uA over its 0.15 mA budget: its feed is 1/8 of the larger stack.
 
 | S21 (dB) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| first circuit (README's sign-off run; ff_hot from the crossing run that found it) | 9.76 | 9.22 | 9.98 | 9.85 | 7.85 |
-| tank, output, Ls re-centred, plate loads | 11.58 | 10.91 | 11.61 | 11.84 | 10.07 |
-| and Lg 8.45 nH, feed 31 + 13 (kept) | 11.33 | 11.19 | 10.56 | 11.30 | 10.75 |
+| first circuit, schematic (README's sign-off run then; ff_hot from the crossing run that found it) | 9.76 | 9.22 | 9.98 | 9.85 | 7.85 |
+| tank, output, Ls re-centred, with plate loads, schematic | 11.58 | 10.91 | 11.61 | 11.84 | 10.07 |
+| and Lg 8.45 nH, feed 31 + 13, schematic | 11.33 | 11.19 | 10.56 | 11.30 | 10.75 |
+| the same, extracted core (feed 31 + 21) | 10.77 | 10.32 | 10.20 | 10.95 | 10.14 |
+| Lg 8.0 nH, L1 8.2 nH, feed 31 + 22, extracted (kept) | 10.91 | 10.56 | 10.62 | 10.98 | 9.92 |
+| the same, schematic (`--schematic`: no wiring or plate loads of the core) | 11.32 | 11.05 | 11.27 | 11.33 | 9.88 |
+
+On the schematic, now without the core's plate loads, the inductors tuned for the extracted core
+put the band's S11 at ff_hot at -7.43 dB (-11.37 dB at tt, -9.68 dB at ff_cold): the schematic
+alone is no longer the netlist that the rows judge, and it misses the band's S11 there. Every
+figure in the README is from the extracted core.
 
 ### The band's S11 at ss_cold with the MIMs' bottom plates (review R13)
 - Seen: with the bottom-plate loads in the schematic (CIN's 16.4 fF on IN, CM's 3.3 fF on SRC)
   and Lg 8.85 nH, the band's S11 was -9.79 dB at ss_cold (cap wcs) against -13.4 dB at ff_hot.
 - Cause: the input loop resonates low when the MIMs are high; the plates add to it.
 - Fix: CIN turned so that its bottom plate is on IN (the pad side), not G1; Lg 8.85 -> 8.45 nH:
-  -11.55 dB at ss_cold, -12.05 dB at ff_hot, -16.6 dB at tt.
+  -11.55 dB at ss_cold, -12.05 dB at ff_hot on the schematic. Extracted, with Lg 8.45 nH: -9.33 dB
+  at ss_cold (G1 carries 21 fF of wiring, IN 19 fF); Lg 8.0 nH: -12.38 dB at ss_cold, -11.81 dB
+  at ff_hot (kept).
 
-### The kept circuit, five corners (signoff sim sparam noise supply, and compression, on the commit "Re-centred over the five corners")
+### The drawn core (layout/pohreu_core.py, layout/pohreu_bias.py; signoff run of
+### signoff/pohreu_core.toml: DRC, LVS, extraction)
+- pSD.b between PMOS units 0.42 um apart, and pSD.b, EXTB.b, EXTB.c and Sal.b between rppd
+  segments 0.6 um apart: each PCell draws its own implant and block layers. Fix: one pSD box over
+  each PMOS row, one pSD, EXTBlock and SalBlock box over each resistor chain; the chain's segment
+  count chosen so that the segments divide the length exactly on the 10 nm grid (a last segment
+  10 nm longer left notches).
+- M2.d (least Metal2 area): 1 x 2 via stacks on the tie strips and resistor pads left 0.14 um2
+  of Metal2 (limit 0.144). Fix: 1 x 3 and 2 x 2 stacks, landing pads at least 0.75 um long.
+- The ring around M1 and M2 was four bars joined only through the substrate: signoff's LVS said
+  the net reached the rest of itself only through the substrate. Fix: Metal1 across the corners.
+- First floorplan, M2 over CB at the bottom right: G2 carried 47 fF (34 fF to VSS) on a 200 um
+  route, and full-length finger straps put 28.8 fF between SRC and TANK. Fix: M2 turned upright
+  between CC and CB1, each finger contacted only at its bus end: G2 22.8 fF, SRC-TANK 14.7 fF;
+  the core went from 300 x 300 to 300 x 240 um.
+- Extracted, the S21 peak fell from 2.45 to 2.32 GHz and S21 lost 1.1 dB at tt (with Lg 8.45 nH,
+  L1 9 nH). Cause: the wiring (TANK 39 fF, of it 15 fF to SRC; TAP 82 fF; D2 65 fF; G1 21 fF)
+  and Magic's devices a finger each (the wiring alone, put on the schematic's devices, gave
+  10.91 dB and a 2.39 GHz peak). Fix: the lumped inductors, which are not drawn: L1 9 -> 8.2 nH,
+  Lg 8.45 -> 8.0 nH (peak 2.43 GHz at tt).
+- Not fixed: S22 is -9.0 to -9.6 dB extracted (-10.3 dB on the schematic): D2's 65 fF, half of it
+  to TAP through M2's own finger straps. No row judges S22; a smaller RM would buy it back at
+  about 0.4 dB of S21.
 
-| row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| S21 (dB) | 11.33 | 11.19 | 10.56 | 11.30 | 10.75 |
-| NF (dB) | 2.63 | 3.33 | 2.32 | 2.14 | 3.32 |
-| S11 in band, worst (dB) | -16.61 | -13.19 | -11.55 | -16.56 | -12.05 |
-| K, least | 6.49 | 6.38 | 6.64 | 6.93 | 6.03 |
-| stack current (mA) | 0.963 | 1.072 | 0.691 | 0.929 | 1.055 |
-| supply power (mW) | 1.32 | 1.32 | 0.86 | 1.41 | 1.30 |
-| IP1dB, transistors (dBm; `make compression`) | -30.79 | -29.58 | -32.22 | -31.11 | -29.56 |
-
-### Crossings (`make crossings`: signoff/crossings.toml, sparam, noise and supply, schematic)
+### Crossings (`make crossings`: signoff/crossings.toml, sparam, noise and supply, extracted core)
 Every crossing of the architecture's Corners section was run once; each meets every locked row
 (S21 8 to 14 dB, NF 5 dB, band S11 -8 dB, K above 1, |delta| below 1, stack current after the
 ramp 0.3 mA; the power row is the typical corner's, shown here for reference). Names: rb/rw and
@@ -212,28 +236,31 @@ cb/cw are the resistors and MIMs at bcs or wcs; sf and fs with typical passives.
 
 | where | s21_low | nf | s11_band | k_min | delta_max | power | bias_start |
 |---|---|---|---|---|---|---|---|
-| ss_hot_rb_cb | 11.95 | 3.151 | -13.74 | 6.771 | 0.8891 | 1.72 | 1.389 |
-| ss_hot_rb_cw | 11.88 | 3.198 | -13.53 | 7.055 | 0.8496 | 1.72 | 1.389 |
-| ss_hot_rw_cb | 11.21 | 3.283 | -11.5 | 6.025 | 0.8777 | 1.325 | 1.072 |
-| ss_cold_rb_cb | 11.4 | 2.147 | -15.61 | 7.045 | 0.886 | 1.093 | 0.8799 |
-| ss_cold_rb_cw | 11.21 | 2.204 | -11.9 | 7.42 | 0.8446 | 1.093 | 0.8799 |
-| ss_cold_rw_cb | 10.71 | 2.256 | -12.79 | 6.203 | 0.8743 | 0.8571 | 0.6913 |
-| ff_cold_rw_cw | 10.5 | 2.321 | -10.75 | 6.455 | 0.8288 | 1.1 | 0.7283 |
-| ff_cold_rb_cw | 11.06 | 2.211 | -11.09 | 7.264 | 0.844 | 1.405 | 0.9288 |
-| ff_cold_rw_cb | 10.71 | 2.248 | -13.25 | 6.055 | 0.8738 | 1.1 | 0.7283 |
-| ff_hot_rb_cb | 11.52 | 3.176 | -14.8 | 6.742 | 0.889 | 1.692 | 1.37 |
-| ff_hot_rw_cw | 10.63 | 3.381 | -11.98 | 6.381 | 0.834 | 1.3 | 1.055 |
-| ff_hot_rb_cw | 11.37 | 3.238 | -12.34 | 7.011 | 0.8495 | 1.692 | 1.37 |
-| sf_cold | 10.84 | 2.218 | -15.44 | 6.81 | 0.8589 | 0.9743 | 0.7858 |
-| sf_hot | 11.57 | 3.204 | -18.32 | 6.481 | 0.8632 | 1.518 | 1.228 |
-| fs_cold | 10.22 | 2.282 | -14.52 | 6.996 | 0.8587 | 0.9323 | 0.7528 |
-| fs_hot | 11.12 | 3.255 | -17.13 | 6.582 | 0.8628 | 1.459 | 1.182 |
-| ff_hot_typ | 11.16 | 3.241 | -16.58 | 6.496 | 0.8628 | 1.473 | 1.194 |
-| tt_low | 10.95 | 2.664 | -16.34 | 6.67 | 0.8608 | 1.147 | 0.9271 |
-| tt_high | 11.69 | 2.594 | -16.87 | 6.329 | 0.8602 | 1.503 | 0.9946 |
+| ss_hot_rb_cb | 11.26 | 3.147 | -14.12 | 6.393 | 0.8894 | 1.823 | 1.473 |
+| ss_hot_rb_cw | 11.22 | 3.183 | -13.91 | 6.505 | 0.8503 | 1.823 | 1.473 |
+| ss_hot_rw_cb | 10.58 | 3.28 | -11.95 | 5.765 | 0.8783 | 1.409 | 1.141 |
+| ss_cold_rb_cb | 11.31 | 2.075 | -15.94 | 6.3 | 0.8867 | 1.271 | 1.026 |
+| ss_cold_rb_cw | 11.2 | 2.115 | -12.78 | 6.444 | 0.8459 | 1.271 | 1.026 |
+| ss_cold_rw_cb | 10.73 | 2.171 | -13.4 | 5.634 | 0.8754 | 1.006 | 0.8129 |
+| ff_cold_rw_cw | 10.32 | 2.25 | -11.85 | 5.857 | 0.8303 | 1.241 | 0.8221 |
+| ff_cold_rb_cw | 10.84 | 2.148 | -12.29 | 6.501 | 0.8451 | 1.574 | 1.041 |
+| ff_cold_rw_cb | 10.46 | 2.2 | -13.29 | 5.643 | 0.8748 | 1.241 | 0.8221 |
+| ff_hot_rb_cb | 10.67 | 3.208 | -14.2 | 6.531 | 0.8892 | 1.736 | 1.406 |
+| ff_hot_rw_cw | 9.854 | 3.409 | -12.64 | 6.133 | 0.8348 | 1.334 | 1.083 |
+| ff_hot_rb_cw | 10.6 | 3.253 | -13.26 | 6.655 | 0.85 | 1.736 | 1.406 |
+| sf_cold | 10.78 | 2.141 | -16.52 | 6.1 | 0.8601 | 1.128 | 0.9109 |
+| sf_hot | 10.86 | 3.207 | -17.85 | 6.132 | 0.8638 | 1.598 | 1.293 |
+| fs_cold | 10.12 | 2.214 | -15.83 | 6.356 | 0.8598 | 1.064 | 0.8606 |
+| fs_hot | 10.35 | 3.277 | -17.08 | 6.306 | 0.8633 | 1.512 | 1.226 |
+| ff_hot_typ | 10.34 | 3.273 | -17.12 | 6.267 | 0.8633 | 1.512 | 1.226 |
+| tt_low | 10.57 | 2.625 | -17.05 | 6.179 | 0.8617 | 1.263 | 1.022 |
+| tt_high | 11.23 | 2.559 | -17.44 | 5.861 | 0.8611 | 1.648 | 1.091 |
 
-Least S21 10.22 dB (fs_cold), greatest 11.95 dB (ss_hot_rb_cb); worst band S11 -10.75 dB
-(ff_cold_rw_cw). None is mended or listed: none misses a row.
+Least S21 9.85 dB (ff_hot_rw_cw), greatest 11.31 dB (ss_cold_rb_cb); worst band S11 -11.85 dB
+(ff_cold_rw_cw); the least stack current 0.81 mA (ss_cold_rw_cb, as at the locked ss_cold). None is
+mended or listed: none misses a row. (The same crossings on the schematic, before the core was
+drawn, with the plate loads: S21 10.22 to 11.95 dB, band S11 -10.75 dB at worst.)
 
-### Mismatch at ff_hot (`make mismatch-ff-hot`, 20 seeds, schematic)
-S21 from 9.73 to 11.29 dB (worst sample 10, mean 10.65 dB): every sample at least 8.5 dB.
+### Mismatch at ff_hot (`make mismatch-ff-hot`, 20 seeds, extracted core)
+S21 from 9.23 dB (sample 3) to 10.49 dB, mean 9.93 dB, sigma 0.32 dB: every sample at least
+8.5 dB. (On the schematic before the core was drawn, feed 31 + 13: 9.73 to 11.29 dB.)
