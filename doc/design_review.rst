@@ -133,6 +133,6 @@ check could pass falsely or a run grows slow.
      - transistor transients grow on the extracted core (a device a finger)
      - low
      - the compression bench stays a make target with no row
-     - ``.ci/run`` prints its wall time: WALL; ``make compression`` on the extracted core took 7 min 19 s for the five corners on 5 cores (about 4 times the schematic's 1 min 47 s)
+     - ``.ci/run`` prints its wall time: 74 s on 8 cores in a fresh clone (both configurations, DRC, LVS, five corners extracted, 20 mismatch seeds, both faults); ``make compression`` on the extracted core took 7 min 19 s for the five corners on 5 cores (about 4 times the schematic's 1 min 47 s)
      - closed for the present benches; the model bench's short transistor sweep comes with the
        model
