@@ -261,6 +261,13 @@ Least S21 9.85 dB (ff_hot_rw_cw), greatest 11.31 dB (ss_cold_rb_cb); worst band 
 mended or listed: none misses a row. (The same crossings on the schematic, before the core was
 drawn, with the plate loads: S21 10.22 to 11.95 dB, band S11 -10.75 dB at worst.)
 
+One more crossing, ff at 1.08 V and -40 C (res wcs, cap bcs), has the least stack current of the
+ff crossings, 0.77 mA, under the 0.8 mA that the compression budget sets at ss_cold; it was added
+to signoff/crossings.toml as ff_cold_low with the compression bench
+(`make crossings-compression`, extracted): S21 9.80 dB, band S11 -12.92 dB, IP1dB of the
+transistors -30.73 dBm (ss_cold_rw_cb -30.99 dBm, ff_cold_rw_cw -30.64 dBm), within the -37 dBm
+budget: the 0.8 mA is a means to that budget, not a row.
+
 ### Mismatch at ff_hot (`make mismatch-ff-hot`, 20 seeds, extracted core)
 S21 from 9.23 dB (sample 3) to 10.49 dB, mean 9.93 dB, sigma 0.32 dB: every sample at least
 8.5 dB. (On the schematic before the core was drawn, feed 31 + 13: 9.73 to 11.29 dB.)
