@@ -3,24 +3,32 @@
 # make test         the project's tests: measurement code, design script, layout rule script
 # make design       the design script: sizes and predicted figures
 # make gds          the drawn core, build/gds/pohreu_core.gds (layout/pohreu_core.py)
+# make model        the Verilog-A model compiled by OpenVAF, build/pohreu.osdi (model/pohreu.va)
 # make compression  transient compression at the five corners (review R2)
 # make mismatch-ff-hot   20 mismatch seeds at ff_hot, S21 (recorded in doc/design-notes.md)
-# make crossings    the crossings of the specification's ranges, on the schematic (design notes)
+# make crossings    the crossings of the specification's ranges, extracted (design notes)
+# make crossings-compression   the transistors' IP1dB at the crossings with the least current
+# make s2p          Touchstone files of the LNA on the extracted core, build/s2p/pohreu_CORNER.s2p
+# make gm-temp      gm1, gm2 (schematic) and S21 (extracted) from -40 to 125 C at ss and ff: doc/gm_temp.png
+# make sensitivity  S21 and the band's S11 with Lg, Ls, L1 each 5 % low and high: build/sensitivity/table.md
 # make signoff      the whole sign-off run: both configurations, every corner, the mismatch seeds
-# make plots        doc/sparam.png, doc/nf.png from the last sign-off run; doc/layout.png
+# make plots        doc/sparam.png, doc/nf.png, doc/compression.png from the last sign-off run;
+#                   doc/layout.png from the GDS
 CONFIG := signoff/pohreu.toml
 CORE_CONFIG := signoff/pohreu_core.toml
 PYTHON ?= python3
 JOBS ?= 8
 GDS := build/gds/pohreu_core.gds
+OSDI := build/pohreu.osdi
 CROSSINGS = $(shell awk '/^\[\[corner\]\]/{f=1;next} f&&/^name = /{gsub(/name = |"/,"");print;f=0}' signoff/crossings.toml | paste -sd, -)
 
-.PHONY: sim test design gds compression mismatch-ff-hot crossings signoff plots clean
+.PHONY: sim test design gds model compression mismatch-ff-hot crossings crossings-compression \
+	s2p gm-temp sensitivity signoff plots clean
 
-sim: $(GDS)
+sim: $(GDS) $(OSDI)
 	signoff sim $(CONFIG) sparam noise supply --corner tt
 
-test: $(GDS)
+test: $(GDS) $(OSDI)
 	$(PYTHON) -m pytest -q tests
 
 design:
@@ -31,6 +39,12 @@ gds: $(GDS)
 $(GDS): layout/*.py circuits/pohreu_core.spice circuits/pohreu_bias.spice
 	mkdir -p $(dir $@)
 	$(PYTHON) -m layout.pohreu_core $@
+
+model: $(OSDI)
+
+$(OSDI): model/pohreu.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 compression: $(GDS)
 	signoff sim $(CONFIG) compression -j $(JOBS) --out build/compression
@@ -43,7 +57,21 @@ crossings: $(GDS)
 	signoff sim signoff/crossings.toml sparam noise supply --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 	$(PYTHON) -m pohreu.table build/crossings
 
-signoff: $(GDS)
+crossings-compression: $(GDS)
+	signoff sim signoff/crossings.toml compression --corner ff_cold_low,ss_cold_rw_cb,ff_cold_rw_cw --samples 0 -j $(JOBS) --out build/crossings-compression
+
+s2p: $(GDS)
+	rm -f build/s2p/*.s2p
+	signoff sim $(CONFIG) sparam --samples 0 -j $(JOBS) --out build/s2p/run
+	$(PYTHON) -m pohreu.sweeps s2p build/s2p/run build/s2p
+
+gm-temp: $(GDS)
+	$(PYTHON) -m pohreu.sweeps gm-temp --config $(CONFIG) --runs build/gm-temp --png doc/gm_temp.png -j $(JOBS)
+
+sensitivity: $(GDS)
+	$(PYTHON) -m pohreu.sweeps sensitivity --root build/sensitivity -j 2
+
+signoff: $(GDS) $(OSDI)
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 

@@ -3,7 +3,9 @@
 python3 -m pohreu.plots [RUN [NETLIST]]   RUN defaults to build/signoff/pohreu (after
 `signoff run`); NETLIST names what the run simulated (default "extracted core").
 Reads RUN/spec/sparam/CORNER/sparam.s2p and RUN/spec/noise/CORNER/nf_sweep.csv for the five
-corners and writes doc/sparam.png and doc/nf.png (small PNGs). A missing file is an error.
+corners, and the model bench's compression curves at tt (RUN/spec/model/tt/compression_tr.csv,
+compression_model.csv), and writes doc/sparam.png, doc/nf.png and doc/compression.png (small
+PNGs). A missing file is an error.
 """
 import pathlib
 import sys
@@ -55,6 +57,19 @@ def main(argv=None):
     a.set_title(f"Pohreu noise figure, {netlist} ({run})", fontsize=8)
     fig.tight_layout()
     fig.savefig(out / "nf.png")
+    fig, a = plt.subplots(figsize=(4.5, 3.2), dpi=90)
+    folder = run / "spec" / "model" / "tt"
+    for name, label, style in (("compression_tr.csv", "transistors", "o-"),
+                               ("compression_model.csv", "Verilog-A model", "-")):
+        d = np.loadtxt(folder / name, delimiter=",", skiprows=1)
+        a.plot(d[:, 0], d[:, 2], style, ms=3, label=label)
+    a.set_xlabel("available input power (dBm)")
+    a.set_ylabel("gain (dB)")
+    a.grid(True, lw=0.3)
+    a.legend(fontsize=7)
+    a.set_title(f"Pohreu gain compression at tt, {netlist} ({run})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "compression.png")
     return 0
 
 
