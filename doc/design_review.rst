@@ -45,7 +45,8 @@ check could pass falsely or a run grows slow.
        allowed for it)
      - compression, IP1dB of the transistors on the extracted core: -29.45 dBm (tt), -28.30 (ss_hot), -30.79 (ss_cold), -29.73 (ff_cold), -28.46 dBm (ff_hot), -37 dBm or better aimed; sign-off run,
        bias_start 0.813 mA at ss_cold
-     - closed for the transistors; the locked ip1db row is the model's (``signoff/pending``)
+     - closed; the locked ip1db row, from the model, is met at every corner: -28.42 to -30.92
+       dBm (sign-off run)
    * - R3
      - gain spread from the bias resistor's corner: 2.8 to 3.3 dB
      - medium
@@ -94,9 +95,15 @@ check could pass falsely or a run grows slow.
    * - R9
      - model compression can pass falsely (a cubic fitted as zero or expanding)
      - high
-     - a3 from the transistors' own 1 dB point at the corner; no crossing, no figure
-     - the model bench and its planted case: not built
-     - open (``signoff/pending``: model)
+     - a3 from the transistors' own 1 dB point at the corner (their short sweep in the model
+       bench); the model's sweep to past 1 dB; no crossing, no figure; figures computed in Python
+       from the raw file
+     - sign-off run, model bench: the model's IP1dB within 1 dB of the compression bench's at
+       every corner (model -29.63, -28.42, -30.92, -29.88, -28.60 dBm against the compression bench's -29.45,
+       -28.30, -30.79, -29.73, -28.46 dBm at tt, ss_hot, ss_cold, ff_cold, ff_hot); ``tests/test_model.py``: with a3 = 0 the bench's code prints no
+       ip1db figure and says why; the known answers (small-signal gain and IP1dB by transient
+       within 0.1 dB of the closed form; twice a3 and swapped ports fail)
+     - closed
    * - R10
      - gain centred too low for the crossings: 7.85 dB at ff, 1.08 V, 125 C, res wcs, cap bcs
      - high
@@ -132,7 +139,8 @@ check could pass falsely or a run grows slow.
    * - R14
      - transistor transients grow on the extracted core (a device a finger)
      - low
-     - the compression bench stays a make target with no row
-     - ``.ci/run`` prints its wall time: 74 s on 8 cores in a fresh clone (both configurations, DRC, LVS, five corners extracted, 20 mismatch seeds, both faults); ``make compression`` on the extracted core took 7 min 19 s for the five corners on 5 cores (about 4 times the schematic's 1 min 47 s)
-     - closed for the present benches; the model bench's short transistor sweep comes with the
-       model
+     - the compression bench stays a make target with no row; the model bench's transistor sweep
+       is short: 8 power steps of 40 ns (about 100 s a corner extracted)
+     - ``.ci/run`` prints its wall time: CI_WALL; ``make compression`` on the extracted core
+       took 7 min 19 s for the five corners on 5 cores (about 4 times the schematic's 1 min 47 s)
+     - closed

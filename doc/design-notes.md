@@ -271,3 +271,32 @@ budget: the 0.8 mA is a means to that budget, not a row.
 ### Mismatch at ff_hot (`make mismatch-ff-hot`, 20 seeds, extracted core)
 S21 from 9.23 dB (sample 3) to 10.49 dB, mean 9.93 dB, sigma 0.32 dB: every sample at least
 8.5 dB. (On the schematic before the core was drawn, feed 31 + 13: 9.73 to 11.29 dB.)
+
+## The Verilog-A model (model/pohreu.va, pohreu/model.py, pohreu/model_bench.py)
+
+Runs: `signoff sim signoff/pohreu.toml model --corner C` (the model bench on the extracted core),
+and the known-answer tests of `tests/test_model.py`.
+
+- Fitting rin, lin, cin from the input admittance with the output shorted left the model's S11
+  1.2 dB off the transistors' (4.6 dB with the other sign of gm). Cause: the model's feedback
+  through cf does not follow the LNA's own reverse phase with the output shorted. Fix: the input
+  network is fitted from Zin with 50 ohm at the output, counting the model's own feedback, and
+  each group of parameters is refitted until none moves: S11 error 0.03 to 0.11 dB.
+- The output current's sign: gm v injected into rfout matches the phase of the transistors'
+  forward admittance; the other sign does not. Kept.
+- The first least-squares fit of lin and cin came out near zero and hugely negative. Cause: the
+  two columns differed by about 20 orders of magnitude. Fix: both scaled by w0.
+- The model's transient at 8 ps steps lost 0.10 dB of gain against its AC result. Cause: the
+  integration damps the input resonance (Q about 5). Fix: the model runs at 2 ps steps (0.01 dB);
+  the transistors stay at 8 ps, as in the compression bench (their offset cancels in IP1dB).
+- A pure cubic read off 2 dB steps put its 1 dB point up to 0.13 dB low. Fix: the model's sweep
+  uses 1 dB steps (0.03 dB).
+- The sweep's first step is itself 0.06 dB compressed, so the textbook a3 = 0.145 gm / A1dB^2
+  put the model's IP1dB 0.24 dB off. Fix: a3 counts that reference step; it reduces to the
+  textbook form as the step goes to zero.
+- Not fixed: the model's IP1dB sits 0.17 to 0.23 dB under the transistors' short sweep at every
+  corner. Cause: the compressed output fed back through cf; with cf = 0 the transient matches the
+  closed form. Within review R9's 1 dB.
+- The transistors' short sweep (-42 dBm, then 2 dB steps from -34 to -22 dBm, 40 ns a step) agrees
+  with `make compression`'s 26 steps within 0.09 dB at every corner, in about 100 s a corner on
+  the extracted core (review R14).
