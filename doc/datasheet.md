@@ -136,7 +136,7 @@ Pohreu's gain and lower noise for its own power; it is cited only as the alterna
 S21 at 2.45 GHz and the worst S11 in the band with each inductor 5 % off, one at a time
 (run E, extracted; each inductor's Q-10 loss scales with it):
 
-S21 at 2.45 GHz and the worst S11 from 2.40 to 2.4835 GHz, extracted core, one inductor changed at a time (its Q-10 loss scales with it); 0f8a3e0-dirty
+S21 at 2.45 GHz and the worst S11 from 2.40 to 2.4835 GHz, extracted core, one inductor changed at a time (its Q-10 loss scales with it); 5e6fdd1
 
 | inductor | change | corner | S21 dB | delta S21 dB | S11 band dB |
 |---|---|---|---|---|---|
