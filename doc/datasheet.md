@@ -96,10 +96,13 @@ DRC (the kit's main and maximal decks) and LVS pass (run C).
 ## What changed from the published design, and why
 
 The published design is a 2.45 GHz current-reuse LNA in 0.18 um CMOS at 1 V (Journal of
-Integrated Circuits and Systems, 2013, vol. 8 no. 1, pp. 32-42; the copy at hand has no title
-line). Its section III gives the topology and design equations (input impedance (18), gain (22)),
-its section IV the design point and the results, its Table I the comparison, and section IV.A
-the discussion of why the measured gain came in 5 dB under the simulation.
+Integrated Circuits and Systems, 2013, vol. 8 no. 1, pp. 32-42; the copy at hand begins at its
+abstract and carries no title line, so it is cited here by journal and section). Its section III,
+"Current Reuse Low Power LNA", gives the topology and the design equations (input impedance (18),
+voltage and power gain (20) to (22)) and, in "B. Low Power LNA Design", the design point; its
+section IV, "Results", the simulated and measured figures and Table I ("Low Power LNAs
+performance comparison"); its section IV.A, "Discussion", why the measured gain came in 5 dB
+under the simulation.
 
 | | published (section III, IV) | Pohreu | why |
 |---|---|---|---|
@@ -115,14 +118,14 @@ the discussion of why the measured gain came in 5 dB under the simulation.
 
 ## Against the published figures
 
-| figure | published, simulated | published, measured | Pohreu, extracted, tt (run S, P) | Pohreu, worst of five corners |
+| figure | published, simulated (Table I and section IV unless said) | published, measured (Table I and section IV) | Pohreu, extracted, tt (runs S, P) | Pohreu, worst of five corners (run S) |
 |---|---|---|---|---|
-| S21 | about 10.6 dB (Monte Carlo mean 10.85 dB, section IV.A) | 5.6 dB | 10.91 dB | 9.92 dB (ff_hot) |
+| S21 | about 10.6 dB (Monte Carlo mean 10.85 dB, section IV.A) | 5.6 dB (section IV) | 10.91 dB | 9.92 dB (ff_hot) |
 | NF | 2.8 dB | 4.8 dB | 2.59 dB | 3.36 dB (ff_hot) |
 | S11 at 2.45 GHz | -15.5 dB | -10.5 dB | -19.62 dB | -14.17 dB (ss_cold); in the band -11.81 dB (ff_hot) |
 | S12 | -38.8 dB | -25.5 dB | -34.21 dB | -33.60 dB (ff_hot) |
 | S22 | not given in the copy at hand | below -15 dB | -9.35 dB | -9.00 dB (ss_cold) |
-| input P1dB | about -31 dBm (7 dB under the measured, section IV) | -23.9 dBm | -29.63 dBm (model); -29.45 dBm (transistors) | -30.92 dBm (model, ss_cold) |
+| input P1dB | about -31 dBm (7 dB under the measured, section IV) | -23.9 dBm (section IV) | -29.63 dBm (model); -29.45 dBm (transistors) | -30.92 dBm (model, ss_cold) |
 | IIP3 | not given | about -14.2 dBm (estimated from P1dB, section IV) | -20.00 dBm (model, cubic: P1dB + 9.6 dB) | -21.41 dBm (model, ss_cold) |
 | supply power | 1.1 mW at 1 V | 1.1 mW | 1.45 mW at 1.2 V | 1.57 mW (ff_cold, 1.32 V) |
 | area | 0.95 mm2 (Table I, with its on-chip inductors and pads, as read from a garbled copy) | | 0.072 mm2 (core only: inductors and pads are outside) | |
@@ -163,7 +166,7 @@ S21 most (L1 5 % low: -0.40 dB at ff_hot). Every case meets S21 of 8 dB and S11 
 | view | where | made by |
 |---|---|---|
 | SPICE, schematic | `circuits/pohreu.spice` (top, with the inductors and wire loads), `circuits/pohreu_core.spice`, `circuits/pohreu_bias.spice`, `circuits/ind_q10.spice` | hand-written |
-| SPICE, extracted | `build/signoff/pohreu_core/` (Magic's extraction, capacitance only) | `signoff run signoff/pohreu_core.toml` |
+| SPICE, extracted | `build/signoff/pohreu_core/netlists/pohreu_core.spice` (Magic's extraction, capacitance only; not committed) | `signoff run signoff/pohreu_core.toml`, or `signoff extract signoff/pohreu_core.toml pohreu_core` (`build/extracted/`) |
 | GDS | `build/gds/pohreu_core.gds` (not committed) | `make gds` |
 | Verilog-A model | `model/pohreu.va`; compiled `build/pohreu.osdi` | `make model` (OpenVAF) |
 | Touchstone, one a corner | `build/s2p/pohreu_CORNER.s2p` (not committed) | `make s2p` |

@@ -255,6 +255,7 @@ cb/cw are the resistors and MIMs at bcs or wcs; sf and fs with typical passives.
 | ff_hot_typ | 10.34 | 3.273 | -17.12 | 6.267 | 0.8633 | 1.512 | 1.226 |
 | tt_low | 10.57 | 2.625 | -17.05 | 6.179 | 0.8617 | 1.263 | 1.022 |
 | tt_high | 11.23 | 2.559 | -17.44 | 5.861 | 0.8611 | 1.648 | 1.091 |
+| ff_cold_low (added below) | 9.801 | 2.266 | -12.92 | 5.905 | 0.8752 | 0.9522 | 0.7708 |
 
 Least S21 9.85 dB (ff_hot_rw_cw), greatest 11.31 dB (ss_cold_rb_cb); worst band S11 -11.85 dB
 (ff_cold_rw_cw); the least stack current 0.81 mA (ss_cold_rw_cb, as at the locked ss_cold). None is
@@ -263,8 +264,8 @@ drawn, with the plate loads: S21 10.22 to 11.95 dB, band S11 -10.75 dB at worst.
 
 One more crossing, ff at 1.08 V and -40 C (res wcs, cap bcs), has the least stack current of the
 ff crossings, 0.77 mA, under the 0.8 mA that the compression budget sets at ss_cold; it was added
-to signoff/crossings.toml as ff_cold_low with the compression bench
-(`make crossings-compression`, extracted): S21 9.80 dB, band S11 -12.92 dB, IP1dB of the
+to signoff/crossings.toml as ff_cold_low, run with sparam, noise and supply (its line in the
+table above) and the compression bench (`make crossings-compression`, extracted): S21 9.80 dB, band S11 -12.92 dB, IP1dB of the
 transistors -30.73 dBm (ss_cold_rw_cb -30.99 dBm, ff_cold_rw_cw -30.64 dBm), within the -37 dBm
 budget: the 0.8 mA is a means to that budget, not a row.
 
