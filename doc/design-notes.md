@@ -257,8 +257,8 @@ cb/cw are the resistors and MIMs at bcs or wcs; sf and fs with typical passives.
 | tt_high | 11.23 | 2.559 | -17.44 | 5.861 | 0.8611 | 1.648 | 1.091 |
 | ff_cold_low (added below) | 9.801 | 2.266 | -12.92 | 5.905 | 0.8752 | 0.9522 | 0.7708 |
 
-Least S21 9.85 dB (ff_hot_rw_cw), greatest 11.31 dB (ss_cold_rb_cb); worst band S11 -11.85 dB
-(ff_cold_rw_cw); the least stack current 0.81 mA (ss_cold_rw_cb, as at the locked ss_cold). None is
+Least S21 9.80 dB (ff_cold_low; 9.85 dB at ff_hot_rw_cw), greatest 11.31 dB (ss_cold_rb_cb); worst band S11 -11.85 dB
+(ff_cold_rw_cw); the least stack current 0.77 mA (ff_cold_low; 0.81 mA at ss_cold_rw_cb, as at the locked ss_cold). None is
 mended or listed: none misses a row. (The same crossings on the schematic, before the core was
 drawn, with the plate loads: S21 10.22 to 11.95 dB, band S11 -10.75 dB at worst.)
 
