@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 from pohreu import rawfile
-from pohreu.post_sparam import BiasNotStarted, check_started, run_folder
+from pohreu.post_sparam import check_started, report
 
 GM_VECTORS = {"gm1_ms": "gm1", "gm2_ms": "gm2"}
 
@@ -35,16 +35,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    folder = run_folder(argv)
-    try:
-        figs = figures(folder)
-    except BiasNotStarted as e:
-        print(f"istack_ma = {e.istack_ma:.6g}")
-        print(f"post_gm: {e}", file=sys.stderr)
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("post_gm", figures, argv)
 
 
 if __name__ == "__main__":

@@ -161,17 +161,23 @@ def figures(folder):
     return figs
 
 
-def main(argv=None):
+def report(prog, figures_of, argv=None):
+    """A post's command line: figures_of(run folder) printed as 'name = value'. An unstarted
+    bias prints only the stack current, says why, and exits 1: no RF figure."""
     folder = run_folder(argv)
     try:
-        figs = figures(folder)
+        figs = figures_of(folder)
     except BiasNotStarted as e:
         print(f"istack_ma = {e.istack_ma:.6g}")
-        print(f"post_sparam: {e}", file=sys.stderr)
+        print(f"{prog}: {e}", file=sys.stderr)
         return 1
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return report("post_sparam", figures, argv)
 
 
 if __name__ == "__main__":
