@@ -141,6 +141,6 @@ check could pass falsely or a run grows slow.
      - low
      - the compression bench stays a make target with no row; the model bench's transistor sweep
        is short: 8 power steps of 40 ns (about 100 s a corner extracted)
-     - ``.ci/run`` prints its wall time: 253 s on 8 cores in a fresh clone (both configurations, DRC, LVS, five corners extracted with the model bench, 20 mismatch seeds, three planted faults); ``make compression`` on the extracted core
+     - ``.ci/run`` prints its wall time: 241 s on 8 cores in a fresh clone (both configurations, DRC, LVS, five corners extracted with the model bench, 20 mismatch seeds, three planted faults); ``make compression`` on the extracted core
        took 7 min 19 s for the five corners on 5 cores (about 4 times the schematic's 1 min 47 s)
      - closed
