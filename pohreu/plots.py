@@ -20,6 +20,17 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 BAND = (2.40, 2.4835)
 
 
+def finish(fig, a, xlabel, ylabel, title, path):
+    """Label, grid and legend one small plot, and write it."""
+    a.set_xlabel(xlabel)
+    a.set_ylabel(ylabel)
+    a.grid(True, lw=0.3)
+    a.legend(fontsize=7)
+    a.set_title(title, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     run = pathlib.Path(argv[0] if argv else "build/signoff/pohreu")
@@ -50,26 +61,16 @@ def main(argv=None):
     a.axvspan(*BAND, color="0.9")
     a.axhline(5, color="k", lw=0.6, ls="--")
     a.set_ylim(0, 10)
-    a.set_xlabel("frequency (GHz)")
-    a.set_ylabel("noise figure (dB)")
-    a.grid(True, lw=0.3)
-    a.legend(fontsize=7)
-    a.set_title(f"Pohreu noise figure, {netlist} ({run})", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out / "nf.png")
+    finish(fig, a, "frequency (GHz)", "noise figure (dB)",
+           f"Pohreu noise figure, {netlist} ({run})", out / "nf.png")
     fig, a = plt.subplots(figsize=(4.5, 3.2), dpi=90)
     folder = run / "spec" / "model" / "tt"
     for name, label, style in (("compression_tr.csv", "transistors", "o-"),
                                ("compression_model.csv", "Verilog-A model", "-")):
         d = np.loadtxt(folder / name, delimiter=",", skiprows=1)
         a.plot(d[:, 0], d[:, 2], style, ms=3, label=label)
-    a.set_xlabel("available input power (dBm)")
-    a.set_ylabel("gain (dB)")
-    a.grid(True, lw=0.3)
-    a.legend(fontsize=7)
-    a.set_title(f"Pohreu gain compression at tt, {netlist} ({run})", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out / "compression.png")
+    finish(fig, a, "available input power (dBm)", "gain (dB)",
+           f"Pohreu gain compression at tt, {netlist} ({run})", out / "compression.png")
     return 0
 
 
