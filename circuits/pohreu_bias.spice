@@ -106,12 +106,21 @@ XMKC2 KC EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMRA VB1 PA VDD VDD sg13_lv_pmos w=248u l=1u ng=31
 XMRC VB1 PC VDD VDD sg13_lv_pmos w=176u l=1u ng=22
 * M2R: 1/8 of M2 (6 fingers of 4 um), gate at VB2, body at VSS like M2: its source holds M1R's
-* drain at TAP.
-XM2R VB1 VB2 TAPR VSS sg13_lv_nmos w=24u l=0.13u ng=6
+* drain at TAP. The replicas and MD are RF devices written one finger an instance like M1 and M2:
+* the RF card moves a single finger's effective length, so a replica in the other mode would not
+* track its stack device in DC.
+XM2R_1 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2R_2 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2R_3 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2R_4 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2R_5 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2R_6 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 * M1R: 1/8 of M1 (3 fingers of 4 um, M1's finger and L), 1.56 um2 (sigma VT 3.1 mV, the main
 * term of the stack current's spread; N = 8 holds the bias to its 150 uA budget, N = 6 would
 * give about 4 % for 40 uA more). Its gate closes the loop: 45 dB, phase margin 94 deg.
-XM1R TAPR VB1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3
+XM1R_1 TAPR VB1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1R_2 TAPR VB1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1R_3 TAPR VB1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 * EN low: VB1 at VSS.
 XMEV1 VB1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * 1 pF: the replica loop's unity gain near 200 MHz, far below the band (1.2 GHz without it).
@@ -123,7 +132,7 @@ XCV1 VB1 VSS cap_cmim w=26u l=26u
 XMBA VB2 PA VDD VDD sg13_lv_pmos w=8u l=1u
 XMBC VB2 PC VDD VDD sg13_lv_pmos w=8u l=1u
 * MD: M2's density (1/192 of its width), one 1 um finger: VGS 30 mV above M2's; TAP sigma 10 mV.
-XMD VB2 VB2 TR VSS sg13_lv_nmos w=1u l=0.13u
+XMD VB2 VB2 TR VSS sg13_lv_nmos w=1u l=0.13u ng=1 rfmode=1
 * 62 kohm of rppd: TAP 0.29 V at ss_cold, 0.33 V at tt, 0.37 V at ss_hot.
 XRT TR VSS VSS rppd w=0.5u l=120u
 * EN low: VB2 at VSS.

@@ -17,7 +17,33 @@ XCIN G1 IN cap_cmim w=40u l=40u
 * M1: L = 0.13 um (lowest Cgg per gm: the kit's 0.13 um device carries less current per um
 * than 0.2 um at the same gm/Id, but per gate area it is the same and Cgd is less); W = 96 um in
 * 24 fingers of 4 um; at 1 mA gm/Id is about 13 (gm1 about 13 mS), Cgg with overlaps about 0.12 pF.
-XM1 TANK G1 SRC VSS sg13_lv_nmos w=96u l=0.13u ng=24
+* The kit's RF device (rfmode=1: gate resistance, NQS channel, substrate network), written one
+* finger an instance, as signoff's extraction simulates it: the RF card's per-instance gate
+* resistance offset then divides among the fingers in both netlists (doc/design-notes.md).
+XM1_1 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_2 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_3 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_4 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_5 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_6 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_7 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_8 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_9 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_10 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_11 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_12 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_13 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_14 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_15 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_16 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_17 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_18 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_19 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_20 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_21 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_22 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_23 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1_24 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 * CM: the gate-source capacitor of the published design; 0.30 pF, 71 % of Ct = Cgs1 + CM, so
 * Cgs1's process spread moves the input resonance little, and Lg stays under 10 nH.
 XCM G1 SRC cap_cmim w=14u l=14u
@@ -45,8 +71,55 @@ XCC G2 TANK cap_cmim w=30u l=30u
 XRB2 VB2 G2 VSS rhigh w=0.5u l=7u
 * M2: W = 192 um in 48 fingers (twice M1): at the same 1 mA its gm/Id is higher (gm2 about
 * 16 mS, for gain without a larger Req), and its VGS lower, for headroom at ss_cold with its
-* body effect (its source sits at TAP, its body at VSS).
-XM2 D2 G2 TAP VSS sg13_lv_nmos w=192u l=0.13u ng=48
+* body effect (its source sits at TAP, its body at VSS). RF device, one finger an instance, as M1.
+XM2_1 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_2 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_3 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_4 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_5 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_6 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_7 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_8 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_9 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_10 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_11 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_12 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_13 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_14 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_15 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_16 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_17 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_18 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_19 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_20 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_21 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_22 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_23 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_24 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_25 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_26 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_27 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_28 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_29 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_30 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_31 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_32 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_33 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_34 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_35 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_36 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_37 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_38 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_39 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_40 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_41 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_42 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_43 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_44 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_45 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_46 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_47 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_48 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 * CB: holds TAP at AC ground for M2's source and the tank; 9.8 pF, -j6.7 ohm at 2.45 GHz,
 * small beside 1/gm2 (about 65 ohm). Two MIMs of 57 x 57 um: the kit allows 75 x 75 um a device.
 XCB1 TAP VSS cap_cmim w=57u l=57u

@@ -2,7 +2,9 @@
 
 An instance line is 'Xname nodes... model p=v ...' ('+' continuation lines joined, '*' and ';'
 comments dropped). The design script checks its sizes against these; the layout scripts draw
-them.
+them. RF transistors are written one finger an instance (XM1_1 ... XM1_24, as signoff's
+extraction simulates them); fingers() reads such a group back as one device (XM1, w the sum, ng
+the count).
 """
 import pathlib
 import re
@@ -13,6 +15,7 @@ SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3
                "g": 1e9}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*")
 PARAM = re.compile(r"(\w+)\s*=\s*(\S+)")
+FINGER = re.compile(r"(.+)_(\d+)")
 
 
 class Instance:
@@ -78,10 +81,41 @@ def instances(path, subckt):
     return found
 
 
+def fingers(found):
+    """`found` with each group of single-finger instances NAME_1 ... NAME_n read back as one
+    device NAME: w the sum, ng n, the other parameters the fingers' own. The fingers of a group
+    must be numbered 1 to n without a gap, with one model, the same nodes and the same
+    parameters, and ng 1 each; else ValueError names the finger."""
+    groups, out = {}, {}
+    for name, inst in found.items():
+        m = FINGER.fullmatch(name)
+        if m and inst.model.startswith("sg13_"):
+            groups.setdefault(m.group(1), {})[int(m.group(2))] = inst
+        else:
+            out[name] = inst
+    for base, parts in groups.items():
+        first = parts[min(parts)]
+        if base in out:
+            raise ValueError(f"{first.where}: {base} is both a device and a group of fingers")
+        if sorted(parts) != list(range(1, len(parts) + 1)):
+            raise ValueError(f"{first.where}: {base}'s fingers are numbered {sorted(parts)}, "
+                             f"not 1 to {len(parts)}")
+        for k, inst in sorted(parts.items()):
+            if inst.params.get("ng", 1.0) != 1.0:
+                raise ValueError(f"{inst.where}: {inst.name} is a finger with ng = "
+                                 f"{inst.params['ng']:g}")
+            if (inst.model, inst.nodes, inst.params) != (first.model, first.nodes, first.params):
+                raise ValueError(f"{inst.where}: {inst.name} differs from {first.name} in its "
+                                 f"model, nodes or sizes")
+        params = dict(first.params, w=first.params["w"] * len(parts), ng=float(len(parts)))
+        out[base] = Instance(base, first.nodes, first.model, params, first.where)
+    return out
+
+
 def core():
-    """The drawn core's instances by name: pohreu_core's own ('XM1') and its bias's, under the
-    bias's instance name ('XBIAS.XM1R')."""
-    found = instances(CIRCUITS / "pohreu_core.spice", "pohreu_core")
-    bias = instances(CIRCUITS / "pohreu_bias.spice", "pohreu_bias")
+    """The drawn core's devices by name: pohreu_core's own ('XM1') and its bias's, under the
+    bias's instance name ('XBIAS.XM1R'), each group of fingers as one device (fingers())."""
+    found = fingers(instances(CIRCUITS / "pohreu_core.spice", "pohreu_core"))
+    bias = fingers(instances(CIRCUITS / "pohreu_bias.spice", "pohreu_bias"))
     found.update({f"XBIAS.{k}": v for k, v in bias.items()})
     return found

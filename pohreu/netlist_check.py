@@ -35,7 +35,8 @@ def read_sizes(circuits=netlist.CIRCUITS):
     found, read = {}, {}
     for name, (fname, subckt, model, params) in SIZES.items():
         if fname not in read:
-            read[fname] = netlist.instances(pathlib.Path(circuits) / fname, subckt)
+            read[fname] = netlist.fingers(netlist.instances(pathlib.Path(circuits) / fname,
+                                                            subckt))
         inst = read[fname].get(name)
         if inst is None:
             raise ValueError(f"{pathlib.Path(circuits) / fname}: no instance {name} ({model}) "
