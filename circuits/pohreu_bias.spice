@@ -11,10 +11,10 @@
 *    The beta multiplier alone gives a nearly PTAT current (x0.76 at -40 C, x1.43 at 125 C) and
 *    0.62 of it at ss_cold; M1 at its density needs x0.93 and x1.23 for constant gm. The first cut
 *    summed the two at 62 % PTAT by current; hot and fast (ff_hot: low VT, so a small VGS/R
-*    current, and a high rppd) it lost 17 % of gm1 and S21 fell to 7.85 dB. Now 74 % PTAT, with
-*    the stack 0.81 mA at ss_cold (the cold corners' compression) and 1.06 mA at tt.
+*    current, and a high rppd) it lost 17 % of gm1 and S21 fell to 7.85 dB. Now 72 % PTAT, with
+*    the stack 0.94 mA at tt and 0.73 mA at ss_cold (extracted core).
 * 3. VB1: a 1/8 replica of the stack. M1R under M2R, each at its stack device's finger, L and
-*    current density, fed with 31 units of PA and 22 of PC (137 uA) into M2R's drain, which is
+*    current density, fed with 27 units of PA and 20 of PC (119 uA) into M2R's drain, which is
 *    M1R's gate (VB1): M1R then carries the feed with its drain at the replica's TAP, within
 *    40 mV of the stack's TAP (M1's rds makes that matter: about 1 %/10 mV).
 *    This works because TAP is low (about 0.3 V): VB1 - TAP leaves M2R above its Vdsat.
@@ -24,8 +24,7 @@
 * 5. Start-up, in DC: while either rail carries no current, S is high and injects current into
 *    both loops, so no zero-current state (of either loop) is a DC solution; running, S is at VSS.
 * 6. Enable: an inverter makes ENB; EN gates the rails, the start-up and the gate pull-downs.
-* Bias current 152 uA at tt (budget 150 uA: the feed is 1/8 of a stack raised for ss_cold, see
-* doc/design-notes.md); leakage with EN low 40 nA at tt, 1.2 uA at ff_hot.
+* Bias current 136 uA at tt (budget 130 uA: stack/8 and 15 uA for the cells, doc/design-notes.md); leakage with EN low 40 nA at tt, 1.2 uA at ff_hot.
 * Stack current spread (kit mismatch, 20 seeds): 5 to 6 %, M1R's 3 mV sigma VT in the main.
 *
 * If M1 or M2 changes size, M1R, M2R (1/8 of M1, M2) and MD (1/192 of M2) follow it.
@@ -102,9 +101,11 @@ XMKC PC S KC VSS sg13_lv_nmos w=0.5u l=0.5u
 XMKC2 KC EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * --- 3. VB1: replica of the stack, 1/8 --------------------------------------------------------
-* Feed: 31 units of rail A (100 uA at tt, the PTAT part) and 22 of rail C (37 uA, the CTAT part).
-XMRA VB1 PA VDD VDD sg13_lv_pmos w=248u l=1u ng=31
-XMRC VB1 PC VDD VDD sg13_lv_pmos w=176u l=1u ng=22
+* Feed: 27 units of rail A (86 uA at tt, the PTAT part) and 20 of rail C (33 uA, the CTAT part):
+* the stack at 0.95 mA for 1.3 mW at tt (1.06 mA and 1.45 mW before; the cold corners need no
+* current floor for compression, doc/design-notes.md).
+XMRA VB1 PA VDD VDD sg13_lv_pmos w=216u l=1u ng=27
+XMRC VB1 PC VDD VDD sg13_lv_pmos w=160u l=1u ng=20
 * M2R: 1/8 of M2 (6 fingers of 4 um), gate at VB2, body at VSS like M2: its source holds M1R's
 * drain at TAP. The replicas and MD are RF devices written one finger an instance like M1 and M2:
 * the RF card moves a single finger's effective length, so a replica in the other mode would not
