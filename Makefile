@@ -3,6 +3,7 @@
 # make test         the project's tests: measurement code, design script, layout rule script
 # make design       the design script: sizes and predicted figures
 # make gds          the drawn core, build/gds/pohreu_core.gds (layout/pohreu_core.py)
+# make antenna      the kit's antenna deck on the drawn core (KLayout, one thread); signoff runs none
 # make model        the Verilog-A model compiled by OpenVAF, build/pohreu.osdi (model/pohreu.va)
 # make compression  transient compression at the five corners (review R2)
 # make mismatch-ff-hot   20 mismatch seeds at ff_hot, S21 (recorded in doc/design-notes.md)
@@ -22,7 +23,7 @@ GDS := build/gds/pohreu_core.gds
 OSDI := build/pohreu.osdi
 CROSSINGS = $(shell awk '/^\[\[corner\]\]/{f=1;next} f&&/^name = /{gsub(/name = |"/,"");print;f=0}' signoff/crossings.toml | paste -sd, -)
 
-.PHONY: sim test design gds model compression mismatch-ff-hot crossings crossings-compression \
+.PHONY: sim test design gds antenna model compression mismatch-ff-hot crossings crossings-compression \
 	s2p gm-temp sensitivity signoff plots clean
 
 sim: $(GDS) $(OSDI)
@@ -39,6 +40,9 @@ gds: $(GDS)
 $(GDS): layout/*.py circuits/pohreu_core.spice circuits/pohreu_bias.spice
 	mkdir -p $(dir $@)
 	$(PYTHON) -m layout.pohreu_core $@
+
+antenna: $(GDS)
+	$(PYTHON) -m layout.antenna $(GDS) --cell pohreu_core --run-dir build/antenna
 
 model: $(OSDI)
 
