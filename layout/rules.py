@@ -33,10 +33,15 @@ CIRCLE_POINTS = 64  # the tie's reach is drawn with a 64-gon inside a 20 um circ
 
 # (rule, layer, least space, width exceeded, parallel run exceeded), um; the kit's
 # sg13g2_tech_default.json values (M1_e, Mn_e, Mn_f, TM2_bR and their _w, _cr)
-SPACING = [("M1.e", "Metal1", 0.22, 0.30, 1.0), ("M1.f", "Metal1", 0.60, 10.0, 10.0)]
+SPACING = [
+    ("M1.e", "Metal1", 0.22, 0.30, 1.0),
+    ("M1.f", "Metal1", 0.60, 10.0, 10.0),
+]
 for _n in range(2, 6):
-    SPACING += [(f"M{_n}.e", f"Metal{_n}", 0.24, 0.39, 1.0),
-                (f"M{_n}.f", f"Metal{_n}", 0.60, 10.0, 10.0)]
+    SPACING += [
+        (f"M{_n}.e", f"Metal{_n}", 0.24, 0.39, 1.0),
+        (f"M{_n}.f", f"Metal{_n}", 0.60, 10.0, 10.0),
+    ]
 SPACING += [("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0)]
 
 

@@ -1,6 +1,13 @@
-"""layout/rules.py on the drawn cases of tests/cases (each rule just inside and just outside its
-limit), on inputs it cannot judge, and on the built core."""
+"""layout/rules.py on the drawn cases of tests/cases (each rule just inside and just outside each
+of its numbers), its numbers against the kit's own files, copies of it with a limit changed, the
+inputs it cannot judge, and the built core."""
+import contextlib
+import importlib.util
+import io
+import json
+import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -8,41 +15,216 @@ import klayout.db as db
 import pytest
 
 from layout import rules
-from tests.cases import CASES, draw
+from tests.cases import CASES, draw, edges
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORE = ROOT / "build" / "gds" / "pohreu_core.gds"
-ALL_RULES = ["LU.b"] + [s[0] for s in rules.SPACING]
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+DECKS = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
+GEOMETRY_RULES = ["LU.b"] + [s[0] for s in rules.SPACING]
+
+
+def rules_of(case):
+    return GEOMETRY_RULES
+
+
+def run_case(module, name, folder):
+    """(exit code, output lines, the rules that failed) of `module`.main on case `name`."""
+    argv = draw(name, folder / f"{name}.gds")
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        code = module.main(argv)
+    lines = out.getvalue().splitlines()
+    failing = set()
+    for rule in rules_of(CASES[name]):
+        found = [ln for ln in lines if ln.startswith(f"{rule}: ")]
+        assert len(found) == 1, f"{name}: no line for {rule}:\n" + "\n".join(lines)
+        count = int(found[0].split()[1])
+        assert sum(ln.startswith(f"  {rule} at (") for ln in lines) == count, name
+        if count:
+            failing.add(rule)
+    return code, lines, failing
 
 
 @pytest.mark.parametrize("name", sorted(CASES))
-def test_case(name, tmp_path, capsys):
-    code = rules.main([str(draw(name, tmp_path / f"{name}.gds"))])
-    lines = capsys.readouterr().out.splitlines()
-    failing = set()
-    for rule in ALL_RULES:
-        line = next(ln for ln in lines if ln.startswith(f"{rule}: "))
-        count = int(line.split()[1])
-        if count:
-            failing.add(rule)
-            assert sum(ln.startswith(f"  {rule} at (") for ln in lines) == count
-    assert failing == CASES[name]["fails"], CASES[name]["shows"]
-    assert code == (1 if failing else 0)
+def test_case(name, tmp_path):
+    code, lines, failing = run_case(rules, name, tmp_path)
+    assert failing == CASES[name]["fails"], CASES[name]["shows"] + "\n" + "\n".join(lines)
+    assert code == (1 if failing else 0), "\n".join(lines)
     assert lines[-1].startswith("rules: FAIL" if failing else "rules: PASS")
 
 
-def test_every_rule_has_a_case_each_side():
-    for rule in ALL_RULES:
-        assert any(rule in c["fails"] for c in CASES.values()), rule
-    layers = {s[1] for s in rules.SPACING} | {"Activ"}
-    for layer in layers:
-        assert any(not c["fails"] and any(b[0] == layer for b in c["boxes"])
-                   for c in CASES.values()), layer
+def test_every_limit_has_a_case_each_side():
+    """Each number a rule uses has a case at it that passes and one past it that fails."""
+    want = {(rule, number) for rule in [s[0] for s in rules.SPACING]
+            for number in ("space", "width", "run")}
+    want |= {("LU.b", "reach")}
+    have = {}
+    for name, case in CASES.items():
+        if "limit" in case:
+            rule, number, side = case["limit"]
+            have.setdefault((rule, number), {})[side] = name
+            assert (rule in case["fails"]) == (side == "outside"), name
+            assert case["fails"] <= {rule}, name
+    for key in sorted(want):
+        assert set(have.get(key, {})) == {"inside", "outside"}, key
+    assert set(have) == want
+
+
+def kit_rules():
+    """The kit's rule figures as its deck reads them: ihp-sg13g2.drc merges the tech JSON of the
+    PCell library under the deck's sg13g2_tech_default.json, whose figures win."""
+    return json.loads((DECKS / "sg13g2_tech_default.json").read_text())["drc_rules"]
+
+
+def kit_key(rule):
+    return {"M1.e": "M1_e", "M1.f": "M1_f", "TM2.bR": "TM2_bR"}.get(
+        rule, re.sub(r"^M[2-5]\.([ef])$", r"Mn_\1", rule))
+
+
+def test_numbers_are_the_kits():
+    kit = kit_rules()
+    assert len(rules.SPACING) == 11
+    for rule, layer, space, width, run in rules.SPACING:
+        key = kit_key(rule)
+        assert (space, width, run) == (kit[key], kit[f"{key}_w"], kit[f"{key}_cr"]), rule
+        assert edges.KIT[rule] == (layer, space, width, run), rule
+    assert rules.LU_B_REACH == kit["LU_b"] == edges.LU_B
+    assert set(edges.KIT) == {s[0] for s in rules.SPACING}
+
+
+def test_kit_deck_reads_those_figures():
+    """The kit's deck files compute each rule from those keys as the script does: the width
+    figure halved for the sizing, the run as a projection limit, the space as the separation."""
+    decks = {"M1": "beol/5_16_metal1.drc", "Mn": "beol/5_17_metaln.drc",
+             "TM2": "beol/5_25_topmetal2.drc"}
+    for rule, *_ in rules.SPACING:
+        key = kit_key(rule)
+        text = (DECKS / decks[key.split("_")[0]]).read_text()
+        for needle in (f"drc_rules['{key}'].to_f", f"drc_rules['{key}_w'].to_f / 2",
+                       f"drc_rules['{key}_cr'].to_f"):
+            assert needle in text, (rule, needle)
+    latchup = (DECKS / "feol" / "7_2_latchup.drc").read_text()
+    assert "drc_rules['LU_b'].to_f" in latchup
+    main = (DECKS.parent / "ihp-sg13g2.drc").read_text()
+    assert "merged_rules = tech_rules.merge(default_rules)" in main  # the default JSON wins
+
+
+def test_layers_are_the_kits():
+    """Each layer the script reads has the GDS number and datatype of the kit's layers_def.drc."""
+    text = (DECKS / "layers_def.drc").read_text()
+    kit = {m.group(1): (int(m.group(2)), int(m.group(3))) for m in
+           re.finditer(r"^(\w+) = get_polygons\((\d+), (\d+)\)", text, re.M)}
+    for name, number in rules.LAYERS.items():
+        deck = name.lower().replace(".", "_")
+        deck = deck if deck.endswith("_block") else deck + "_drw"
+        assert kit[deck] == number, name
+
+
+# Each is a one-line change to a limit of layout/rules.py; some drawn case must catch it.
+CHANGES = {
+    "TopMetal2 wide-line width 5 to 2 um": ('("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0)',
+                                           '("TM2.bR", "TopMetal2", 5.0, 2.0, 50.0)'),
+    "Metal1 parallel run 10 to 2 um (M1.f)": ('("M1.f", "Metal1", 0.60, 10.0, 10.0)',
+                                              '("M1.f", "Metal1", 0.60, 10.0, 2.0)'),
+    "Mn.e run 1.0 to 0.3 um": ('(f"M{_n}.e", f"Metal{_n}", 0.24, 0.39, 1.0)',
+                               '(f"M{_n}.e", f"Metal{_n}", 0.24, 0.39, 0.3)'),
+    "Mn.f width 10 to 3 um": ('(f"M{_n}.f", f"Metal{_n}", 0.60, 10.0, 10.0)',
+                              '(f"M{_n}.f", f"Metal{_n}", 0.60, 3.0, 10.0)'),
+    "M1.e space 0.22 to 0.2 um": ('("M1.e", "Metal1", 0.22, 0.30, 1.0)',
+                                  '("M1.e", "Metal1", 0.2, 0.30, 1.0)'),
+    "LU.b reach 20 to 20.5 um": ("LU_B_REACH = 20.0", "LU_B_REACH = 20.5"),
+}
+
+
+def changed_copy(folder, what, old, new):
+    """A copy of layout/rules.py under `folder` with `old` replaced by `new` (it must occur
+    once), its first lines saying so; imported as a module."""
+    text = (ROOT / "layout" / "rules.py").read_text()
+    assert text.count(old) == 1, f"{old!r} occurs {text.count(old)} times in layout/rules.py"
+    path = folder / "rules_changed.py"
+    path.write_text(f"# A deliberate test bug: {what}.\n# tests/test_rules.py writes this copy of "
+                    f"layout/rules.py and expects a drawn case to catch the change.\n"
+                    + text.replace(old, new))
+    spec = importlib.util.spec_from_file_location(f"rules_changed_{abs(hash(what))}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def misses(module, folder):
+    """The cases whose outcome under `module` is not the expected one."""
+    out = []
+    for name in sorted(CASES):
+        code, _, failing = run_case(module, name, folder)
+        if failing != CASES[name]["fails"] or code != (1 if failing else 0):
+            out.append(name)
+    return out
+
+
+def test_unchanged_copy_passes_every_case(tmp_path):
+    """The harness of the next test: a copy with no change meets every case."""
+    text = (ROOT / "layout" / "rules.py").read_text()
+    line = text.splitlines()[0]
+    assert misses(changed_copy(tmp_path, "no change", line, line), tmp_path) == []
+
+
+@pytest.mark.parametrize("what", list(CHANGES))
+def test_a_changed_limit_fails_a_case(what, tmp_path):
+    old, new = CHANGES[what]
+    assert misses(changed_copy(tmp_path, what, old, new), tmp_path), what
+
+
+GRID = 0.005  # um, the kit's grid
+SPACING_LINE = re.compile(r'\((f?"M[^"]*\.[ef]"|"TM2\.bR"), f?"[^"]+", ([\d.]+), ([\d.]+), '
+                          r'([\d.]+)\)')
+
+
+def moved_numbers():
+    """Each number of the SPACING table and LU.b's reach moved one grid step each way: (what,
+    old text, new text, the rules it changes)."""
+    text = (ROOT / "layout" / "rules.py").read_text()
+    out = []
+    for m in SPACING_LINE.finditer(text):
+        name = re.sub(r'^f?"|"$', "", m.group(1)).replace("{_n}", "n")
+        changed = [f"M{n}.{name[-1]}" for n in range(2, 6)] if name.startswith("Mn") else [name]
+        for k, number in enumerate(("space", "width", "run")):
+            value = float(m.group(k + 2))
+            for step in (-GRID, GRID):
+                new = m.group(0)[:m.start(k + 2) - m.start()] + f"{value + step:.3f}" + \
+                    m.group(0)[m.end(k + 2) - m.start():]
+                out.append((f"{name} {number} {value:g} to {value + step:.3f} um", m.group(0),
+                            new, changed))
+    for step in (-GRID, GRID):
+        out.append((f"LU.b reach 20 to {20 + step:.3f} um", "LU_B_REACH = 20.0",
+                    f"LU_B_REACH = {20 + step:.3f}", ["LU.b"]))
+    return out
+
+
+MOVED = moved_numbers()
+
+
+def test_moved_numbers_cover_the_table():
+    assert len(MOVED) == (5 * 3 + 1) * 2
+
+
+@pytest.mark.parametrize("what,old,new,changed", MOVED, ids=[m[0] for m in MOVED])
+def test_a_number_moved_one_grid_step_fails_a_case(what, old, new, changed, tmp_path):
+    """Any limit moved by the kit's 5 nm grid, either way, fails one of its rule's edge cases."""
+    module = changed_copy(tmp_path, what, old, new)
+    names = [n for n, c in CASES.items() if c.get("limit", ("",))[0] in changed]
+    assert names
+    missed = []
+    for name in names:
+        code, _, failing = run_case(module, name, tmp_path)
+        if failing != CASES[name]["fails"]:
+            missed.append(name)
+    assert missed, what
 
 
 def test_command_line(tmp_path):
-    gds = draw("m1_wide_021", tmp_path / "case.gds")
-    run = subprocess.run([sys.executable, "-m", "layout.rules", str(gds), "--cell", "CASE"],
+    gds = draw("m1_wide_021", tmp_path / "case.gds")[0]
+    run = subprocess.run([sys.executable, "-m", "layout.rules", gds, "--cell", "CASE"],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1, run.stdout + run.stderr
     assert "M1.e: 1 violations" in run.stdout
@@ -77,11 +259,18 @@ def test_cannot_evaluate(tmp_path, capsys):
         assert says in out and out.splitlines()[-1].startswith("rules: "), out
 
 
-def test_built_core(capsys):
+@pytest.mark.parametrize("rule", GEOMETRY_RULES)
+def test_built_core(rule, capsys):
+    """Every rule passes on the built core (one test a rule, so that the report names each)."""
     if not CORE.is_file():
         pytest.fail(f"{CORE.relative_to(ROOT)} is missing: `make gds` writes it")
     code = rules.main([str(CORE), "--cell", "pohreu_core"])
     out = capsys.readouterr().out
-    assert code == 0, out
-    assert "LU.b: 0 violations (" in out and " N+ areas, " in out, out
-    assert "no Metal1" not in out, out
+    assert code in (0, 1), out
+    line = next(ln for ln in out.splitlines() if ln.startswith(f"{rule}: "))
+    assert line.startswith(f"{rule}: 0 violations ("), out
+    if rule == "LU.b":
+        assert " N+ areas, " in line, line
+    if rule in ("M1.e", "M1.f"):
+        assert "no Metal1" not in line, line
+

@@ -1,15 +1,23 @@
 """Drawn cases for layout/rules.py: each is a few boxes on the kit's layers, drawn at test time
-into a fresh layout (dbu 0.001 um, one cell CASE), and the rules it must fail (none: it passes)."""
+into a fresh layout (dbu 0.001 um, one cell CASE), and the rules it must fail (none: it passes).
+A case with `limit` (rule, number, side) sits just inside or just outside that number of that
+rule."""
 import klayout.db as db
 
 from layout.rules import LAYERS
-from tests.cases import latchup, spacing
+from tests.cases import edges, latchup, spacing
 
-CASES = {**latchup.CASES, **spacing.CASES}
+CASES = {}
+for _module in (latchup, spacing, edges):
+    for _name, _case in _module.CASES.items():
+        if _name in CASES:
+            raise ValueError(f"case {_name} is drawn twice")
+        CASES[_name] = _case
 
 
 def draw(name, path):
-    """Writes case `name` to the GDS `path`; returns the path."""
+    """Writes case `name` to the GDS `path` (a pathlib.Path); returns the command line's
+    arguments for the rule script."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("CASE")
@@ -17,4 +25,4 @@ def draw(name, path):
         index = layout.layer(*LAYERS[layer])
         top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
     layout.write(str(path))
-    return path
+    return [str(path)]
