@@ -1,4 +1,5 @@
-"""Two of the IHP SG13G2 kit's layout rules, measured on a GDS with klayout.db.
+"""Two of the IHP SG13G2 kit's layout rules and the project's own MIM rule, measured on a GDS
+with klayout.db.
 
 LU.b    every part of an N+ Activ area in PWell lies within 20 um of a substrate tie (a pSD Activ
         area in PWell): measured at the area's farthest point, not its nearest edge.
@@ -7,6 +8,9 @@ M1.f    Metal1: 0.60 um beside parts wider than 10 um over a parallel run above 
 Mn.e    Metal2 to Metal5: 0.24 um beside parts wider than 0.39 um over a parallel run above 1 um
 Mn.f    Metal2 to Metal5: 0.60 um beside parts wider than 10 um over a parallel run above 10 um
 TM2.bR  TopMetal2: 5 um beside parts wider than 5 um over a parallel run above 50 um
+MIM.dev no MIM (36/0) overlaps Activ (1/0), GatPoly (5/0) or a poly resistor's body (PolyRes
+        128/0, which the kit's rppd, rhigh and rsil PCells draw over the body): any overlap of
+        area fails, shapes that only touch pass.
 
     python3 -m layout.rules GDS [--cell TOP]
 
@@ -22,8 +26,9 @@ import klayout.db as db
 
 # GDS layer and datatype, as in the kit's sg13g2.map and its deck's layers_def.drc
 LAYERS = {
-    "Activ": (1, 0), "pSD": (14, 0), "nSD.block": (7, 21), "NWell": (31, 0),
-    "PWell.block": (46, 21), "DigiSub": (60, 0), "IND": (27, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "nSD.block": (7, 21), "NWell": (31, 0),
+    "PWell.block": (46, 21), "DigiSub": (60, 0), "IND": (27, 0), "PolyRes": (128, 0),
+    "MIM": (36, 0),
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
     "Metal5": (67, 0), "TopMetal2": (134, 0),
 }
@@ -44,13 +49,17 @@ for _n in range(2, 6):
     ]
 SPACING += [("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0)]
 
+MIM_DEVICES = ["Activ", "GatPoly", "PolyRes"]  # what no MIM may overlap
+
 
 class Result:
-    """One rule's outcome: boxes (x1, y1, x2, y2) in um; evaluated False if it could not be
-    decided (then it fails); note says what was measured or why not."""
+    """One rule's outcome: boxes (x1, y1, x2, y2) in um, each with a text (may be empty);
+    evaluated False if it could not be decided (then it fails); note says what was measured or
+    why not."""
 
-    def __init__(self, rule, boxes, note="", evaluated=True):
+    def __init__(self, rule, boxes, note="", evaluated=True, texts=None):
         self.rule, self.boxes, self.note, self.evaluated = rule, boxes, note, evaluated
+        self.texts = list(texts) if texts is not None else [""] * len(boxes)
 
     @property
     def passed(self):
@@ -83,13 +92,13 @@ def region(layout, top, name):
     return db.Region(top.begin_shapes_rec(index)).merged()
 
 
+def um_box(box, dbu):
+    return tuple(round(v * dbu, 6) for v in (box.left, box.bottom, box.right, box.top))
+
+
 def boxes_um(shapes, dbu):
     """Each polygon's or edge pair's bounding box in um."""
-    out = []
-    for s in shapes.each():
-        b = s.bbox()
-        out.append(tuple(round(v * dbu, 6) for v in (b.left, b.bottom, b.right, b.top)))
-    return sorted(out)
+    return sorted(um_box(s.bbox(), dbu) for s in shapes.each())
 
 
 def lu_b(layout, top):
@@ -139,13 +148,31 @@ def wide_space(layout, top, rule, layer, space, width, run):
     return Result(rule, boxes_um(pairs, dbu), f"{wide.count()} wide parts")
 
 
+def mim_dev(layout, top):
+    """MIM.dev: the project keeps every MIM off its transistors and resistors (architecture,
+    'Grounds and plates'). The overlap of MIM with Activ, GatPoly and PolyRes (the kit's mark of
+    a poly resistor's body: rppd_code.py and rhigh_code.py draw the body on PolyRes, which the
+    LVS deck's res_derivations.lvs reads) fails; one box a merged overlap."""
+    mim = region(layout, top, "MIM")
+    if mim.is_empty():
+        return Result("MIM.dev", [], "no MIM")
+    found = []
+    for name in MIM_DEVICES:
+        for poly in (mim & region(layout, top, name)).merged().each():
+            found.append((um_box(poly.bbox(), layout.dbu), f"MIM over {name}"))
+    found.sort()
+    return Result("MIM.dev", [b for b, _ in found], f"{mim.count()} MIMs",
+                  texts=[t for _, t in found])
+
+
 def check(path, cell=None):
     """Every rule's Result on the cell; raises if the GDS or cell cannot be read, or if the
     cell holds none of the layers the rules read."""
     layout, top = load(path, cell)
     if all(region(layout, top, n).is_empty() for n in LAYERS):
         raise ValueError(f"{path}: cell {top.name} has no shapes on the kit's layers")
-    return [lu_b(layout, top)] + [wide_space(layout, top, *s) for s in SPACING]
+    return [lu_b(layout, top)] + [wide_space(layout, top, *s) for s in SPACING] + \
+        [mim_dev(layout, top)]
 
 
 def main(argv=None):
@@ -161,8 +188,9 @@ def main(argv=None):
     for r in results:
         state = f"{len(r.boxes)} violations" if r.evaluated else "not evaluated"
         print(f"{r.rule}: {state}" + (f" ({r.note})" if r.note else ""))
-        for b in r.boxes:
-            print(f"  {r.rule} at ({b[0]:.3f}, {b[1]:.3f}) - ({b[2]:.3f}, {b[3]:.3f}) um")
+        for b, t in zip(r.boxes, r.texts):
+            print(f"  {r.rule} at ({b[0]:.3f}, {b[1]:.3f}) - ({b[2]:.3f}, {b[3]:.3f}) um"
+                  + (f": {t}" if t else ""))
     bad = [r for r in results if not r.passed]
     total = sum(len(r.boxes) for r in results)
     if any(not r.evaluated for r in results):

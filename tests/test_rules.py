@@ -21,7 +21,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORE = ROOT / "build" / "gds" / "pohreu_core.gds"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 DECKS = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
-GEOMETRY_RULES = ["LU.b"] + [s[0] for s in rules.SPACING]
+GEOMETRY_RULES = ["LU.b"] + [s[0] for s in rules.SPACING] + ["MIM.dev"]
 
 
 def rules_of(case):
@@ -59,6 +59,7 @@ def test_every_limit_has_a_case_each_side():
     want = {(rule, number) for rule in [s[0] for s in rules.SPACING]
             for number in ("space", "width", "run")}
     want |= {("LU.b", "reach")}
+    want |= {("MIM.dev", layer) for layer in rules.MIM_DEVICES}
     have = {}
     for name, case in CASES.items():
         if "limit" in case:
@@ -134,6 +135,8 @@ CHANGES = {
     "M1.e space 0.22 to 0.2 um": ('("M1.e", "Metal1", 0.22, 0.30, 1.0)',
                                   '("M1.e", "Metal1", 0.2, 0.30, 1.0)'),
     "LU.b reach 20 to 20.5 um": ("LU_B_REACH = 20.0", "LU_B_REACH = 20.5"),
+    "MIM.dev without PolyRes": ('MIM_DEVICES = ["Activ", "GatPoly", "PolyRes"]',
+                                'MIM_DEVICES = ["Activ", "GatPoly"]'),
 }
 
 
@@ -257,6 +260,41 @@ def test_cannot_evaluate(tmp_path, capsys):
         assert rules.main(argv) == 2, argv
         out = capsys.readouterr().out
         assert says in out and out.splitlines()[-1].startswith("rules: "), out
+
+
+def test_mim_over_kit_resistors(tmp_path, capsys):
+    """The kit's own rppd and rhigh PCells mark their bodies as the rule reads them: a MIM over
+    the body alone (between the contact heads) fails, one beside the resistor passes."""
+    from layout import parts
+    parts.kit_env()
+    for device in ("rppd", "rhigh"):
+        ly = parts.new_layout()
+        top = ly.create_cell("CASE")
+        res = parts.pcell(ly, device, w="0.5u", l="4u")
+        parts.place(top, res, 0, 0)
+        body = db.Region(top.begin_shapes_rec(parts.layer(ly, "PolyRes"))).merged()
+        assert body.count() == 1, device
+        b = body.bbox()
+        inner = db.Box(b.left, b.bottom + 500, b.right, b.top - 500)
+        gat = db.Region(top.begin_shapes_rec(parts.layer(ly, "GatPoly")))
+        assert (gat & db.Region(inner)).is_empty(), device  # the body is not GatPoly
+        top.shapes(parts.layer(ly, "MIM")).insert(inner)
+        over = write_layout(ly, tmp_path / f"{device}_over.gds")
+        assert rules.main([over]) == 1, device
+        out = capsys.readouterr().out
+        assert "MIM.dev: 1 violations" in out and ": MIM over PolyRes" in out, out
+        top.shapes(parts.layer(ly, "MIM")).clear()
+        whole = top.bbox()
+        top.shapes(parts.layer(ly, "MIM")).insert(
+            db.Box(whole.right, whole.bottom, whole.right + 5000, whole.top))
+        beside = write_layout(ly, tmp_path / f"{device}_beside.gds")
+        rules.main([beside])
+        assert "MIM.dev: 0 violations" in capsys.readouterr().out, device
+
+
+def write_layout(ly, path):
+    ly.write(str(path))
+    return str(path)
 
 
 @pytest.mark.parametrize("rule", GEOMETRY_RULES)

@@ -5,10 +5,10 @@ rule."""
 import klayout.db as db
 
 from layout.rules import LAYERS
-from tests.cases import edges, latchup, spacing
+from tests.cases import edges, latchup, mim, spacing
 
 CASES = {}
-for _module in (latchup, spacing, edges):
+for _module in (latchup, spacing, edges, mim):
     for _name, _case in _module.CASES.items():
         if _name in CASES:
             raise ValueError(f"case {_name} is drawn twice")
