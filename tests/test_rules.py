@@ -1,6 +1,6 @@
 """layout/rules.py on the drawn cases of tests/cases (each rule just inside and just outside each
 of its numbers), its numbers against the kit's own files, copies of it with a limit changed, the
-inputs it cannot judge, and the built core."""
+paths it cannot judge, and the built core."""
 import contextlib
 import importlib.util
 import io
@@ -15,17 +15,18 @@ import klayout.db as db
 import pytest
 
 from layout import rules
-from tests.cases import CASES, draw, edges
+from tests.cases import CASES, draw, edges, paths_file
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORE = ROOT / "build" / "gds" / "pohreu_core.gds"
+CORE_PATHS = paths_file(CORE)
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 DECKS = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
 GEOMETRY_RULES = ["LU.b"] + [s[0] for s in rules.SPACING] + ["MIM.dev"]
 
 
 def rules_of(case):
-    return GEOMETRY_RULES
+    return GEOMETRY_RULES + (["PATH.r", "PATH.i"] if "paths" in case else [])
 
 
 def run_case(module, name, folder):
@@ -58,8 +59,9 @@ def test_every_limit_has_a_case_each_side():
     """Each number a rule uses has a case at it that passes and one past it that fails."""
     want = {(rule, number) for rule in [s[0] for s in rules.SPACING]
             for number in ("space", "width", "run")}
-    want |= {("LU.b", "reach")}
+    want |= {("LU.b", "reach"), ("PATH.r", "1 ohm")}
     want |= {("MIM.dev", layer) for layer in rules.MIM_DEVICES}
+    want |= {("PATH.i", cut) for cut in ("Via1", "Via3", "TopVia1", "TopVia2")}
     have = {}
     for name, case in CASES.items():
         if "limit" in case:
@@ -122,6 +124,13 @@ def test_layers_are_the_kits():
         assert kit[deck] == number, name
 
 
+def test_lef_figures():
+    """The tech LEF's cut figures, as the path table of the architecture quotes them."""
+    assert rules.read_lef(rules.LEF) == {
+        "Via1": (20.0, 0.4), "Via2": (20.0, 0.4), "Via3": (20.0, 0.4), "Via4": (20.0, 0.4),
+        "TopVia1": (4.0, 1.4), "TopVia2": (2.2, 10.0)}
+
+
 # Each is a one-line change to a limit of layout/rules.py; some drawn case must catch it.
 CHANGES = {
     "TopMetal2 wide-line width 5 to 2 um": ('("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0)',
@@ -137,6 +146,8 @@ CHANGES = {
     "LU.b reach 20 to 20.5 um": ("LU_B_REACH = 20.0", "LU_B_REACH = 20.5"),
     "MIM.dev without PolyRes": ('MIM_DEVICES = ["Activ", "GatPoly", "PolyRes"]',
                                 'MIM_DEVICES = ["Activ", "GatPoly"]'),
+    "path budget 1.0 to 1.1 ohm": ("PATH_R_MAX = 1.0 ", "PATH_R_MAX = 1.1 "),
+    "cut current share 0.5 to 0.6": ("PATH_I_SHARE = 0.5 ", "PATH_I_SHARE = 0.6 "),
 }
 
 
@@ -232,6 +243,24 @@ def test_command_line(tmp_path):
     assert run.returncode == 1, run.stdout + run.stderr
     assert "M1.e: 1 violations" in run.stdout
     assert "  M1.e at (0.310, 0.000) - (0.520, 1.200) um" in run.stdout
+    assert "PATH." not in run.stdout  # the paths are measured only when named
+
+
+def test_path_lines(tmp_path):
+    """What a path's line says: its resistance, the cuts that carry its current (not the dead
+    end's), the worst cut; and that PATH.i boxes the one overloaded cut, not its neighbours."""
+    code, lines, _ = run_case(rules, "path_r_series_41", tmp_path)
+    line = next(ln for ln in lines if ln.startswith("  path p: "))
+    assert line.startswith("  path p: 0.9756 ohm (PATH.r pass, limit 1.000 ohm); "
+                           "cuts Via1 82, Via2 0,"), line
+    assert "worst cut Via1" in line and "0.0293 mA of 1.2 mA (PATH.i pass, limit 0.2000 mA)" in line
+    assert "metal sheet resistance not counted; 0 cuts join nothing" in "\n".join(lines)
+    code, lines, _ = run_case(rules, "path_i_uneven_24ma", tmp_path)
+    boxes = [ln for ln in lines if ln.startswith("  PATH.i at (")]
+    assert boxes == ["  PATH.i at (1.000, 4.900) - (1.190, 5.090) um: p: Via1 cut 0.3547 mA "
+                     "over 0.2000 mA"], lines
+    code, lines, _ = run_case(rules, "path_i_not_dc", tmp_path)
+    assert "(not a dc path, limit 0.2000 mA)" in "\n".join(lines)
 
 
 def write(path, boxes, cells=("CASE",)):
@@ -260,6 +289,59 @@ def test_cannot_evaluate(tmp_path, capsys):
         assert rules.main(argv) == 2, argv
         out = capsys.readouterr().out
         assert says in out and out.splitlines()[-1].startswith("rules: "), out
+
+
+def test_paths_cannot_evaluate(tmp_path, capsys):
+    """With --paths, each of these leaves PATH.r and PATH.i not evaluated (exit 2) and says why:
+    no file, not JSON, a key missing or unknown, a probe on no shape, a and b not joined, the
+    file for another cell, a cut over two shapes of one metal, a LEF figure missing, no LEF."""
+    argv = draw("path_r_via1_20", tmp_path / "case.gds")
+    gds, good = argv[0], json.loads(pathlib.Path(argv[2]).read_text())
+
+    def variant(name, data):
+        path = tmp_path / name
+        path.write_text(data if isinstance(data, str) else json.dumps(data))
+        return str(path)
+
+    def path_with(**change):
+        return dict(good, paths=[dict(good["paths"][0], **change)])
+
+    lef_text = rules.LEF.read_text()
+    no_tv2 = re.sub(r"(LAYER TopVia2\n(?:.*\n)*?)\s*RESISTANCE 2\.2 ;\n", r"\1", lef_text)
+    assert no_tv2 != lef_text
+    lef_no_tv2 = variant("no_tv2.lef", no_tv2)
+    apart = write(tmp_path / "apart.gds", [("Metal1", 0, 0, 5, 5), ("Metal2", 10, 0, 15, 5)])
+    straddle = write(tmp_path / "straddle.gds", [
+        ("Metal1", 0, 0, 5, 5), ("Metal1", 5.1, 0, 10, 5), ("Metal2", 0, 0, 10, 5),
+        ("Via1", 4.95, 1, 5.15, 1.2)])
+    cases = [
+        ([gds, "--paths", str(tmp_path / "none.json")], "no paths file"),
+        ([gds, "--paths", variant("bad.json", "{\"cell\": ")], "not JSON"),
+        ([gds, "--paths", variant("key.json", {"cell": "CASE", "paths": good["paths"]})],
+         "the keys are cell, stack_ma and paths"),
+        ([gds, "--paths", variant("dc.json", path_with(dc="yes"))], "dc is not true or false"),
+        ([gds, "--paths", variant("metal.json", path_with(b=[["Metal9", 1, 1]]))],
+         "is not [metal, x, y]"),
+        ([gds, "--paths", variant("miss.json", path_with(b=[["Metal2", 30, 30]]))],
+         "probe b [Metal2, 30, 30] hits no Metal2 shape"),
+        ([gds, "--cell", "CASE", "--paths", variant("cell.json", dict(good, cell="OTHER"))],
+         "is for cell OTHER"),
+        ([gds, "--paths", argv[2], "--lef", lef_no_tv2],
+         "LAYER TopVia2 has 0 RESISTANCE and 1 DCCURRENTDENSITY AVERAGE lines"),
+        ([gds, "--paths", argv[2], "--lef", str(tmp_path / "none.lef")], "no tech LEF"),
+        ([apart, "--paths", variant("apart.json", path_with(a=[["Metal1", 1, 1]],
+                                                            b=[["Metal2", 11, 1]]))],
+         "path p: a and b are not connected"),
+        ([straddle, "--paths", variant("straddle.json", path_with(a=[["Metal1", 1, 1]],
+                                                                  b=[["Metal2", 9, 1]]))],
+         "overlaps 2 Metal1 and 1 Metal2 shapes"),
+    ]
+    for argv_, says in cases:
+        assert rules.main(argv_) == 2, argv_
+        out = capsys.readouterr().out
+        assert "PATH.r: not evaluated (" in out and "PATH.i: not evaluated (" in out, out
+        assert says in out, (says, out)
+        assert out.splitlines()[-1] == "rules: FAIL, 2 rules not evaluated", out
 
 
 def test_mim_over_kit_resistors(tmp_path, capsys):
@@ -312,3 +394,15 @@ def test_built_core(rule, capsys):
     if rule in ("M1.e", "M1.f"):
         assert "no Metal1" not in line, line
 
+
+def test_built_core_paths(capsys):
+    """The core's current paths, from the paths file the layout script writes beside the GDS:
+    every path 1 ohm or less, no cut over half its limit, at least one path a dc path."""
+    if not CORE_PATHS.is_file():
+        pytest.fail(f"{CORE_PATHS.relative_to(ROOT)} is missing: the layout script writes it "
+                    f"beside the GDS (`make gds`)")
+    code = rules.main([str(CORE), "--cell", "pohreu_core", "--paths", str(CORE_PATHS)])
+    out = capsys.readouterr().out
+    assert "PATH.r: 0 violations (" in out and "PATH.i: 0 violations (" in out, out
+    assert " dc paths at " in out and " 0 dc paths at " not in out, out
+    assert code == 0, out
