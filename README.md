@@ -111,8 +111,11 @@ OpenVAF), `make design` (the design script), `make plots` (the plots above), `ma
 ff_hot), `make crossings` and `make crossings-compression` (the crossings of the specification's
 ranges), `make s2p` (a Touchstone file a corner), `make gm-temp` and `make sensitivity` (the
 datasheet's runs), `make signoff` (both sign-off runs). `python3 -m pohreu.netlist_check`
-compares the design script's equations with the circuit's sizes; `python3 -m layout.rules GDS`
-measures the kit's LU.b and wide-line spacing rules on a GDS.
+compares the design script's equations with the circuit's sizes; `python3 -m layout.rules GDS
+[--paths GDS.paths.json]` measures the kit's LU.b and wide-line spacing rules on a GDS, fails a
+MIM over Activ, GatPoly or a resistor body, and, given the paths file the layout script writes
+beside the GDS, counts each listed current path's via cuts at the kit's LEF figures (1 ohm a path,
+half the kit's DC limit a cut; metal is taken as ideal).
 
 **signoff** is a tool this project needs: the machine's sign-off command (`signoff help`). It
 judges the layout and the benches against the locked rows; the project does not wrap or

@@ -301,3 +301,34 @@ and the known-answer tests of `tests/test_model.py`.
 - The transistors' short sweep (-42 dBm, then 2 dB steps from -34 to -22 dBm, 40 ns a step) agrees
   with `make compression`'s 26 steps within 0.09 dB at every corner, in about 100 s a corner on
   the extracted core (review R14).
+
+## The rule script (layout/rules.py, tests/test_rules.py)
+
+### Limits no case could tell (review R22)
+- Seen: four one-line changes to the script's limits (TopMetal2 wide-line width 5 to 2 um, M1.f
+  run 10 to 2 um, Mn.e run 1.0 to 0.3 um, Mn.f width 10 to 3 um) left every test passing.
+- Cause: the cases sat each side of the spaces, and of only some widths and runs, and those far
+  from the limit.
+- Fix: `tests/cases/edges.py` draws every space, width and run of every rule, and LU.b's reach,
+  once at the number (passes) and once 1 nm past it (fails), with the rule's other two numbers
+  well on their failing side. A test reads the numbers from the kit's deck
+  (`sg13g2_tech_default.json`, the figures its `ihp-sg13g2.drc` lets win) and checks the deck's
+  rule files read them as the script does; another writes copies of the script with a limit
+  changed (the four above and others, and each number moved by the kit's 5 nm grid each way)
+  and expects a case to fail in each.
+
+### MIMs over devices on the drawn core (review R21)
+- Seen: the new rule MIM.dev fails the built core with 106 overlaps (the bias's two 1 pF MIMs,
+  x 2.9 to 60.1 um, y 28.4 to 54.4 um, over the PMOS rows' Activ and GatPoly).
+- Cause: the MIMs were drawn over the mirrors to save area.
+- Fix: the layout moves them off every device; until then `test_built_core[MIM.dev]` fails.
+
+### Current paths by count (review R16)
+- C-only extraction sees no via resistance, so PATH.r and PATH.i count the cuts of each path
+  named in the paths file beside the GDS: metal as ideal, each cut at its tech-LEF RESISTANCE,
+  the network solved by its graph Laplacian. Metal sheet resistance is left out, so a path's
+  figure is a floor, not the whole. The LEF's DCCURRENTDENSITY AVERAGE of a cut layer is read
+  as mA a cut (Via1 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA).
+- A current rule that averaged the current over a level's cuts would pass a lone cut beside a
+  low-resistance branch: `path_i_uneven_24ma` (0.355 mA in the lone cut, 0.04 mA on average)
+  fails on that one cut.
