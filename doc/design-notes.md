@@ -320,7 +320,7 @@ and the known-answer tests of `tests/test_model.py`.
 ### MIMs over devices on the drawn core (review R21)
 - Seen: the new rule MIM.dev fails the built core with 106 overlaps (the bias's two 1 pF MIMs,
   x 2.9 to 60.1 um, y 28.4 to 54.4 um, over the PMOS rows' Activ and GatPoly).
-- Cause: the MIMs were drawn over the mirrors to save area.
+- Cause: the bias layout (`layout/pohreu_bias.py`) places both MIMs over the PMOS rows.
 - Fix: the layout moves them off every device; until then `test_built_core[MIM.dev]` fails.
 
 ### Current paths by count (review R16)
