@@ -482,7 +482,8 @@ def check(path, cell=None, paths=None, lef=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m layout.rules", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(prog="python3 -m layout.rules",
+                                 description=" ".join(__doc__.split("\n\n")[0].split()))
     ap.add_argument("gds")
     ap.add_argument("--cell", help="the cell to check (default: the only top cell)")
     ap.add_argument("--paths", help="the current paths to measure (JSON, beside the GDS)")
