@@ -7,13 +7,13 @@
 * at 2.45 GHz; its Q-10 loss (12 ohm) is part of the 50 ohm input resistance (review R5). Set on
 * the extracted core (G1 and IN carry about 20 fF of wiring each) so that the band's S11 is alike
 * at ss_cold (MIMs high) and ff_hot (MIMs low).
-XLG RFIN IN ind_q10 l=8.0n
+XLG RFIN IN ind_q10 l=8.6n
 * Ls: source degeneration; gm1 Ls / Ct plus the inductor loss and M1's Cgd feedback set
 * Re Zin near 50 ohm (tuned in simulation: Cgd's Miller current lowers Re Zin below gm1 Ls/Ct).
 XLS SRC VSS ind_q10 l=2.6n
 * L1: the tank inductor between TANK and TAP; with RT, the loaded Q stays near 3. 8.2 nH on the
 * extracted core (its wiring adds about 40 fF at TANK; 9 nH centred the schematic).
-XL1 TANK TAP ind_q10 l=8.2n
+XL1 TANK TAP ind_q10 l=9.4n
 XCORE IN SRC TANK TAP RFOUT VDD VSS EN pohreu_core
 * Wire loads: the nets that leave the core for the lumped inductors and the pads are never
 * extracted, so each keeps an estimate from the floorplan for good: Metal5 at about 0.1 fF/um to

@@ -29,10 +29,10 @@ RS = 50.0             # port impedance (source and load)
 F_REST = 0.05         # noise factor not modelled term by term (see noise_terms)
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 # M1 and M2 as in circuits/pohreu_core.spice, (w, ng, l), at the bias the sizing assumes: the
-# stack current (the budget's "about 1.0 mA") and TAP's DC level, also M1's drain (L1 is a DC
-# short).
+# stack current (the budget's 0.95 mA; 0.94 mA on the extracted core at tt) and TAP's DC level,
+# also M1's drain (L1 is a DC short).
 M1, M2 = (96e-6, 24, 0.13e-6), (192e-6, 48, 0.13e-6)
-IDS, VTAP = 1.0255e-3, 0.334
+IDS, VTAP = 0.94e-3, 0.334
 
 
 def omega(f):

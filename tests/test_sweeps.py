@@ -253,14 +253,13 @@ def test_post_gm_prints_no_gm_when_the_bias_has_not_started(tmp_path, capsys):
 
 
 # M1's gate above M2's: a deck or post that swapped the two probes would print gm1 < gm2
-CORE = """\
-.subckt standin_core VDD VSS
-VG1 g1 VSS 0.75
-VG2 g2 VSS 0.55
-XM1 VDD g1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XM2 VDD g2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-.ends standin_core
-"""
+# (one finger an instance, as the circuit writes its RF devices: the deck sums XM1_1..XM1_24 and
+# XM2_1..XM2_48)
+CORE = "\n".join(
+    [".subckt standin_core VDD VSS", "VG1 g1 VSS 0.75", "VG2 g2 VSS 0.5"]
+    + [f"XM1_{k} VDD g1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 rfmode=1" for k in range(1, 25)]
+    + [f"XM2_{k} VDD g2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 rfmode=1" for k in range(1, 49)]
+    + [".ends standin_core", ""])
 
 
 def test_gm_bench_probes_m1_and_m2(run_bench):
