@@ -11,6 +11,9 @@
 # make s2p          Touchstone files of the LNA on the extracted core, build/s2p/pohreu_CORNER.s2p
 # make gm-temp      gm1, gm2 (schematic) and S21 (extracted) from -40 to 125 C at ss and ff: doc/gm_temp.png
 # make sensitivity  S21 and the band's S11 with Lg, Ls, L1 each 5 % low and high: build/sensitivity/table.md
+# make ygate        Y11 of M1's and M2's gates at tt, ss_hot, ff_hot, extracted and schematic (review R15)
+# make bracket      M1 and M2 each as one RF instance against the fingers and the extraction, ss_hot
+#                   and ff_hot: build/bracket/table.md (review R15)
 # make signoff      the whole sign-off run: both configurations, every corner, the mismatch seeds
 # make plots        doc/sparam.png, doc/nf.png, doc/compression.png from the last sign-off run;
 #                   doc/layout.png from the GDS
@@ -23,7 +26,7 @@ OSDI := build/pohreu.osdi
 CROSSINGS = $(shell awk '/^\[\[corner\]\]/{f=1;next} f&&/^name = /{gsub(/name = |"/,"");print;f=0}' signoff/crossings.toml | paste -sd, -)
 
 .PHONY: sim test design gds model compression mismatch-ff-hot crossings crossings-compression \
-	s2p gm-temp sensitivity signoff plots clean
+	s2p gm-temp sensitivity ygate bracket signoff plots clean
 
 sim: $(GDS) $(OSDI)
 	signoff sim $(CONFIG) sparam noise supply --corner tt
@@ -70,6 +73,25 @@ gm-temp: $(GDS)
 
 sensitivity: $(GDS)
 	$(PYTHON) -m pohreu.sweeps sensitivity --root build/sensitivity -j 2
+
+ygate: $(GDS)
+	signoff sim $(CONFIG) ygate --corner tt,ss_hot,ff_hot --samples 0 -j $(JOBS) --out build/ygate
+	signoff sim $(CONFIG) ygate --corner tt,ss_hot,ff_hot --samples 0 -j $(JOBS) --schematic \
+		--out build/ygate-schematic
+
+# the one-instance copy of the core lives under build/bracket/circuits only; signoff reads it
+# through the configuration's [vars] entry core_dir. A run whose rows fail exits 1 and is
+# expected here (the one-instance case is below the gain row); each --out is emptied first, and
+# the table step fails on any figure that a run did not print
+bracket: $(GDS)
+	$(PYTHON) -m pohreu.bracket patch build/bracket/circuits
+	-signoff sim $(CONFIG) sparam noise -D core_dir=build/bracket/circuits --schematic \
+		--corner ss_hot,ff_hot --samples 0 -j $(JOBS) --out build/bracket/one
+	-signoff sim $(CONFIG) sparam noise --schematic --corner ss_hot,ff_hot --samples 0 -j $(JOBS) \
+		--out build/bracket/fingers
+	-signoff sim $(CONFIG) sparam noise --corner ss_hot,ff_hot --samples 0 -j $(JOBS) \
+		--out build/bracket/extracted
+	$(PYTHON) -m pohreu.bracket table build/bracket
 
 signoff: $(GDS) $(OSDI)
 	signoff run $(CORE_CONFIG)
