@@ -415,10 +415,19 @@ def run(deck, folder, name):
         raise BenchError(str(e)) from None
 
 
-def bench(folder, header, netlist_path, probes=True, schematic=CIRCUITS / "pohreu_core.spice"):
-    """Both simulations in folder/op and folder/y; returns the figures (istack_ma first).
-    Raises BiasNotStarted under the stack-current gate."""
-    folder = pathlib.Path(folder)
+@dataclasses.dataclass
+class OperatingPoint:
+    istack_ma: float
+    picked: dict     # {Group: [Finger]}
+    caps: dict       # {k: [(name, farads)]}
+    volts: dict      # {netlist node (lower): DC volts}
+    wholes: dict     # {schematic name: (w, l, ng)}
+
+
+def operating_point(folder, header, netlist_path, schematic=CIRCUITS / "pohreu_core.spice"):
+    """Read the netlist, run the LNA's operating point in folder/op and return what the gate
+    deck needs. Raises BiasNotStarted under the stack-current gate."""
+    folder, header = pathlib.Path(folder), pathlib.Path(header).resolve()
     netlist_path = pathlib.Path(netlist_path)
     if not netlist_path.is_file():
         raise BenchError(f"{netlist_path}: no such netlist")
@@ -444,10 +453,18 @@ def bench(folder, header, netlist_path, probes=True, schematic=CIRCUITS / "pohre
     volts = {n: top[where[n]] for n in nodes}
     for g in GROUPS:
         terminal_volts(g, picked[g], lambda n: volts[n.lower()])
-    run(y_deck(header, picked, volts, wholes, probes), folder / "y", "y.sp")
+    return OperatingPoint(istack, picked, caps, volts, wholes)
+
+
+def bench(folder, header, netlist_path, probes=True, schematic=CIRCUITS / "pohreu_core.spice"):
+    """Both simulations in folder/op and folder/y; returns the figures (istack_ma first).
+    Raises BiasNotStarted under the stack-current gate."""
+    folder, header = pathlib.Path(folder), pathlib.Path(header).resolve()
+    op = operating_point(folder, header, netlist_path, schematic)
+    run(y_deck(header, op.picked, op.volts, op.wholes, probes), folder / "y", "y.sp")
     y = admittances(folder / "y", GROUPS)
-    cards = card_values(folder / "y", picked) if probes else None
-    return {"istack_ma": istack, **figures(y, caps, cards)}
+    cards = card_values(folder / "y", op.picked) if probes else None
+    return {"istack_ma": op.istack_ma, **figures(y, op.caps, cards)}
 
 
 def main(argv=None):
