@@ -11,7 +11,8 @@
 # make s2p          Touchstone files of the LNA on the extracted core, build/s2p/pohreu_CORNER.s2p
 # make gm-temp      gm1, gm2 (schematic) and S21 (extracted) from -40 to 125 C at ss and ff: doc/gm_temp.png
 # make sensitivity  S21 and the band's S11 with Lg, Ls, L1 each 5 % low and high: build/sensitivity/table.md
-# make ygate        Y11 of M1's and M2's gates at tt, ss_hot, ff_hot, extracted and schematic (review R15)
+# make ygate        Y11 of M1's and M2's gates at tt, ss_hot, ff_hot, extracted and schematic, and what
+#                   makes it up (pohreu.ygate_parts): build/ygate-parts/CORNER/table.md (review R15)
 # make bracket      M1 and M2 each as one RF instance against the fingers and the extraction, ss_hot
 #                   and ff_hot: build/bracket/table.md (review R15)
 # make signoff      the whole sign-off run: both configurations, every corner, the mismatch seeds
@@ -78,6 +79,9 @@ ygate: $(GDS)
 	signoff sim $(CONFIG) ygate --corner tt,ss_hot,ff_hot --samples 0 -j $(JOBS) --out build/ygate
 	signoff sim $(CONFIG) ygate --corner tt,ss_hot,ff_hot --samples 0 -j $(JOBS) --schematic \
 		--out build/ygate-schematic
+	for c in tt ss_hot ff_hot; do \
+		$(PYTHON) -m pohreu.ygate_parts build/ygate/spec/ygate/$$c build/ygate-parts/$$c || exit 1; \
+	done
 
 # the one-instance copy of the core lives under build/bracket/circuits only; signoff reads it
 # through the configuration's [vars] entry core_dir. A run whose rows fail exits 1 and is
