@@ -301,3 +301,161 @@ and the known-answer tests of `tests/test_model.py`.
 - The transistors' short sweep (-42 dBm, then 2 dB steps from -34 to -22 dBm, 40 ns a step) agrees
   with `make compression`'s 26 steps within 0.09 dB at every corner, in about 100 s a corner on
   the extracted core (review R14).
+
+## The kit's RF transistors (rfmode=1, finger by finger)
+
+Runs, all at sources 576733b, `--samples 0`, two jobs:
+- **ygate**: `make ygate JOBS=2`: the gate bench (pohreu/ygate_bench.py) on the extracted core
+  (build/ygate) and on the schematic (build/ygate-schematic) at tt, ss_hot and ff_hot, then the
+  gate parts (pohreu/ygate_parts.py, build/ygate-parts/CORNER/table.md) at the same operating
+  points. The extracted core is this branch's drawing (layout at d7ce59e).
+- **bracket**: `make bracket JOBS=2`: sparam and noise at ss_hot and ff_hot, M1 and M2 each as one
+  instance (schematic), finger by finger (schematic) and extracted (build/bracket/table.md).
+- **layout-rf**: the drawing of branch layout-rf at d9451e8 (gates contacted at both ends, via
+  arrays filling the gate buses) drawn in a copy of this branch under build/layout-rf with its
+  layout/*.py, then `signoff sim signoff/pohreu.toml ygate sparam` (tt, ss_hot, ff_hot) and
+  `noise` (ss_hot, ff_hot) there.
+
+### The gate bench (Y11 at 2.45 GHz, the fingers as the judged netlist writes them)
+
+| netlist | corner | Re(1/Y11) M1 ohm | Cgg M1 fF | wiring on g1 fF | M1 judged fF | M1 rfmode=0 fF | short % | Re(1/Y11) M2 ohm | M2 judged fF | M2 rfmode=0 fF | short % |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| extracted (ygate) | tt | 4.65 | 102.2 | 20.6 | 122.8 | 114.8 | -7.0 | 2.57 | 193.7 | 196.9 | 1.6 |
+| extracted (ygate) | ss_hot | 4.65 | 95.4 | 20.6 | 116.1 | 107.6 | -7.9 | 2.48 | 187.1 | 189.9 | 1.4 |
+| extracted (ygate) | ff_hot | 4.52 | 99.0 | 20.6 | 119.6 | 112.4 | -6.4 | 2.34 | 190.6 | 195.8 | 2.7 |
+| schematic (ygate) | tt | 4.34 | 151.0 | 0 | 151.0 | 114.9 | -31.4 | 2.34 | 257.3 | 197.3 | -30.4 |
+| schematic (ygate) | ss_hot | 4.33 | 141.6 | 0 | 141.6 | 107.7 | -31.5 | 2.27 | 248.0 | 190.2 | -30.4 |
+| schematic (ygate) | ff_hot | 4.22 | 146.8 | 0 | 146.8 | 112.5 | -30.5 | 2.16 | 253.3 | 196.1 | -29.2 |
+| extracted, drawing d9451e8 (layout-rf) | tt | 4.65 | 102.2 | 35.4 | 137.6 | 114.8 | -19.8 | 2.57 | 214.2 | 196.9 | -8.8 |
+| extracted, drawing d9451e8 (layout-rf) | ss_hot | 4.65 | 95.4 | 35.4 | 130.8 | 107.6 | -21.6 | 2.48 | 207.6 | 189.9 | -9.4 |
+| extracted, drawing d9451e8 (layout-rf) | ff_hot | 4.52 | 99.0 | 35.4 | 134.4 | 112.4 | -19.6 | 2.34 | 211.1 | 195.8 | -7.8 |
+
+"short %" is 100 (1 - judged/rfmode=0); a negative figure means more capacitance than the
+schematic's device at rfmode=0. The stack current is 0.942, 1.011 and 0.958 mA (extracted) and
+0.956, 1.025 and 0.972 mA (schematic) at tt, ss_hot and ff_hot.
+
+### What makes up Re(1/Y11) (gate parts)
+The RF card (sg13g2_lv_nmos_psp_rf) gives each instance, by PSP 103's formula with the kit's
+ngcon = 2, RG = rshg (W_f/6 + xgw)/(2 L) + rint/(W_f L_f) + ng rgo across its ng fingers in
+parallel: one 4 um finger has rg 73.9 ohm = rgo 40 + rint's 25.1 + rshg's 8.8 (3 ohm/sq). The
+gate parts switch each mechanism off alone in a patched copy of the card (the all-on case
+reproduces the bench's Y11 within 1e-6); the three parts add up to Re(1/Y11) within 0.01 ohm:
+
+| at tt, ohm | M1, 24 fingers (judged) | M2, 48 fingers (judged) | M1 as one instance |
+|---|---|---|---|
+| Re(1/Y11) | 4.65 | 2.57 | 42.68 |
+| card's rgo, divided among the instances | 1.67 (40/24) | 0.83 (40/48) | 40.00 |
+| card's rint (silicide to poly over the gate area) | 1.04 | 0.52 | 1.04 |
+| card's rshg (3 ohm/sq, W/(12 L) and xgw) | 0.37 | 0.18 | 0.37 |
+| NQS channel | 1.48 | 0.93 | 0.51 |
+| substrate network | 0.10 | 0.10 | 0.76 |
+
+At ss_hot and ff_hot the card's rg is the same and the NQS part 1.46 and 1.29 ohm (M1), 0.84 and
+0.67 ohm (M2). The NQS part is a tenth of the long-channel 1/(5 gm): gm1 12.4 mS gives 16.1 ohm,
+the card 1.48 ohm (about 1/(54 gm)); at L = 0.13 um velocity saturation sets gm, not the
+channel's charge conductance that sets this term, and the intrinsic Cgs is only part of Cgg. The
+device at rfmode=0 has a gate resistance too: rint alone, 1.04 ohm for M1.
+
+### The gate resistance from the drawing (branch layout-rf at d9451e8)
+Read from layout-rf's layout/pohreu_core.py (row() and draw()) and its GDS, drawn in the copy:
+- M1: 24 fingers 0.13 x 4.0 um at 0.51 um pitch; a poly bar at each end, 0.18 um of finger poly
+  from the channel to the bar, 35 contacts on each bar. The bar below is the gate bus (13.5 x
+  3.5 um) filled from Metal1 to TopMetal1: 224 cuts a level from Via1 to Via4 and 45 TopVia1.
+  The bar above (Metal1, 0.5 x 13.5 um) reaches the bus through two Metal1 straps of 0.3 x 5.0 um
+  at the device's ends. CM's top plate reaches the bus on TopMetal1 3.5 um wide and 13.6 um long;
+  CIN's reaches CM's on 4 um over 4.8 um.
+- M2: 48 fingers, 70 contacts on each bar, the bus 2.5 x 25.7 um: 324 cuts a level and 60
+  TopVia1; the far bar 0.5 x 25.7 um and the same straps; CC's top plate on TopMetal1 along the
+  bus's whole length.
+
+Kit figures: salicided GatPoly 7.0 ohm/sq (the kit's ITF, libs.tech/parasitics/itf/
+sg13g2_typ.itf; rsil is 7 ohm/sq too), the RF card's rshg 3 ohm/sq; Cont 22 ohm (tech LEF) or
+15 ohm (ITF and Magic's extraction rules); Via1 to Via4 20 ohm (LEF) or 9 ohm; TopVia1 4 ohm
+(LEF) or 2.2 ohm; Metal1 0.135 ohm/sq (LEF), TopMetal1 0.021 ohm/sq.
+
+A finger contacted at both ends with equal feeds is Rsh W/(12 L) = 7 x 4/(12 x 0.13) = 17.9 ohm
+(0.75 ohm for M1's 24). Here the two ends are fed through different paths: the bus side Ra
+(contacts 22/35 = 0.63 ohm and the fingers' ends to the bar, 0.49 ohm for 24), the far side Rb
+(the straps 1.13 ohm in parallel, the far bar fed from both ends 3.64/12 = 0.30 ohm, its contacts
+0.63 ohm, the fingers' ends 0.49 ohm). With Rd the fingers' poly end to end in parallel (8.97
+ohm) and x = (Rb + Rd/2)/(Ra + Rb + Rd) the share fed from the bus side, Re Z = Ra x^2 +
+Rb (1-x)^2 + Rd (x^2 - x + 1/3):
+
+| ohm, LEF cuts, 7 ohm/sq | M1 | M2 |
+|---|---|---|
+| bus to channel (poly, ends, contacts, straps, far bar) | 1.62 | 0.98 |
+| via stack on the bus (TopVia1 and Via4 to Via1) | 0.45 | 0.31 |
+| TopMetal1 from the plates and along the bus | 0.13 | 0.01 |
+| drawn gate, plate to channel | 2.20 | 1.30 |
+| the same with the typical cut figures (ITF) | 1.81 | 1.11 |
+| the same with the card's 3 ohm/sq | 1.60 | 1.03 |
+| contacted at the bus side only (for comparison) | 4.11 | 2.06 |
+
+The plate-to-bus paths are 0.58 ohm (M1: TopMetal1 and the stack) and 0.32 ohm (M2), within
+their 1 ohm budget.
+
+Against the bench (tt): M1's 4.65 ohm is the card's 3.08 ohm plus NQS 1.48 and substrate 0.10,
+and the card's 3.08 holds none of the drawing: C-only extraction sees no contact, strap, via or
+TopMetal1 resistance (1.2 ohm of the drawn 2.2), and in their place stands rgo/24 = 1.67 ohm,
+which depends only on the count of instances; its poly term is 0.37 ohm (3 ohm/sq) against the
+drawing's 1.0 ohm at 7 ohm/sq; rint's 1.04 ohm is physics the drawing does not show. The drawn
+gate with the card's own rint, NQS and substrate parts gives 2.20 + 1.04 + 1.48 + 0.10 = 4.82
+ohm against the bench's 4.65 (M2: 1.30 + 0.52 + 0.93 + 0.10 = 2.85 against 2.57): close, by
+rgo/24 standing in for the drawn feed, not by construction; the same fingers give 4.34 ohm
+written as the schematic writes them and 42.7 ohm as one instance.
+
+### The bracketing run (bracket; the last two lines layout-rf)
+
+| M1 and M2 | corner | S21 dB | NF dB | band S11 dB | S21 peak GHz | stack mA |
+|---|---|---|---|---|---|---|
+| one instance each (schematic) | ss_hot | 8.36 | 4.47 | -14.98 | 2.493 | 1.025 |
+| one instance each (schematic) | ff_hot | 7.26 | 4.82 | -8.48 | 2.581 | 0.972 |
+| finger by finger (schematic) | ss_hot | 9.72 | 3.55 | -13.05 | 2.403 | 1.025 |
+| finger by finger (schematic) | ff_hot | 9.05 | 3.62 | -12.48 | 2.488 | 0.972 |
+| extracted core (drawing d7ce59e) | ss_hot | 10.11 | 3.52 | -13.43 | 2.590 | 1.011 |
+| extracted core (drawing d7ce59e) | ff_hot | 8.81 | 3.69 | -7.45 | 2.680 | 0.958 |
+| extracted core (drawing d9451e8) | ss_hot | 10.23 | 3.50 | -15.41 | 2.521 | 1.011 |
+| extracted core (drawing d9451e8) | ff_hot | 9.08 | 3.62 | -8.53 | 2.609 | 0.958 |
+
+The one-instance copy is written under build/bracket/circuits by `python3 -m pohreu.bracket
+patch` and simulated through the configuration's [vars] entry core_dir (`signoff sim ... -D
+core_dir=build/bracket/circuits --schematic`); no copy of the circuit is in git.
+- Seen: one instance each costs 1.4 to 1.8 dB of S21 and 0.9 to 1.2 dB of NF against the fingers,
+  and fails the S21 row at ff_hot (7.26 dB). Cause: the card's 40 ohm offset whole on each gate
+  (42.7 ohm in series with M1's input loop), and also 34 fF less Cgg on M1 and 52 fF less on M2
+  than the schematic's fingers (the S21 peak 0.09 GHz higher): the bracket moves the gate's R and
+  C together. It bounds what a per-instance offset can do; the drawing's 2.2 ohm sits near the
+  fingers' end of it.
+- Seen: on this branch's drawing the extracted core's band S11 at ff_hot is -7.45 dB, over the
+  -8 dB row (the schematic's -12.48 dB); the S21 peak is 0.19 GHz over the schematic's. Cause: the
+  schematic's single-finger RF instances carry about 45 fF more gate capacitance on M1 and 80 fF
+  more on M2 than the extraction (below). The drawing d9451e8 adds wiring on g1 and g2 and gives
+  -8.53 dB (met by 0.5 dB). Not fixed here: the re-centring on the extracted core is the core's.
+
+### Cgg: the extraction against the schematic at rfmode=0
+At tt, M1 (ygate parts; each split at the same terminal voltages):
+
+| M1 written as | Cgg fF |
+|---|---|
+| one sg13_lv_nmos at rfmode=0 (the reference) | 114.8 |
+| one instance, rfmode=1 (the bracketing run) | 117.0 |
+| one instance, rfmode=1, pre_layout=0 | 76.8 |
+| 24 single-finger instances, rfmode=1 (the schematic) | 150.8 |
+| 24 single-finger instances, pre_layout=0 (the extraction; as and ad do not change it) | 102.2 |
+| the extraction's fingers and its wiring on g1 (drawing d7ce59e: 20.6 fF) | 122.8 |
+| the same on drawing d9451e8 (35.4 fF of wiring) | 137.6 |
+
+- The extraction's M1 with its wiring is not short of the schematic's device at rfmode=0: it holds
+  6.4 to 7.9 % more at tt, ss_hot and ff_hot (19.6 to 21.6 % more on drawing d9451e8). No
+  shortfall over 5 %, so no 'tool:' row. The fingers alone are 11 % short (pre_layout=0 takes 20 nm
+  off the card's charge length dlq and 9 nm off lov, and drops cfrw); Magic's wiring on g1 (12.8 fF
+  of it to VSS, 3.5 to SRC, 2.8 to IN, 1.4 to TANK on drawing d7ce59e) more than makes it up.
+  M2: 1.4 to 2.7 % short on d7ce59e, 7.8 to 9.4 % over on d9451e8.
+- Seen: the schematic's single-finger RF instances hold 31 % more Cgg than the device at rfmode=0
+  (151 against 115 fF for M1, 257 against 197 fF for M2 at tt), 23 % more than the extraction with
+  its wiring. Cause: the RF card adds 40 nm to dlq for ng < 3 (`ng<3 ? 4e-08 : 0`), a correction
+  for one- and two-finger devices, on every single-finger instance; pre_layout=1 keeps the 20 nm
+  that the extraction loses. Open: the schematic written finger by finger no longer predicts the
+  extraction's tuning (S21 peak 2.40 against 2.59 GHz at ss_hot); the schematic's fingers with
+  pre_layout=0 give the extraction's 102.2 fF exactly (the wiring then still missing), one
+  instance gives 117.0 fF with the 40 ohm offset whole.
