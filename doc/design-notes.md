@@ -428,8 +428,8 @@ core_dir=build/bracket/circuits --schematic`); no copy of the circuit is in git.
   fingers' end of it.
 - Seen: on this branch's drawing the extracted core's band S11 at ff_hot is -7.45 dB, over the
   -8 dB row (the schematic's -12.48 dB); the S21 peak is 0.19 GHz over the schematic's. Cause: the
-  schematic's single-finger RF instances carry about 45 fF more gate capacitance on M1 and 80 fF
-  more on M2 than the extraction (below). The drawing d9451e8 adds wiring on g1 and g2 and gives
+  schematic's single-finger RF instances carry 28 fF more gate capacitance on M1 and 64 fF more
+  on M2 than the extraction with its wiring (tt; below). The drawing d9451e8 adds wiring on g1 and g2 and gives
   -8.53 dB (met by 0.5 dB). Not fixed here: the re-centring on the extracted core is the core's.
 
 ### Cgg: the extraction against the schematic at rfmode=0
