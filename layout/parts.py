@@ -80,6 +80,55 @@ def via(cell, ly, x, y, bottom, top, cols=1, rows=1):
     return place(cell, v, x, y)
 
 
+# The kit's cut rules as its via_stack PCell applies them (sg13g2_tech.json): (cut, space, least
+# enclosure of the metals either side). Via1 to Via4 keep 0.29 um in x once an array has more
+# than 3 rows and 3 columns (V1.b1, Vn.b1: one direction only).
+CUTS = {"Via1": (0.19, 0.22, 0.05), "Via2": (0.19, 0.22, 0.05), "Via3": (0.19, 0.22, 0.05),
+        "Via4": (0.19, 0.22, 0.05), "TopVia1": (0.42, 0.42, 0.42), "TopVia2": (0.9, 1.06, 0.5)}
+WIDE_SPACE = 0.29
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUT_ABOVE = dict(zip(METALS, ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]))
+LEAST = {"TopMetal1": 1.64, "TopMetal2": 2.0}   # least widths (TM1.a, TM2.a)
+
+
+def fit(size, cut, space, enc):
+    """Cuts of width `cut`, `space` apart, that fit in `size` with `enc` at both ends."""
+    room = size - 2 * enc - cut
+    return 0 if room < -1e-9 else int((room + 1e-9) // (cut + space)) + 1
+
+
+def fill(cell, ly, box, bottom, top):
+    """The kit's via stack from metal `bottom` up to `top` with as many cuts on each level as fit
+    in `box` (um), and every metal from `bottom` to `top` drawn over the whole box. The stack is
+    turned so that its denser direction runs along the box's longer side. Returns
+    {cut layer: cuts}; raises if a level gets no cut or a metal's least width exceeds the box."""
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    turn = box.height() > box.width()
+    along, across = (box.height(), box.width()) if turn else (box.width(), box.height())
+    counts, params = {}, {}
+    for metal in levels[:-1]:
+        cut = CUT_ABOVE[metal]
+        size, space, enc = CUTS[cut]
+        ny = fit(across, size, space, enc)
+        nx = fit(along, size, space, enc)
+        if cut.startswith("Via") and nx > 3 and ny > 3:
+            wide = fit(along, size, WIDE_SPACE, enc)
+            nx = wide if wide > 3 else 3
+        if nx < 1 or ny < 1:
+            raise ValueError(f"no {cut} fits in {box}")
+        counts[cut] = nx * ny
+        key = {"TopVia1": "vt1", "TopVia2": "vt2"}.get(cut, "vn")
+        params[f"{key}_columns"], params[f"{key}_rows"] = nx, ny
+    for metal in levels:
+        if min(box.width(), box.height()) < LEAST.get(metal, 0.0) - 1e-9:
+            raise ValueError(f"{metal} is at least {LEAST[metal]} um wide: {box}")
+        cell.shapes(layer(ly, metal)).insert(box)
+    v = pcell(ly, "via_stack", b_layer=bottom, t_layer=top, **params)
+    c = box.center()
+    place(cell, v, c.x, c.y, rot=90 if turn else 0)
+    return counts
+
+
 def port(cell, ly, metal, x1, y1, x2, y2, text):
     """A port: the metal shape, its pin shape and its label, in the top cell."""
     box(cell, ly, metal, x1, y1, x2, y2)
