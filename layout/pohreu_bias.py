@@ -1,5 +1,6 @@
 """Pohreu's bias block: every device of pohreu_bias but XM1R, XM2R and XMD, which the core draws
-beside M1 and M2 (layout/pohreu_core.py places this cell and wires its pins).
+beside M1 and M2, and the 1 pF MIMs XCV1 and XCV2, which the core draws in its empty middle, clear
+of every device (layout/pohreu_core.py places this cell and wires its pins).
 
     python3 -m layout.pohreu_bias OUT.gds [--top NAME]
 
@@ -10,8 +11,7 @@ Floorplan, bottom to top: substrate tie; XMSWA (the 100 um start-up pull-down); 
 the enable and start-up logic, the kicks); two rows of PMOS mirror units (8u/1u), rails A and C
 spread evenly through each row, the rail diodes and their 1:1 copies in the middle of row 1, the
 VB2 feeds in the middle of row 2, a dummy at each end; an NWell tie between the rows; the rppd
-resistors beside the PMOS rows; the two 1 pF MIMs over the PMOS rows (bottom plates at VSS);
-XMSWC; substrate tie.
+resistors beside the PMOS rows; XMSWC; substrate tie.
 
 Wiring: every source, drain and gate leaves on Metal1 straight up or down into a channel beside
 its row, where each net has a Metal2 track; Metal3 spines join a net's tracks across channels and
@@ -233,16 +233,8 @@ def draw(ly):
         chains.append((w, seg, xs, i.nodes[0], i.nodes[1]))
         x = xs[-1] + w + 1.5
 
-    # ---- MIMs over the PMOS rows: XCV1 left, XCV2 right, Metal5 plates 4 um apart; top plates
-    # reach into the gap to via stacks on the VB1 and VB2 spines, bottom plates out to VSS spines
-    caps = [inst["XCV1"], inst["XCV2"]]
-    plate = caps[0].nodes[1]                 # both bottom plates (the circuit's second pin)
-    cw = [c.params["w"] * 1e6 for c in caps]
-    chh = [c.params["l"] * 1e6 for c in caps]
-    cap_x = [x0 + 2.0, x0 + 2.0 + cw[0] + 5.2]
-    vx = [cap_x[0] + cw[0] + 1.6, cap_x[1] - 1.6]            # top plates' via stacks
-    sx = [cap_x[0] - 2.2, cap_x[1] + cw[1] + 2.2]            # bottom plates' via stacks
-    fixed = {caps[0].nodes[0]: vx[:1], caps[1].nodes[0]: vx[1:], plate: sx}
+    # ---- VSS's spine along the left edge: the core's VSS port and M1's ring strap meet it there
+    fixed = {"VSS": [snap(x0 + 0.3)]}
 
     # ---- stubs; the pull-downs' ends and gate contacts clear of the NMOS and PMOS rows' stubs --
     def clear(c, x, others):
@@ -282,10 +274,11 @@ def draw(ly):
         return 0.19 if net in ("VDD", "VSS") else 0.1   # supply spines 0.38 um (under Mn.e's 0.39)
 
     taken, spines = [], {}     # taken: (x, lo, hi, half width, pin edge)
-    for net, xs in fixed.items():   # these carry via stacks to the MIMs (0.7 um pads)
+    for net, xs in fixed.items():
         spines[net] = xs
-        taken += [(x, *spans[net], 0.4, PINS.get(net) if k == 0 else None) for k, x in enumerate(xs)]
-    longest = sorted(set(spans) - set(fixed), key=lambda n: (n not in PINS, spans[n][0] - spans[n][1], n))
+        taken += [(x, *spans[net], half(net), PINS.get(net)) for x in xs]
+    longest = sorted(set(spans) - set(fixed),
+                     key=lambda n: (n not in PINS, spans[n][0] - spans[n][1], n))
     for net in longest:
         lo, hi = spans[net]
         xs = sorted(x for c, x, n, *_ in stubs if n == net)
@@ -338,8 +331,7 @@ def draw(ly):
     ch["g2"].y0 = y
     y += ch["g2"].height()
     res_y = p1.y + 0.5                        # resistor bodies start here, heads below
-    cap_y = ch["sd1"].y0
-    y = max(y + ROW_GAP, res_y + max(c[1].dbbox().top for c in chains) + 0.5, cap_y + max(chh) + 1.0)
+    y = max(y + ROW_GAP, res_y + max(c[1].dbbox().top for c in chains) + 0.5)
     l2.y = y - l2.span()[0]
     y = l2.y + l2.span()[1] + 0.8
     ties.append(["ptap1", "VSS", y, TOP])
@@ -414,27 +406,12 @@ def draw(ly):
     for kind, net, tx, ty, tl, _ in ties:
         parts.place(cell, parts.pcell(ly, kind, w=size(tl * 1e-6), l=size(TIE * 1e-6)), tx, ty)
 
-    for cc, cx in zip(caps, cap_x):
-        mim = parts.pcell(ly, "cmim", w=size(cc.params["w"]), l=size(cc.params["l"]))
-        parts.place(cell, mim, cx, cap_y)
-    vy = [cap_y + chh[0] / 2 + 2.0, cap_y + chh[1] / 2 - 2.0]
-    parts.box(cell, ly, "TopMetal1", cap_x[0] + cw[0] - 2.0, vy[0] - 0.82, vx[0] + 0.82, vy[0] + 0.82)
-    parts.box(cell, ly, "TopMetal1", vx[1] - 0.82, vy[1] - 0.82, cap_x[1] + 2.0, vy[1] + 0.82)
-    for x, yy in zip(vx, vy):
-        parts.via(cell, ly, x, yy, "Metal3", "TopMetal1", cols=2, rows=2)
-    sy = [cap_y + h / 2 for h in chh]
-    parts.box(cell, ly, "Metal5", sx[0] - 0.6, sy[0] - 1.0, cap_x[0], sy[0] + 1.0)
-    parts.box(cell, ly, "Metal5", cap_x[1] + cw[1], sy[1] - 1.0, sx[1] + 0.6, sy[1] + 1.0)
-    for x, yy in zip(sx, sy):
-        parts.via(cell, ly, x, yy, "Metal3", "Metal5", cols=2, rows=2)
-
     # spines, their vias to the tracks and ties, and the pins
     pins, tied = {}, set()
     for net, xs in spines.items():
         lo, hi = spans[net]
         for k, x in enumerate(xs):
             ys = [c.y(net) for c in ch.values() if net in c.spans]
-            ys += [yy for xx, yy in zip(vx + sx, vy + sy) if xx == x]
             hits = [t for t in ties if t[1] == net and t[2] < x < t[2] + t[4] and lo <= t[5] <= hi]
             ys += [t[3] + TIE / 2 for t in hits]
             if k == 0 and net in PINS:

@@ -2,22 +2,30 @@
 
     python3 -m layout.pohreu_core build/gds/pohreu_core.gds
 
+Also writes OUT.paths.json beside the GDS: the current paths whose via cuts are counted (each end
+a set of probe points [metal, x, y] in um inside that end's shape; "dc" on the stack's paths).
+
 Sizes come from the circuit files (pohreu.netlist.core()); the placement is this script's.
 Floorplan, 300 x 240 um (x right, y up):
   bottom   VSS rail (Metal5) and VDD rail (TopMetal2) along the edge, the VDD, VSS and EN ports;
            the bias block (layout/pohreu_bias.py) above them on the left; CDEC1, CDEC2 on the
            right, their bottom plates on the VSS rail, their top plates under VDD (TopMetal2)
+  middle   XCV1 and XCV2 (the bias's 1 pF MIMs) over no device, on M1's ring strap; RM below M2's
+           row, between the D2 pad and the VDD pad, whose TopMetal2 trunk runs down to the rail
   top left CIN at the left edge (IN port), the SRC port below it; CM; M1's row (dummy, M1, M1R,
-           dummy) in a ptap ring, the TANK port straight over its drain bus; CC beside it
-  top      M2's row turned upright between CC and CB1: its gate bar faces CC's top plate, its
+           dummy) in a ptap ring, the TANK port straight over its drain bus; CC beside it. M1's
+           ring has its own Metal5 strap, below SRC and down the left edge to the VSS port
+  top      M2's row turned upright between CC and CB1: its gate bus faces CC's top plate, its
            source bus faces CB1's; M2R and MD at its top end, next to M1R. CB1, CB2 in the top
            right corner, the TAP port on CB1; CT and RT between the TANK and TAP ports
-  right    COUT at the RFOUT edge; RM between M2's drain and VDD
-A row's fingers are vertical: the contacted poly gate bar (Metal1 and Metal2) on one side; on
-the other an inner bus on Metal2 and an outer bus on Metal3, reached from the source and drain
-strips near their ends only (the strips then overlap little on Metal2 and Metal3). The bias
-nets run across on Metal3 and up on Metal4.
+  right    COUT at the RFOUT edge, its top plate on TopMetal2 from the D2 pad
+A row's fingers are vertical, every finger's gate contacted at both ends (a poly bar at each end,
+their Metal1 bars joined by straps beside the device). Source and drain strips carry a Via1
+column their whole length; the inner bus is on Metal2, the outer on Metal3. M1's and M2's current
+paths and gate buses are via arrays filling their buses and pads (parts.fill), at most 1 ohm a
+path by the kit's per-cut resistance. The bias nets run across on Metal3 and up on Metal4.
 """
+import json
 import pathlib
 import sys
 
@@ -27,12 +35,15 @@ from layout import parts as P
 from pohreu import netlist
 
 WIDTH, TOP = 300.0, 240.0   # the core, um: x from 0, y from 0 to TOP
-GAP = 0.21                 # Activ gap between neighbours in a row (Act.b): two poly pitches
+GAP = 1.3                  # Activ gap between neighbours in a row: room for a gate strap each
+STRAP_W, STRAP_S = 0.3, 0.22   # the gate frame's Metal1 straps: width, space to the strips (M1.e)
 RING_W, RING_GAP = 0.8, 0.6   # ptap ring bars, and their clearance inside the ring
 RAIL_VSS = (0.0, 6.0)      # Metal5, y
 RAIL_VDD = (7.0, 11.0)     # TopMetal2, y
 BIAS_ORIGIN = (0.0, 13.0)  # the bias block's lower-left corner
 BIAS_MAX = (150.0, 120.0)
+M1_ROW = (72.0, TOP - 34.0)   # M1's row cell's origin
+STACK_MA = 1.2             # the stack's highest corner current with margin, for the paths' cut count
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 
@@ -103,28 +114,38 @@ def resistor(cell, ly, kind, inst, at, rot=0, pad=0):
 class Device:
     """A device of a row: nmos fingers of width wf and length l, ng of them. A dummy has its
     gate, source and drain tied to the ring. diode: drain strips joined to the gate bar on
-    Metal1. exits: {terminal ('g', 's', 'd'): way} runs that bar out of the ring on its own
-    metal, way 'left', 'right' or 'up' (across the ring's far bar), or (way, metal) to leave on
-    another metal from a via stack at the bar's centre. to_ring: buses strapped to the ring where
-    they cross its bar. join_gate: gate bar joined to the next device's."""
+    Metal1. exits: {terminal ('g', 's', 'd'): way} runs that terminal's bus out of the ring on
+    its own metal, way 'left', 'right' or 'up' (across the ring's far bar), or (way, metal) to
+    leave on another metal from a via stack at the bus's centre. to_ring: buses strapped to the
+    ring where they cross its bar. join_gate: gate bar joined to the next device's. stacks:
+    {terminal: metal} fills the gate bus ('g') or the outer bus with a via array up to that metal
+    (the device's current path by count)."""
 
     def __init__(self, name, wf, l, ng, dummy=False, exits=None, diode=False, to_ring=(),
-                 join_gate=False):
+                 join_gate=False, stacks=None):
         self.name, self.wf, self.l, self.ng, self.dummy = name, wf, l, ng, dummy
         self.exits, self.diode, self.to_ring = exits or {}, diode, to_ring
-        self.join_gate = join_gate
-        self.boxes = {}
+        self.join_gate, self.stacks = join_gate, stacks or {}
+        self.boxes, self.strips, self.cuts = {}, {}, {}
 
 
-def row(ly, name, devices, outer, outer_h=1.0):
+def row(ly, name, devices, outer, outer_h=1.0, gate_h=1.0):
     """A cell with `devices` side by side, left to right, in one ptap ring; `outer` ('s' or 'd')
-    is the terminal on the outer bus. Returns the cell and {(device, terminal): (metal, box)} in
-    its own coordinates, with ('ring', 'box') and ('ring', 'bottom') for the ring."""
+    is the terminal on the outer bus. Every finger's gate is contacted at both ends: a poly bar
+    with contacts below the fingers and one above, their Metal1 bars joined by a Metal1 strap at
+    each end of the device (the RF model's ngcon = 2). The bar below is the gate bus: Metal1 and
+    Metal2, or, for a device with stacks['g'], gate_h tall and filled with vias up to that metal.
+    Every source and drain strip carries a full column of Via1 (and Via2 to Metal3 for the outer
+    terminal) to a 0.2 um strip up to its bus: the inner bus on Metal2, the outer bus on Metal3
+    (outer_h tall, filled up to stacks[outer] where given).
+    Returns the cell and {(device, terminal): (metal, box)} in its own coordinates, with
+    ('ring', 'box') and ('ring', 'bottom') for the ring; each device's strips ({terminal: [Metal1
+    boxes]}) and cuts ({terminal: {cut layer: count}}) stay on the Device."""
     cell = ly.create_cell(name)
     add = lambda metal, box: cell.shapes(P.layer(ly, metal)).insert(box)
     wf_row = max(d.wf for d in devices)
-    gate_y = (-1.25, -0.25)
-    inner_y = (wf_row + 0.45, wf_row + 1.45)
+    gate_y = (-0.25 - gate_h, -0.25)
+    inner_y = (wf_row + 1.0, wf_row + 2.0)
     outer_y = (inner_y[1] + 0.45, inner_y[1] + 0.45 + outer_h)
     x = 0.0
     for d in devices:
@@ -142,25 +163,39 @@ def row(ly, name, devices, outer, outer_h=1.0):
             d.tie = db.DBox(strips[0].left, d.wf + 0.3, strips[-1].right, d.wf + 0.7)
             add("Metal1", d.tie)
             continue
-        # gate: poly bar, contacts, Metal1 bar, Via1, Metal2 bar
+        # gate: a contacted poly bar at each end of the fingers; their Metal1 bars and the two
+        # straps beside the outer strips make a frame (the straps clear the strips' Via1 Metal1)
         g0, g1 = polys[0].left, polys[-1].right
-        P.box(cell, ly, "GatPoly", g0, -0.48, g1, -0.18)
         nc = max(1, int((g1 - g0 + 0.04) // 0.34))
-        stack(cell, ly, (g0 + g1) / 2, -0.33, "GatPoly", "Metal1", nc, 1)
-        g_right = max(g1 + 0.1, strips[-1].right) if d.diode else g1 + 0.1
-        gate = db.DBox(g0 - 0.1, gate_y[0], g_right, gate_y[1])
+        x_l = strips[0].center().x - 0.105 - STRAP_S - STRAP_W
+        x_r = strips[-1].center().x + 0.105 + STRAP_S + STRAP_W
+        top_bar = db.DBox(x_l, d.wf + 0.25, x_r, d.wf + 0.75)
+        for y0 in (-0.48, d.wf + 0.18):
+            P.box(cell, ly, "GatPoly", g0, y0, g1, y0 + 0.3)
+            stack(cell, ly, (g0 + g1) / 2, y0 + 0.15, "GatPoly", "Metal1", nc, 1)
+        add("Metal1", top_bar)
+        for xs in (x_l, x_r - STRAP_W):
+            add("Metal1", db.DBox(xs, gate_y[1], xs + STRAP_W, top_bar.top))
+        if "g" in d.stacks:
+            gate = db.DBox(x_l, gate_y[0], x_r, gate_y[1])
+            d.cuts["g"] = P.fill(cell, ly, gate, "Metal1", d.stacks["g"])
+            d.boxes["g"] = (d.stacks["g"], gate)
+        else:
+            gate = db.DBox(x_l, -1.25, x_r, gate_y[1])
+            add("Metal1", gate)
+            add("Metal2", gate)
+            nv = max(1, int((gate.width() + 0.12) // 0.41))
+            stack(cell, ly, gate.center().x, gate.center().y, "Metal1", "Metal2", nv, 2)
+            d.boxes["g"] = ("Metal2", gate)
+        d.gate_m1 = gate
         if d.diode:
             for st in strips[1::2]:
                 P.box(cell, ly, "Metal1", st.left, gate_y[1], st.right, st.bottom)
-        add("Metal1", gate)
-        add("Metal2", gate)
-        nv = max(1, int((gate.width() + 0.12) // 0.41))
-        stack(cell, ly, gate.center().x, gate.center().y, "Metal1", "Metal2", nv, 2)
-        d.boxes["g"] = ("Metal2", gate)
-        # source (even strips) and drain (odd strips), each strip reached at its bus end only
-        rows_v = max(1, min(2, int((d.wf + 0.12) // 0.41)))
-        pad = rows_v * 0.41 - 0.12
-        vy = d.wf - pad / 2
+        # source (even strips) and drain (odd strips): a Via1 column the strip's length, and a
+        # Via2 column over it for the outer terminal; a 0.2 um strip up to the bus
+        rows_v = P.fit(d.wf, 0.19, 0.22, 0.05)
+        vy = d.wf / 2
+        pad_top = vy + (rows_v * 0.41 - 0.22) / 2 + 0.05
         for term, picked in (("s", strips[0::2]), ("d", strips[1::2])):
             if term == "d" and d.diode:
                 continue
@@ -170,8 +205,16 @@ def row(ly, name, devices, outer, outer_h=1.0):
                 stack(cell, ly, cx, vy, "Metal1", metal, 1, rows_v)
                 P.box(cell, ly, metal, cx - 0.1, vy, cx + 0.1, by[1])
                 if metal == "Metal3":  # its Metal2 landing pad at least 0.75 um long (M2.d)
-                    P.box(cell, ly, "Metal2", cx - 0.1, d.wf - max(pad, 0.75), cx + 0.1, d.wf)
+                    P.box(cell, ly, "Metal2", cx - 0.1, pad_top - 0.75, cx + 0.1, pad_top)
+            d.strips[term] = picked
+            d.cuts.setdefault(term, {})["Via1"] = rows_v * len(picked)
+            if metal == "Metal3":
+                d.cuts[term]["Via2"] = rows_v * len(picked)
             bus = db.DBox(picked[0].center().x - 0.1, by[0], picked[-1].center().x + 0.1, by[1])
+            if term in d.stacks:
+                bus = db.DBox(x_l, by[0], x_r, by[1])
+                d.cuts[term].update(P.fill(cell, ly, bus, metal, d.stacks[term]))
+                metal = d.stacks[term]
             add(metal, bus)
             d.boxes[term] = (metal, bus)
     # the ring: four ptap1 bars, Metal1 and pSD closed over the corners (pSD.b)
@@ -216,6 +259,9 @@ def row(ly, name, devices, outer, outer_h=1.0):
             a, b = d.boxes["g"][1], devices[i + 1].boxes["g"][1]
             add("Metal2", db.DBox(a.right, a.bottom, b.left, a.top))
         out.update({(d.name, term): mb for term, mb in d.boxes.items()})
+        out[(d.name, "gate_m1")] = ("Metal1", d.gate_m1)
+        out.update({(d.name, term, k): ("Metal1", b) for term, picked in d.strips.items()
+                    for k, b in enumerate(picked)})
     return cell, out
 
 
@@ -228,7 +274,8 @@ def place_row(top, cell, terms, trans):
 # --- the core -----------------------------------------------------------------------------------
 
 def draw(ly, bias_module=None):
-    """Draw pohreu_core into `ly`; returns its cell. `bias_module` (default layout.pohreu_bias)
+    """Draw pohreu_core into `ly`; returns its cell and the current paths ({name: (a, b, dc)},
+    each end a list of (metal, x, y) probe points). `bias_module` (default layout.pohreu_bias)
     draws the bias block: draw(ly) -> (cell, {net: (metal, box on its edge)}), at most 150 x 120
     um; its bottom pins (VDD, VSS, EN) on Metal2 to Metal4, as they run down across the rails."""
     if bias_module is None:
@@ -250,27 +297,29 @@ def draw(ly, bias_module=None):
     def dummy(like):
         return Device("dummy", like.wf, like.l, 1, dummy=True)
 
-    # ---- M1's row: gate bar below, source on the inner bus, drain (TANK) on the outer one ------
-    m1 = mos("XM1", exits={"g": "left", "s": "left"})
+    # ---- M1's row: gate bus below (filled up to TopMetal1), source on the inner bus, drain (TANK)
+    # on the outer one, filled up to TopMetal2
+    m1 = mos("XM1", exits={"g": "left", "s": "left"}, stacks={"g": "TopMetal1", "d": "TopMetal2"})
     m1r = mos("XBIAS.XM1R", exits={"g": "right", "s": "right", "d": "right"}, to_ring=("s",))
-    r1 = place_row(top, *row(ly, "pohreu_m1_row", [dummy(m1), m1, m1r, dummy(m1)], outer="d"),
-                   db.DCplxTrans(66.0, TOP - 34.0))
+    row1 = row(ly, "pohreu_m1_row", [dummy(m1), m1, m1r, dummy(m1)], outer="d", outer_h=4.0,
+               gate_h=3.5)
+    r1 = place_row(top, *row1, db.DCplxTrans(M1_ROW[0], M1_ROW[1]))
     ring1 = r1[("ring", "box")]
     cin = mim(top, ly, nl["XCIN"], 1.2, TOP - 50.0)
     cm = mim(top, ly, nl["XCM"], 46.0, TOP - 37.5)
     cc = mim(top, ly, nl["XCC"], ring1.right + 8.0, TOP - 60.0)
 
-    # ---- M2's row turned upright: gate bar left (to CC), drain inner, source outer (TAP, to CB1);
-    # M2R and MD at the top end, M2's gate and drain leave at the bottom end
+    # ---- M2's row turned upright: gate bus left (to CC), drain inner, source outer (TAP, to CB1);
+    # M2R and MD at the top end, M2's drain leaves at the bottom end
     m2r = mos("XBIAS.XM2R", exits={"g": "left", "d": "left", "s": "left"}, join_gate=True)
     md = mos("XBIAS.XMD", diode=True, exits={"s": ("left", "Metal4")})
-    m2 = mos("XM2", exits={"g": "right", "d": "right"})
-    row2 = row(ly, "pohreu_m2_row", [dummy(m2), m2r, md, m2, dummy(m2)], outer="s", outer_h=1.5)
+    m2 = mos("XM2", exits={"d": "right"}, stacks={"g": "TopMetal1", "s": "TopMetal1"})
+    row2 = row(ly, "pohreu_m2_row", [dummy(m2), m2r, md, m2, dummy(m2)], outer="s", outer_h=3.0,
+               gate_h=2.5)
     r2 = place_row(top, *row2, db.DCplxTrans(1.0, 270, False, cc["mim"].right + 5.0, TOP - 29.0))
     ring2 = r2[("ring", "box")]
     cb = [mim(top, ly, nl["XCB1"], ring2.right + 7.2, TOP - 61.4)]
     cb.append(mim(top, ly, nl["XCB2"], cb[0]["mim"].right + 3.2, TOP - 61.4))
-    ct = mim(top, ly, nl["XCT"], 78.0, TOP - 4.0 - um(nl["XCT"].params["l"]))
     cout = mim(top, ly, nl["XCOUT"], WIDTH - 0.6 - um(nl["XCOUT"].params["w"]), TOP - 150.0)
     cdec = [mim(top, ly, nl["XCDEC1"], 158.6, 12.0), mim(top, ly, nl["XCDEC2"], 242.4, 12.0)]
 
@@ -284,89 +333,91 @@ def draw(ly, bias_module=None):
     top.insert(db.DCellInstArray(bias.cell_index(), tb))
     pin = {net: (metal, tb * box) for net, (metal, box) in pins.items()}
 
-    # ---- IN on CIN's bottom plate; G1: the top plates of CIN and CM, M1's gate bar, RB1 --------
+    # ---- IN on CIN's bottom plate; G1: the top plates of CIN and CM on TopMetal1 straight onto
+    # M1's gate bus; RB1 below the ring, on the bus's Metal2
     P.port(top, ly, "Metal5", 0.0, TOP - 40.0, 2.0, TOP - 20.0, "IN")
     g1 = r1[("XM1", "g")]
-    gy = g1.center().y
-    B("Metal2", 62.0, g1.bottom, g1.left + 1.0, g1.top)
-    stack(top, ly, 63.0, gy, "Metal2", "TopMetal1")
-    B("TopMetal1", cm["mim"].right - 1.0, gy - 0.95, 63.9, gy + 0.95)
+    B("TopMetal1", cm["mim"].right - 1.0, g1.bottom, g1.left + 1.0, g1.top)
     cmy = cm["mim"].center().y
     B("TopMetal1", cin["mim"].right - 1.0, cmy - 2.0, cm["mim"].left + 1.0, cmy + 2.0)
-    rb1 = resistor(top, ly, "rhigh", nl["XRB1"], (70.25, TOP - 38.7), pad=1)
-    stack(top, ly, 70.25, TOP - 38.7, "Metal1", "Metal2", 1, 1)
-    B("Metal2", 70.1, TOP - 38.7, 70.4, gy)
+    g1_m1 = r1[("XM1", "gate_m1")]
+    x = g1_m1.left + 2.0
+    rb1 = resistor(top, ly, "rhigh", nl["XRB1"], (x, ring1.bottom - 1.5), pad=1)
+    stack(top, ly, x, ring1.bottom - 1.5, "Metal1", "Metal2", 1, 1)
+    B("Metal2", x - 0.15, ring1.bottom - 1.5, x + 0.15, g1_m1.bottom + 0.3)
 
-    # ---- SRC: M1's source bus to CM's bottom plate and the port, through this one via stack ----
+    # ---- SRC: M1's source bus out to a pad between CM and the ring; the pad's via array from
+    # Metal2 to Metal5 joins it to CM's bottom plate, whose strap runs down to the port
     src = r1[("XM1", "s")]
-    sy = src.center().y
-    B("Metal2", 61.5, src.bottom, src.left + 1.0, src.top)
-    B("Metal5", cm["m5"].right - 0.5, sy - 0.8, 63.0, sy + 0.8)
-    stack(top, ly, 62.2, sy, "Metal2", "Metal5", 2, 2)
+    pad = db.DBox(cm["m5"].right + 0.5, src.center().y - 5.0, ring1.left - 1.5,
+                  src.center().y + 5.0)
+    B("Metal2", pad.right - 0.5, src.bottom, src.left + 0.5, src.top)
+    B("Metal5", cm["m5"].right - 0.5, pad.bottom, pad.left + 0.5, pad.top)
+    P.fill(top, ly, pad, "Metal2", "Metal5")
     B("Metal5", cm["m5"].left, TOP - 60.0, cm["m5"].left + 6.6, cm["m5"].bottom)
-    P.port(top, ly, "Metal5", 0.0, TOP - 60.0, cm["m5"].left + 6.6, TOP - 53.0, "SRC")
+    src_port = db.DBox(0.0, TOP - 60.0, cm["m5"].left + 6.6, TOP - 53.0)
+    P.port(top, ly, "Metal5", *corners(src_port), "SRC")
 
-    # ---- TANK: M1's drain bus up to TopMetal2; the port, CC's bottom plate, CT's top plate, RT --
+    # ---- TANK: M1's drain bus (filled to TopMetal2) up to the port; CC's bottom plate, CT's top
+    # plate and RT beside it on TopMetal2
     tank = r1[("XM1", "d")]
-    ty = tank.center().y
-    for k in range(int((tank.width() - 2.0) // 4.0) + 1):  # 4 um apart: their TopMetal1 (TM1.b)
-        stack(top, ly, tank.left + 1.0 + 4.0 * k, ty, "Metal3", "TopMetal2")
-    B("TopMetal2", tank.left, ty - 1.0, cc["mim"].left + 4.0, ty + 1.0)
-    P.port(top, ly, "TopMetal2", 71.0, ty - 1.0, 75.0, TOP, "TANK")
-    B("Metal5", cc["mim"].left, cc["m5"].top - 0.1, cc["mim"].left + 4.0, ty + 1.0)
-    stack(top, ly, cc["mim"].left + 2.0, ty, "Metal5", "TopMetal2")
+    tank_port = db.DBox(tank.left, tank.bottom, tank.left + 4.0, TOP)
+    P.port(top, ly, "TopMetal2", *corners(tank_port), "TANK")
+    cc_tank = db.DBox(cc["mim"].left, tank.bottom, cc["mim"].left + 4.0, tank.top)
+    B("TopMetal2", tank.right - 1.0, tank.bottom, cc_tank.right, tank.top)
+    B("Metal5", cc_tank.left, cc["m5"].top - 0.1, cc_tank.right, cc_tank.top)
+    P.fill(top, ly, cc_tank, "Metal5", "TopMetal2")
+    ct = mim(top, ly, nl["XCT"], tank_port.right + 4.0, TOP - 4.0 - um(nl["XCT"].params["l"]))
     cty = ct["mim"].center().y
-    B("TopMetal2", 71.0, cty - 1.5, ct["mim"].right - 1.0, cty + 1.5)
+    B("TopMetal2", tank_port.left, cty - 1.5, ct["mim"].right - 1.0, cty + 1.5)
     tv2(top, ly, ct["mim"].enlarged(-0.5, -0.5))
     rt_y = ct["m5"].bottom - 3.5
-    rt_tap, rt_tank = resistor(top, ly, "rppd", nl["XRT"], (80.0, rt_y), rot=90, pad=1)
+    rt_tap, rt_tank = resistor(top, ly, "rppd", nl["XRT"], (tank_port.right + 2.5, rt_y), rot=90,
+                               pad=1)
     for p in (rt_tap, rt_tank):
         stack(top, ly, p.center().x, rt_y, "Metal1", "TopMetal2")
-    B("TopMetal2", 73.0, rt_y - 1.0, rt_tank.center().x + 1.0, rt_y + 1.0)
+    B("TopMetal2", tank_port.left, rt_y - 1.0, rt_tank.center().x + 1.0, rt_y + 1.0)
 
-    # ---- TAP: M2's source bus to CB1's top plate (CB2's beside it); the port; CT's bottom plate,
-    # RT's other end
+    # ---- TAP: M2's source bus (filled to TopMetal1) onto CB1's top plate (CB2's beside it); the
+    # port on TopVia2 over CB1; CT's bottom plate, RT's other end
     tap = r2[("XM2", "s")]
-    ys = [tap.bottom + 1.0 + 3.0 * k for k in range(int((tap.height() - 2.0) // 3.0) + 1)]
-    for y in ys:
-        stack(top, ly, tap.center().x, y, "Metal3", "TopMetal1")
-    B("TopMetal1", tap.center().x - 0.95, ys[0] - 0.95, cb[0]["mim"].left + 1.0, ys[-1] + 0.95)
+    B("TopMetal1", tap.left, tap.bottom, cb[0]["mim"].left + 1.0, tap.top)
     B("TopMetal1", cb[0]["mim"].right - 1.0, TOP - 45.0, cb[1]["mim"].left + 1.0, TOP - 25.0)
     xt = cb[0]["mim"].left + 8.0
+    tap_port = db.DBox(xt, TOP - 38.0, xt + 4.0, TOP)
     tv2(top, ly, db.DBox(xt, TOP - 38.0, xt + 4.0, cb[0]["mim"].top - 1.0))
-    P.port(top, ly, "TopMetal2", xt, TOP - 38.0, xt + 4.0, TOP, "TAP")
+    P.port(top, ly, "TopMetal2", *corners(tap_port), "TAP")
     B("Metal5", ct["m5"].right - 0.5, cty - 2.5, cb[0]["m5"].left - 1.4, cty + 2.5)
     stack(top, ly, cb[0]["m5"].left - 2.4, cty, "Metal5", "TopMetal2")
     B("TopMetal2", cb[0]["m5"].left - 3.4, cty - 1.0, xt + 4.0, cty + 1.0)
     B("TopMetal2", rt_tap.center().x - 1.0, rt_y - 1.0, xt + 4.0, rt_y + 1.0)
 
-    # ---- G2: CC's top plate to M2's gate bar; RB2 below the bar ---------------------------------
+    # ---- G2: CC's top plate on TopMetal1 straight onto M2's gate bus; RB2 below the ring ------
     g2 = r2[("XM2", "g")]
-    gx = g2.center().x
-    gy2 = cc["mim"].center().y
-    for y in (gy2 - 3.0, gy2, gy2 + 3.0):
-        stack(top, ly, gx, y, "Metal2", "TopMetal1")
-    B("TopMetal1", cc["mim"].right - 1.0, gy2 - 3.95, gx + 0.95, gy2 + 3.95)
-    rb2_vb2, rb2_g2 = resistor(top, ly, "rhigh", nl["XRB2"], (gx, g2.bottom - 0.8), pad=1)
-    stack(top, ly, gx, rb2_g2.center().y, "Metal1", "Metal2", 1, 1)
-    B("Metal2", gx - 0.15, rb2_g2.center().y, gx + 0.15, g2.bottom + 0.1)
+    B("TopMetal1", cc["mim"].right - 1.0, max(g2.bottom, cc["mim"].bottom + 1.0), g2.left + 1.0,
+      min(g2.top, cc["mim"].top - 1.0))
+    g2_m1 = r2[("XM2", "gate_m1")]
+    gx = g2_m1.center().x
+    rb2_vb2, rb2_g2 = resistor(top, ly, "rhigh", nl["XRB2"], (gx, ring2.bottom - 1.5), pad=1)
+    stack(top, ly, gx, ring2.bottom - 1.5, "Metal1", "Metal2", 1, 1)
+    B("Metal2", gx - 0.15, ring2.bottom - 1.5, gx + 0.15, g2_m1.bottom + 0.3)
 
-    # ---- D2: M2's drain to COUT's top plate and RM; VDD at RM's other end; RFOUT --------------
+    # ---- D2: M2's drain bus (Metal2) down to a pad filled from Metal1 to TopMetal2 on RM's head:
+    # D2 is that pad, where RM's Via1 array, M2's drain bus and COUT's via stack meet. RM's other
+    # head reaches down on Metal1 to the VDD pad, filled up to TopMetal2 and the VDD trunk
     d2 = r2[("XM2", "d")]
-    dx, dy = d2.center().x, TOP - 67.0
-    B("Metal2", d2.left, dy - 0.5, d2.right, d2.bottom + 0.1)
-    stack(top, ly, dx, dy, "Metal2", "TopMetal2")
-    B("TopMetal2", dx - 1.0, dy - 2.0, cout["mim"].left + 16.0, dy + 2.0)
+    dx = d2.center().x
+    d2_pad = db.DBox(dx - 3.0, d2.bottom - 5.5, dx + 3.0, d2.bottom + 0.5)
+    rm_vdd, rm_d2 = resistor(top, ly, "rppd", nl["XRM"], (dx, d2_pad.bottom + 0.15), pad=1)
+    P.fill(top, ly, d2_pad, "Metal1", "TopMetal2")
+    vdd_pad = db.DBox(dx - 4.0, rm_vdd.bottom - 11.0, dx + 4.0, rm_vdd.bottom - 3.0)
+    B("Metal1", rm_vdd.left, vdd_pad.top - 0.5, rm_vdd.right, rm_vdd.top)
+    P.fill(top, ly, vdd_pad, "Metal1", "TopMetal2")
+    B("TopMetal2", dx - 2.4, RAIL_VDD[0], dx + 2.4, vdd_pad.bottom + 0.5)
     xo, yo = cout["mim"].left, cout["mim"].top
-    B("TopMetal2", xo + 8.0, yo - 20.0, xo + 36.0, dy + 2.0)
+    B("TopMetal2", d2_pad.left, d2_pad.top - 4.8, xo + 16.0, d2_pad.top)
+    B("TopMetal2", xo + 8.0, yo - 20.0, xo + 36.0, d2_pad.top)
     tv2(top, ly, db.DBox(xo + 9.0, yo - 19.0, xo + 35.0, yo - 1.0))
-    rm_vdd, rm_d2 = resistor(top, ly, "rppd", nl["XRM"], (200.0, dy - 7.0), pad=1)
-    stack(top, ly, 200.0, rm_d2.center().y, "Metal1", "Metal2", 4, 1)
-    B("Metal2", 199.6, rm_d2.center().y, 200.4, dy)
-    stack(top, ly, 200.0, dy, "Metal2", "TopMetal2")
-    stack(top, ly, 200.0, rm_vdd.center().y, "Metal1", "Metal3", 4, 1)
-    B("Metal3", 199.6, dy - 14.0, 200.4, rm_vdd.center().y)
-    stack(top, ly, 200.0, dy - 14.0, "Metal3", "TopMetal2")
     y = cout["mim"].center().y
     P.port(top, ly, "Metal5", WIDTH - 2.0, y - 15.0, WIDTH, y + 15.0, "RFOUT")
 
@@ -378,33 +429,38 @@ def draw(ly, bias_module=None):
         if net == "VSS":
             join(top, ly, x, y, metal, "Metal5")
             B("Metal5", x0, RAIL_VSS[0], WIDTH, RAIL_VSS[1])
-            P.port(top, ly, "Metal5", x0, RAIL_VSS[0], x + 1.5, RAIL_VSS[1], "VSS")
+            vss_port = db.DBox(x0, RAIL_VSS[0], x + 1.5, RAIL_VSS[1])
+            P.port(top, ly, "Metal5", *corners(vss_port), "VSS")
         elif net == "VDD":
             join(top, ly, x, y, metal, "TopMetal2")
             B("TopMetal2", x0, RAIL_VDD[0], 203.0, RAIL_VDD[1])
-            P.port(top, ly, "TopMetal2", x0, 0.0, x + 1.5, RAIL_VDD[1], "VDD")
+            vdd_port = db.DBox(x0, 0.0, x + 1.5, RAIL_VDD[1])
+            P.port(top, ly, "TopMetal2", *corners(vdd_port), "VDD")
         else:
             P.port(top, ly, metal, pb.left, 0.0, pb.right, 1.0, "EN")
-    # VDD over CDEC1 and CDEC2 (TopVia2 onto their top plates) and up to RM
-    B("TopMetal2", 160.0, 25.0, 298.0, 45.0)
+    # VDD over CDEC1 and CDEC2 (TopVia2 onto their top plates), to the rail and to RM's trunk
+    B("TopMetal2", dx - 2.4, 25.0, 298.0, 45.0)
     for c in cdec:
         tv2(top, ly, db.DBox(c["mim"].left + 2.0, 26.0, c["mim"].right - 2.0, 44.0))
-    B("TopMetal2", 197.0, RAIL_VDD[0], 203.0, dy - 13.0)
-    # VSS: CDEC's bottom plates on the rail, a trunk up to CB's, M2's ring to CB1's, M1's ring
+    B("TopMetal2", 197.0, RAIL_VDD[0], 203.0, 45.0)
+    # VSS: CDEC's bottom plates on the rail, a trunk up to CB's, M2's ring to CB1's
     for c in cdec:
         B("Metal5", c["m5"].left + 2.0, RAIL_VSS[1] - 0.1, c["m5"].right - 2.0,
           c["m5"].bottom + 0.1)
     B("Metal5", 216.0, cdec[0]["m5"].top - 1.0, 222.0, cb[1]["m5"].bottom + 1.0)
     B("Metal5", cb[0]["m5"].right - 1.0, TOP - 55.0, cb[1]["m5"].left + 1.0, TOP - 10.0)
-    x_bl, x_br, y_b = ring2.left + 0.4, ring2.right - 0.4, ring2.bottom + 0.4
-    for x in (x_bl, x_br):
-        stack(top, ly, x, y_b, "Metal1", "Metal5")
-    B("Metal5", x_br - 0.5, y_b - 0.5, cb[0]["m5"].left + 1.0, y_b + 0.5)
-    B("Metal5", 74.0, TOP - 66.0, x_bl + 0.35, TOP - 64.0)
-    B("Metal5", x_bl - 0.35, TOP - 66.0, x_bl + 0.35, y_b + 0.3)
+    x_r, y_r = ring2.right - 0.4, cb[0]["m5"].bottom + 3.0
+    stack(top, ly, x_r, y_r, "Metal1", "Metal5")
+    B("Metal5", x_r - 0.35, y_r - 1.0, cb[0]["m5"].left + 1.0, y_r + 1.0)
+    # M1's ring: its own strap on Metal5 from the ring's bottom bar, left below SRC and down the
+    # left edge to the VSS port (no return current of the output shares it)
     r1_bottom = r1[("ring", "bottom")]
-    B("Metal5", 74.0, TOP - 66.0, 76.0, r1_bottom.top)
-    stack(top, ly, 75.0, r1_bottom.center().y, "Metal1", "Metal5")
+    strap = db.DBox(ring1.left, r1_bottom.bottom, ring1.left + 3.0, r1_bottom.top)
+    P.fill(top, ly, strap, "Metal1", "Metal5")
+    y_s = src_port.bottom - 14.0
+    B("Metal5", strap.left, y_s, strap.right, strap.top)
+    B("Metal5", 0.0, y_s, strap.right, y_s + 6.0)
+    B("Metal5", 0.0, 0.0, 6.0, y_s + 6.0)
 
     # ---- VB1, VB2, TR from the bias block's top pins; TAPR between M1R and M2R ----------------
     # Metal3 runs across and Metal4 up: VB1 in a corridor between M1's ring and CC, TR and VB2
@@ -450,22 +506,75 @@ def draw(ly, bias_module=None):
     stack(top, ly, x, y, "Metal1", "Metal3")
     W("Metal3", [(x, y), (cor["VB2"], y)])
     stack(top, ly, cor["VB2"], y, "Metal3", "Metal4")
-    return top
+
+    # ---- XCV1, XCV2 (the bias's 1 pF MIMs on VB1 and VB2) in the empty middle, over no device:
+    # bottom plates on M1's ring strap, top plates by TopMetal1 to a via stack on a Metal4 branch
+    # of their net's track
+    x_v = max(pin[n][1].center().x for n in ("VB1", "VB2")) + 3.0   # clear of the pins' risers
+    x_cv = x_v - 2.5 - um(nl["XBIAS.XCV1"].params["w"])
+    cv = [mim(top, ly, nl["XBIAS.XCV1"], x_cv, track["TR"] + 8.0)]
+    cv.append(mim(top, ly, nl["XBIAS.XCV2"], x_v + 7.5, track["TR"] + 8.0))
+    ys = cv[0]["mim"].center().y
+    for net, c, x, side in (("VB1", cv[0], x_v, -1), ("VB2", cv[1], x_v + 5.0, 1)):
+        stack(top, ly, x, track[net], "Metal3", "Metal4")
+        W("Metal4", [(x, track[net]), (x, ys)])
+        stack(top, ly, x, ys, "Metal4", "TopMetal1")
+        edge = c["mim"].right if side < 0 else c["mim"].left
+        B("TopMetal1", edge + side * 1.0, ys - 0.82, x - side * 0.82, ys + 0.82)
+    B("Metal5", 0.0, cv[0]["m5"].bottom, cv[0]["m5"].left + 0.5, cv[0]["m5"].top)
+    B("Metal5", cv[0]["m5"].right - 0.5, cv[0]["m5"].top - 6.0, cv[1]["m5"].left + 0.5,
+      cv[0]["m5"].top)
+
+    # ---- the current paths, for the count of their via cuts (python3 -m layout.pohreu_core) ----
+    def at(metal, b):
+        c = b.center()
+        return (metal, round(c.x, 3), round(c.y, 3))
+
+    def strips(r, dev, term):
+        return [at("Metal1", b) for k, b in r.items() if k[:2] == (dev, term) and len(k) == 3]
+
+    paths = {
+        "m1_source": (strips(r1, "XM1", "s"), [at("Metal5", src_port)], True),
+        "vdd_rm": ([at("TopMetal2", vdd_port)], [at("Metal1", rm_vdd)], True),
+        "rm_d2": ([at("Metal1", rm_d2)], [at("Metal2", d2_pad)], True),
+        "d2_m2_drain": ([at("Metal2", d2_pad)], strips(r2, "XM2", "d"), True),
+        "tap": (strips(r2, "XM2", "s"), [at("TopMetal2", tap_port)], True),
+        "tank": (strips(r1, "XM1", "d"), [at("TopMetal2", tank_port)], True),
+        "cin_gate": ([at("TopMetal1", cin["mim"])], [at("Metal1", g1_m1)], False),
+        "cm_gate": ([at("TopMetal1", cm["mim"])], [at("Metal1", g1_m1)], False),
+        "cc_gate": ([at("TopMetal1", cc["mim"])], [at("Metal1", g2_m1)], False),
+    }
+    return top, paths
+
+
+def corners(b):
+    """A box's x1, y1, x2, y2 (um)."""
+    return b.left, b.bottom, b.right, b.top
+
+
+def write_paths(path, paths):
+    """The current paths as JSON beside the GDS (OUT.paths.json), for the count of their cuts."""
+    rows = [json.dumps({"name": name, "a": [list(p) for p in a], "b": [list(p) for p in b],
+                        "dc": dc}) for name, (a, b, dc) in paths.items()]
+    head = json.dumps({"cell": "pohreu_core", "stack_ma": STACK_MA})[:-1]
+    path.write_text(head + ', "paths": [\n' + ",\n".join(rows) + "\n]}\n")
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
+    if len(argv) != 1 or not argv[0].endswith(".gds"):
         print("usage: python3 -m layout.pohreu_core OUT.gds")
         return 2
     P.kit_env()
     ly = P.new_layout()
-    top = draw(ly)
+    top, paths = draw(ly)
     out = pathlib.Path(argv[0])
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
+    side = out.with_name(out.name[:-len(".gds")] + ".paths.json")
+    write_paths(side, paths)
     b = top.dbbox()
-    print(f"pohreu_core: {b.width():.1f} x {b.height():.1f} um -> {out}")
+    print(f"pohreu_core: {b.width():.1f} x {b.height():.1f} um -> {out}, {side.name}")
     return 0
 
 
