@@ -2,7 +2,8 @@
 # make sim          the LNA's benches at the typical corner (S-parameters, noise, supply)
 # make test         the project's tests: measurement code, design script, layout rule script
 # make design       the design script: sizes and predicted figures
-# make gds          the drawn core, build/gds/pohreu_core.gds (layout/pohreu_core.py)
+# make gds          the drawn core, build/gds/pohreu_core.gds (layout/pohreu_core.py), and the
+#                   current paths whose via cuts are counted, build/gds/pohreu_core.paths.json
 # make model        the Verilog-A model compiled by OpenVAF, build/pohreu.osdi (model/pohreu.va)
 # make compression  transient compression at the five corners (review R2)
 # make mismatch-ff-hot   20 mismatch seeds at ff_hot, S21 (recorded in doc/design-notes.md)
