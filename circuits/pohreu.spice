@@ -4,16 +4,18 @@
 * The inductors are ind_q10 models (Q 10 at 2.45 GHz), not drawn: the kit has no inductor model.
 .subckt pohreu RFIN RFOUT VDD VSS EN
 * Lg: with Ls, resonates the input loop (Cgs1 + CM and Cgd1's Miller part, in series with CIN)
-* at 2.45 GHz; its Q-10 loss (12 ohm) is part of the 50 ohm input resistance (review R5). Set on
-* the extracted core (G1 and IN carry about 20 fF of wiring each) so that the band's S11 is alike
-* at ss_cold (MIMs high) and ff_hot (MIMs low).
-XLG RFIN IN ind_q10 l=8.6n
+* at 2.45 GHz; its Q-10 loss (13 ohm) is part of the 50 ohm input resistance (review R5). Set on
+* the extracted core with M1 in the kit's RF mode (its gate capacitance with pre_layout=0 and
+* G1's wiring of the gates contacted at both ends) so that the band's S11 is alike at ss_cold
+* (MIMs high) and ff_hot (MIMs low): -12.7 and -12.9 dB.
+XLG RFIN IN ind_q10 l=8.45n
 * Ls: source degeneration; gm1 Ls / Ct plus the inductor loss and M1's Cgd feedback set
 * Re Zin near 50 ohm (tuned in simulation: Cgd's Miller current lowers Re Zin below gm1 Ls/Ct).
 XLS SRC VSS ind_q10 l=2.6n
-* L1: the tank inductor between TANK and TAP; with RT, the loaded Q stays near 3. 8.2 nH on the
-* extracted core (its wiring adds about 40 fF at TANK; 9 nH centred the schematic).
-XL1 TANK TAP ind_q10 l=9.4n
+* L1: the tank inductor between TANK and TAP; with RT, the loaded Q stays near 3. 9.2 nH on the
+* extracted core in the RF mode: the S21 peak at 2.41 GHz at tt and 2.48 GHz at ff_hot (the
+* corner with the least gain); the tank sits above the band when the MIMs are low.
+XL1 TANK TAP ind_q10 l=9.2n
 XCORE IN SRC TANK TAP RFOUT VDD VSS EN pohreu_core
 * Wire loads: the nets that leave the core for the lumped inductors and the pads are never
 * extracted, so each keeps an estimate from the floorplan for good: Metal5 at about 0.1 fF/um to
