@@ -16,7 +16,7 @@
 XCIN G1 IN cap_cmim w=40u l=40u
 * M1: L = 0.13 um (lowest Cgg per gm: the kit's 0.13 um device carries less current per um
 * than 0.2 um at the same gm/Id, but per gate area it is the same and Cgd is less); W = 96 um in
-* 24 fingers of 4 um; at 1 mA gm/Id is about 13 (gm1 about 13 mS), Cgg with overlaps about 0.12 pF.
+* 24 fingers of 4 um; at 0.95 mA gm1 is about 12.6 mS (gm/Id 13), Cgg with overlaps about 0.12 pF.
 * The kit's RF device (rfmode=1: gate resistance, NQS channel, substrate network), written one
 * finger an instance, as signoff's extraction simulates it: the RF card's per-instance gate
 * resistance offset then divides among the fingers in both netlists (doc/design-notes.md).
@@ -51,15 +51,16 @@ XCM G1 SRC cap_cmim w=14u l=14u
 * thermal noise current at the gate is small beside the source's.
 XRB1 VB1 G1 VSS rhigh w=0.5u l=7u
 
-* --- tank at TANK (node x of the published design), across the lumped L1 (8.2 nH) -----------
+* --- tank at TANK (node x of the published design), across the lumped L1 (9.2 nH) -----------
 * CT: 0.11 pF across L1 (bottom plate on TAP, an AC ground). With M1's drain capacitance, CC's
 * bottom plate and the CC-Cgs2 branch the tank resonates above the band on purpose: the series
 * input loop's response falls with frequency, so the product of the two peaks in the band (S21
-* peak 2.43 GHz at tt, extracted) and stays flat across it. L1 went from 6.8 to 8.2 nH with CT
-* from 0.26 to 0.11 pF: a higher Req for the gain that the corners lost.
+* peak 2.41 GHz at tt, 2.48 GHz at ff_hot, extracted) and stays flat across it. L1 went from 6.8
+* to 8.2 nH with CT from 0.26 to 0.11 pF (a higher Req for the gain that the corners lost), then to
+* 9.2 nH for the RF mode's extraction and the gates' added wiring.
 XCT TANK TAP cap_cmim w=8.5u l=8.5u
-* RT: 1.6 kohm of rppd beside L1's Q-10 loss (1.3 kohm) and M1's rds (about 0.95 kohm): Req about
-* 0.41 kohm, loaded Q about 3.2; RT keeps the gain's spread over the corners under 1 dB. RT and
+* RT: 1.6 kohm of rppd beside L1's Q-10 loss (1.4 kohm) and M1's rds (about 0.95 kohm): Req about
+* 0.42 kohm, loaded Q about 3.2; RT keeps the gain's spread over the corners under 1 dB. RT and
 * RM are rppd like the bias resistor, so their corner moves the gain opposite to gm and cancels.
 XRT TANK TAP VSS rppd w=1u l=6u
 
