@@ -1,5 +1,9 @@
 """The built core (make gds): its current-path sidecar, and no MIM over a device or a resistor."""
 import json
+import os
+import shutil
+import subprocess
+import sys
 import pathlib
 
 import klayout.db as db
@@ -78,3 +82,36 @@ def test_no_mim_over_a_device_or_resistor(core):
     for name, layer in (("Activ", 1), ("GatPoly", 5), ("PolyRes", 128)):
         over = mim & region(layer)
         assert over.is_empty(), f"MIM over {name} at {[str(p.bbox()) for p in over.each()][:3]}"
+
+
+# Deliberate test bug, planted in a copy of the layout script: M1's source pad keeps its metals but
+# joins them with the kit's 1 x 1 via stack in place of the filled cut array (three single cuts
+# in series, 60 ohm at the LEF's 20 ohm a cut). The rule script must fail the m1_source path on
+# both budgets.
+FILL = '    P.fill(top, ly, pad, "Metal2", "Metal5")\n'
+ONE_BY_ONE = ('    # deliberate test bug: a 1 x 1 via stack for the filled array\n'
+              '    for m in ("Metal2", "Metal3", "Metal4", "Metal5"):\n'
+              '        B(m, *corners(pad))\n'
+              '    stack(top, ly, pad.center().x, pad.center().y, "Metal2", "Metal5", 1, 1)\n')
+
+
+def test_a_one_by_one_stack_fails_the_path_rules(tmp_path):
+    copy = tmp_path / "layout"
+    shutil.copytree(ROOT / "layout", copy, ignore=shutil.ignore_patterns("__pycache__"))
+    script = copy / "pohreu_core.py"
+    text = script.read_text()
+    assert text.count(FILL) == 1, "the SRC pad's filled array is no longer where the test plants"
+    script.write_text(text.replace(FILL, ONE_BY_ONE))
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join([str(tmp_path), str(ROOT)]))
+    gds = tmp_path / "core.gds"
+    run = subprocess.run([sys.executable, "-m", "layout.pohreu_core", str(gds)], cwd=tmp_path,
+                         env=env, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    check = subprocess.run([sys.executable, "-m", "layout.rules", str(gds), "--paths",
+                            str(gds.with_suffix(".paths.json"))], cwd=ROOT, capture_output=True,
+                           text=True)
+    out = check.stdout
+    assert check.returncode == 1, out + check.stderr
+    line = next(ln for ln in out.splitlines() if ln.startswith("  path m1_source:"))
+    assert "PATH.r FAIL" in line and "PATH.i FAIL" in line, line
+    assert "PATH.r: 1 violations" in out and "PATH.i: 1 violations" in out, out
