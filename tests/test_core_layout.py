@@ -114,4 +114,4 @@ def test_a_one_by_one_stack_fails_the_path_rules(tmp_path):
     assert check.returncode == 1, out + check.stderr
     line = next(ln for ln in out.splitlines() if ln.startswith("  path m1_source:"))
     assert "PATH.r FAIL" in line and "PATH.i FAIL" in line, line
-    assert "PATH.r: 1 violations" in out and "PATH.i: 1 violations" in out, out
+    assert "PATH.r: 1 violations" in out and "PATH.i: 3 violations" in out, out   # Via2 to Via4
