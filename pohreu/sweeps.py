@@ -331,7 +331,7 @@ def sensitivity_rows(results, netlist, corners=SENS_CORNERS):
     for (case, inst, ch, corner), f in sorted(results.items(), key=lambda kv: (
             cases.index(kv[0][0]), corners.index(kv[0][3]))):
         name = "none" if inst is None else \
-            f"{INDUCTORS[inst]} ({inductor_value(netlist, inst) * 1e9:.1f} nH)"
+            f"{INDUCTORS[inst]} ({inductor_value(netlist, inst) * 1e9:.3g} nH)"
         rows.append([name, f"{100 * ch:+.0f} %" if inst else "0 %", corner,
                      f"{f['s21_db']:.2f}", f"{f['s21_db'] - nominal[corner]:+.2f}",
                      f"{f['s11_band_db']:.2f}"])
