@@ -1,9 +1,10 @@
 Pohreu: the design review's findings and what closes them
 ==========================================================
 
-One row for each finding of the two design review rounds (``../shared/design-review.md`` holds
+One row for each finding of the three design review rounds (``../shared/design-review.md`` holds
 the findings in full): R1 to R9 on the plan before any circuit existed, R10 to R14 on its
-corners, wire loads, layout and model. Each row gives the failing case, its severity, the fix (or
+corners, wire loads, layout and model, R15 to R24 on the signed-off design (the kit's RF
+transistors, the drawn current paths, the pads, the 5 GHz variant, the model and the datasheet). Each row gives the failing case, its severity, the fix (or
 the reason for none), the test or run that covers it with its figure, and its status.
 
 Runs named here, all on the commit that last changed this table (2026-12-24):
@@ -16,7 +17,12 @@ Runs named here, all on the commit that last changed this table (2026-12-24):
 - *compression*: ``make compression`` (the compression bench at the five corners, extracted);
 - *schematic run*: ``signoff sim signoff/pohreu.toml sparam noise supply --schematic
   --samples 0`` (five corners);
-- ``make mismatch-ff-hot`` and ``make crossings`` (extracted; tables in ``doc/design-notes.md``).
+- ``make mismatch-ff-hot`` and ``make crossings`` (extracted; tables in ``doc/design-notes.md``);
+- *gate runs*: ``make ygate`` (Y11 of M1's and M2's fingers as the judged netlist writes them,
+  and its parts) and ``make bracket`` (M1 and M2 each as one RF instance), tables in
+  ``doc/design-notes.md``;
+- *tests*: ``make test`` (pytest), which runs the rule script on its drawn cases and on the built
+  core with its paths file; *antenna*: ``make antenna`` (the kit's antenna deck on the core).
 
 Severity: *high*, a locked row fails; *medium*, a row's margin or a budget is lost; *low*, a
 check could pass falsely or a run grows slow.
@@ -34,33 +40,33 @@ check could pass falsely or a run grows slow.
    * - R1
      - no tank capacitor: L1 near 25 nH, S21 20 to 24 dB, IP1dB near -46 dBm
      - high
-     - CT across L1 (0.11 pF with L1 8.2 nH), RT 1.6 kohm; the tank sits above the band on
-       purpose (``doc/design-notes.md``)
-     - sign-off run, sparam at tt: S21 10.91 dB, S21 peak 2.426 GHz (within 2.40 to 2.50 GHz)
+     - CT across L1 (0.11 pF with L1 9.2 nH), RT 1.6 kohm (``doc/design-notes.md``)
+     - sign-off run, sparam at tt: S21 11.14 dB, S21 peak 2.411 GHz (within 2.40 to 2.50 GHz)
      - closed
    * - R2
      - compression at the cold corners: 0.6 to 0.7 mA at ss_cold, IP1dB near -40 dBm
      - high
-     - stack current 0.81 mA at ss_cold (the feed 74 % PTAT, 1.45 mW at tt, within the 1.6 mW
-       allowed for it)
-     - compression, IP1dB of the transistors on the extracted core: -29.45 dBm (tt), -28.30 (ss_hot), -30.79 (ss_cold), -29.73 (ff_cold), -28.46 dBm (ff_hot), -37 dBm or better aimed; sign-off run,
-       bias_start 0.813 mA at ss_cold
-     - closed; the locked ip1db row, from the model, is met at every corner: -28.42 to -30.92
+     - IP1dB budgeted from each corner's own current, with no current floor (review R20): the
+       stack 0.725 mA at ss_cold, 0.94 mA and 1.29 mW at tt
+     - compression, IP1dB of the transistors on the extracted core: @P_LIST@, -37 dBm or better
+       aimed; sign-off run, bias_start 0.725 mA at ss_cold
+     - closed; the locked ip1db row, from the model, is met at every corner: -29.74 to -31.87
        dBm (sign-off run)
    * - R3
      - gain spread from the bias resistor's corner: 2.8 to 3.3 dB
      - medium
      - RT and RM rppd like the bias resistor; CM 71 % of Cgs1 + CM; loaded Q about 3
-     - sign-off run, s21_spread_db over the five corners, extracted: 1.06 dB (9.92 dB at ff_hot
-       to 10.98 dB at ff_cold; locked goal 4 dB)
+     - sign-off run, s21_spread_db over the five corners, extracted: 1.05 dB (10.13 dB at ff_hot
+       to 11.19 dB at ff_cold; locked goal 4 dB)
      - closed
    * - R4
      - noise budget undercounted: NF near 4.6 to 5.0 dB at ss_hot
      - medium
      - inductor losses budgeted at 1.1 dB; M1 sized for the NF optimum of CM
-     - sign-off run, noise: NF 2.59 dB (tt), 3.36 dB (ff_hot, the worst); shares of F - 1 from
-       the schematic run's noise_contrib.txt at tt: Lg's loss 30.8 %, M1 26.2 %, L1's loss
-       9.3 %, RM 8.8 %, Ls's loss 8.7 % (ss_hot: 29.6, 28.0, 9.7, 8.8, 8.2 %)
+     - sign-off run, noise: NF 2.68 dB (tt), 3.44 dB (ss_hot and ff_hot, the worst); shares of F - 1
+       from the schematic run's noise_contrib.txt at tt, M1's 24 fingers summed: Lg's loss
+       30.2 %, M1 28.6 %, RM 9.4 %, L1's loss 8.5 %, RT 7.5 % (ss_hot: M1 31.2, Lg 28.2, RM 9.5,
+       L1 8.8, RT 7.0 %)
      - closed
    * - R5
      - match equation left out the inductor loss: Re Zin near 65 ohm
@@ -68,7 +74,7 @@ check could pass falsely or a run grows slow.
      - match to gm1 Ls / Ct + w (Lg + Ls) / 10 = 50 ohm, in the design script too
      - ``tests/test_design.py::test_review_r5_lossy_match_at_chosen_sizes`` and
        ``::test_review_r5_full_rezin_at_the_netlist_sizes`` (the equations at the circuit's
-       sizes: 50 +- 5 ohm); sign-off run: S11 -19.6 dB at 2.45 GHz at tt
+       sizes: 50 +- 5 ohm); sign-off run: S11 -22.9 dB at 2.45 GHz at tt
      - closed
    * - R6
      - the noise bench counts the load: a 3 dB pad reads about 6 dB
@@ -82,15 +88,15 @@ check could pass falsely or a run grows slow.
      - high
      - replica devices 1.56 um2 each, N = 8, at M1's drain voltage, separate instances, drawn at
        the end of M1's row
-     - sign-off run, s21_mismatch (20 seeds at tt, extracted): 10.20 dB at worst (sample 3),
-       10.20 to 11.54 dB, sigma 0.33 dB
+     - sign-off run, s21_mismatch (20 seeds at tt, extracted): 10.71 dB at worst (sample 5),
+       10.71 to 11.63 dB, sigma 0.24 dB
      - closed
    * - R8
      - start-up only with EN rising with VDD
      - high
      - a start-up that acts in DC, gated by EN; supply bench case B (EN 100 us after VDD)
-     - sign-off run, supply at the five corners, both cases: bias_start 0.81 mA (ss_cold) to
-       1.14 mA (ss_hot); the planted fault ``tests/faults/no_startup.patch`` fails bias_start
+     - sign-off run, supply at the five corners, both cases: bias_start 0.725 mA (ss_cold) to
+       1.010 mA (ss_hot); the planted fault ``tests/faults/no_startup.patch`` fails bias_start
      - closed
    * - R9
      - model compression can pass falsely (a cubic fitted as zero or expanding)
@@ -99,19 +105,19 @@ check could pass falsely or a run grows slow.
        bench); the model's sweep to past 1 dB; no crossing, no figure; figures computed in Python
        from the raw file
      - sign-off run, model bench: the model's IP1dB within 1 dB of the compression bench's at
-       every corner (model -29.63, -28.42, -30.92, -29.88, -28.60 dBm against the compression bench's -29.45,
-       -28.30, -30.79, -29.73, -28.46 dBm at tt, ss_hot, ss_cold, ff_cold, ff_hot); ``tests/test_model.py``: with a3 = 0 the bench's code prints no
+       every corner (model -30.93, -29.74, -31.87, -31.21, -29.91 dBm against the compression
+       bench's @P_LIST2@ at tt, ss_hot, ss_cold, ff_cold, ff_hot); ``tests/test_model.py``: with a3 = 0 the bench's code prints no
        ip1db figure and says why; the known answers (small-signal gain and IP1dB by transient
        within 0.1 dB of the closed form; twice a3 and swapped ports fail)
      - closed
    * - R10
      - gain centred too low for the crossings: 7.85 dB at ff, 1.08 V, 125 C, res wcs, cap bcs
      - high
-     - fifth locked corner ff_hot; the feed 62 -> 74 % PTAT, the tank with more Req, the
+     - fifth locked corner ff_hot; the feed 62 -> 72 % PTAT, the tank with more Req, the
        inductors re-centred on the extracted core
-     - sign-off run: S21 9.92 (ff_hot) to 10.98 dB, extracted; schematic run 9.88 to 11.33 dB
-       (9 to 13 dB aimed); ``make mismatch-ff-hot``: 9.23 dB at worst of 20; ``make
-       crossings``: every row met at 19 crossings, S21 9.85 dB at least
+     - sign-off run: S21 10.13 (ff_hot) to 11.19 dB, extracted; schematic run 9.06 to 9.93 dB (9
+       to 13 dB aimed; not the judged netlist, review R15); ``make mismatch-ff-hot``: 9.79 dB at worst of 20; ``make crossings``: every
+       row met at 20 crossings, S21 9.97 dB at least
      - closed
    * - R11
      - CB and CDEC over the kit's largest MIM (MIM.g, 5625 um2): two DRC errors
@@ -133,8 +139,9 @@ check could pass falsely or a run grows slow.
      - MIM bottom plates load the input unplanned: band S11 about -9.3 dB at ss_cold
      - medium
      - bottom plates on IN, SRC, TANK, RFOUT, TAP and VSS (the less sensitive nodes); plate
-       loads in the schematic until drawn; Lg retuned 8.85 -> 8.0 nH on the extracted core
-     - sign-off run, s11_band extracted: -12.38 dB at ss_cold, -11.81 dB at ff_hot
+       loads in the schematic until drawn; Lg retuned on the extracted core (8.85 -> 8.0 nH, then
+       8.45 nH in the RF mode)
+     - sign-off run, s11_band extracted: -12.73 dB at ss_cold, -12.93 dB at ff_hot
      - closed
    * - R14
      - transistor transients grow on the extracted core (a device a finger)
@@ -144,3 +151,92 @@ check could pass falsely or a run grows slow.
      - ``.ci/run`` prints its wall time: 241 s on 8 cores in a fresh clone (both configurations, DRC, LVS, five corners extracted with the model bench, 20 mismatch seeds, three planted faults); ``make compression`` on the extracted core
        took 7 min 19 s for the five corners on 5 cores (about 4 times the schematic's 1 min 47 s)
      - closed
+   * - R15
+     - the RF transistors' gate modelled by how the netlist splits them: one 24-finger instance
+       shows 42.9 ohm, the extraction's single fingers about 4 ohm; with pre_layout=0 the S21
+       peak moved to 2.60 GHz and the band's S11 at ff_hot was -7.71 dB
+     - high
+     - rfmode=1 on M1, M2, M1R, M2R and MD, written one finger an instance as the extraction
+       simulates them; gates contacted at both ends; plate-to-gate paths 1 ohm or less; Lg 8.45
+       nH and L1 9.2 nH re-centred on the extracted core
+     - gate runs: Re(1/Y11) of M1 4.65 ohm and of M2 2.57 ohm at tt (extracted), against the
+       drawing's hand estimate of 2.2 and 1.3 ohm plus the card's rint, NQS and substrate parts;
+       the bracketing run (one instance each, schematic): S21 8.84 and 8.11 dB, NF 4.29 and 4.54 dB
+       at ss_hot and ff_hot; M1's Cgg with its wiring 19.6 to 21.6 % over the schematic's at
+       rfmode=0 (no shortfall, so no 'tool:' row); sign-off run at
+       rfmode=1: every row met at five corners (S21 10.13 to 11.19 dB, band S11 -12.73 dB at
+       worst)
+     - closed
+   * - R16
+     - via resistance on the stack's path unseen: four cuts a level in M1's source path (about
+       8 ohm), single TopVia1 cuts at RM and D2; 71 to 81 % of the per-cut limit at ss_hot
+     - high
+     - cut arrays filling every path of the plan's table; the layout script writes each path's
+       ends beside the GDS; the rule script counts the cuts at the kit's LEF figures
+     - tests: the rule script on the built core, every path 0.08 to 0.73 ohm (1 ohm budget) and
+       every cut at 5 % of its half DC limit or less at 1.2 mA; drawn cases each side of both
+       budgets; ``tests/test_core_layout.py``: a 1 x 1 via stack planted in a copy of the layout
+       script fails M1's source path (60.2 ohm)
+     - closed
+   * - R17
+     - 2 kV at an RF pin reaches M1's thin oxide (about +9.5 and -7.5 V at G1)
+     - high
+     - the RF pad with the kit's ESD diodes, a secondary clamp at G1, an ESD bench (plan)
+     - not built
+     - open (``signoff/pending``: review_r17, pohreu_pad)
+   * - R18
+     - the 5 GHz variant cannot reach its S21 with the 2.45 GHz M2
+     - high
+     - the variant sizes its own M2, CC, CM, CIN, CT and RT; the design script budgets its tank
+       (plan)
+     - not built
+     - open (``signoff/pending``: review_r18, pohreu5)
+   * - R19
+     - the system-designer model is fitted where it is not judged, and its noise fit is loose
+     - medium
+     - fit band 0.4 to 1.6 times each variant's centre; noise at six source impedances, one held
+       out (plan)
+     - not built
+     - open (``signoff/pending``: review_r19)
+   * - R20
+     - the power budget did not add up: 1.45 mW at tt for a 0.8 mA floor at ss_cold that the
+       compression budget did not need
+     - medium
+     - the replica's feed 27 + 20 units: stack 0.94 mA, bias 0.136 mA at tt; no current floor
+     - sign-off run: power 1.29 mW at tt (bias_start 0.725 mA at ss_cold); ``make
+       mismatch-ff-hot`` at 1.29 mW: 9.79 dB at worst of 20 (8.5 dB aimed), so the 1.45 mW
+       fallback is not taken; compression: IP1dB of the transistors @P_WORST@ at worst
+     - closed
+   * - R21
+     - the bias's 1 pF MIMs over its PMOS mirrors; M1's substrate ring grounded through CB's and
+       CDEC's bottom plates
+     - medium
+     - the MIMs drawn in the core's empty middle; M1's ring on its own Metal5 strap to the VSS
+       port
+     - tests: the rule script's MIM.dev on the built core, 0 of 11 MIMs over Activ, GatPoly or a
+       resistor body (PolyRes); drawn cases touching and 1 nm over each; the layout picture
+       ``doc/layout.png``
+     - closed
+   * - R22
+     - the rule script's cases did not sit each side of every limit: four one-line changes to its
+       limits left all its tests passing
+     - low
+     - cases at and one database unit past every space, width, run and reach; the numbers read
+       against the kit's deck
+     - tests: ``tests/test_rules.py`` writes copies of the script with each of the four changes
+       (and each number moved one 5 nm grid step each way) and each copy fails a case
+     - closed
+   * - R23
+     - the model is wrong out of band, folds over at large signals and has gain with no supply
+     - high
+     - the structured model of the plan's Model section (plan)
+     - not built
+     - open (``signoff/pending``: review_r23)
+   * - R24
+     - the datasheet misreads the published design and says more than its runs
+     - medium
+     - each figure re-read and cited by table and section (plan); the DRC decks that ran and the
+       rules that did not (antenna by ``make antenna``, density the chip's) are stated in the
+       README, the datasheet and this table
+     - the rest not built
+     - open (``signoff/pending``: review_r24)

@@ -8,10 +8,17 @@ DC current of about 1 mA: an inductively degenerated input stage with a gate-sou
 published 0.18 um, 1 V design (Journal of Integrated Circuits and Systems, 2013, vol. 8 no. 1,
 pp. 32-42, sections III and IV) into SG13G2. There is no logic and no trim.
 
-Status: every locked row is met at the five locked corners on the drawn and extracted core, the
-model's rows by the Verilog-A model fitted to it at each corner; the core's DRC, LVS and
-capacitance extraction pass. Both sign-off runs end **SIGNOFF PASS**. `signoff/pending` holds
-only the 5 GHz variant, a later release. The user guide is `doc/datasheet.md`.
+Status: M1, M2 and their replicas are the kit's RF transistors (rfmode=1, one finger an
+instance, as the extraction simulates them), drawn with every finger's gate contacted at both ends
+in a substrate ring; every current path of the stack and every MIM-plate-to-gate path is 1 ohm or
+less by via count; no MIM lies over a device. Every locked row is met at the five locked corners
+on the drawn and extracted core, the model's rows by the Verilog-A model fitted to it at each
+corner, at 1.29 mW. The core's DRC (the kit's main deck with its recommended rules and its maximal
+deck, as signoff runs them), LVS and capacitance extraction pass; the kit's antenna deck finds no
+violation (`make antenna`: signoff runs no antenna rules); density rules are the chip's (its fill)
+and are not run on the core. Both sign-off runs end **SIGNOFF PASS**. `signoff/pending` holds the
+parts not built yet: the RF pad with ESD, the 5 GHz variant, and the open review findings. The
+user guide is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -20,7 +27,7 @@ only the 5 GHz variant, a later release. The user guide is `doc/datasheet.md`.
  RFIN ---[Lg]--- IN --||-- G1 ---+                                                  |
                      CIN         |  CM (cap_cmim) G1-SRC                      RM (rppd, 66 ohm)
               VB1 --[RB1 rhigh]--+                                                  |
-                                M1 (CS, 96/0.13 um, drain = TANK)    G2 --- M2 (CS, 192/0.13 um)
+                                M1 (RF, 24 x 4/0.13 um, d = TANK)    G2 --- M2 (RF, 48 x 4/0.13)
                                  | SRC                               |        |  drain D2 --||-- RFOUT
                                 [Ls] (lumped) to VSS   TANK --||-----+        |            COUT
                                                             CC   VB2--[RB2]   source = TAP --[CB]-- VSS
@@ -34,9 +41,9 @@ only the 5 GHz variant, a later release. The user guide is `doc/datasheet.md`.
 
 | block | file | ports |
 |---|---|---|
-| `pohreu` | `circuits/pohreu.spice` | RFIN RFOUT VDD VSS EN (the core inside Lg 8.0 nH, Ls 2.6 nH, L1 8.2 nH, and the wire loads of the nets that leave it) |
+| `pohreu` | `circuits/pohreu.spice` | RFIN RFOUT VDD VSS EN (the core inside Lg 8.45 nH, Ls 2.6 nH, L1 9.2 nH, and the wire loads of the nets that leave it) |
 | `ind_q10` | `circuits/ind_q10.spice` | A B, param l (ideal L and R = 2 pi 2.45 GHz l / 10: Q 10) |
-| `pohreu_core` | `circuits/pohreu_core.spice` | IN SRC TANK TAP RFOUT VDD VSS EN (drawn: `layout/pohreu_core.py`, 300 x 240 um) |
+| `pohreu_core` | `circuits/pohreu_core.spice` | IN SRC TANK TAP RFOUT VDD VSS EN (drawn: `layout/pohreu_core.py`, 300 x 240 um, with the paths file `build/gds/pohreu_core.paths.json`) |
 | `pohreu_bias` | `circuits/pohreu_bias.spice` | VDD VSS EN VB1 VB2 (drawn: `layout/pohreu_bias.py`, inside the core) |
 
 ## Results
@@ -51,37 +58,48 @@ are from the model bench (the Verilog-A model fitted at each corner to the extra
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| s21_low, s21_high: S21 (dB), extracted | 8 to 14 | 10.91 | 10.56 | 10.62 | 10.98 | 9.92 | met |
-| S21 (dB), schematic | (9 to 13 aimed) | 11.32 | 11.05 | 11.27 | 11.33 | 9.88 | |
-| s21_spread_db (goal), extracted | at most 4 dB | | | | | | 1.06 dB, met |
-| s21_mismatch: S21, 20 fixed seeds at tt, extracted | 8 to 14 dB | 10.20 at worst (sample 3), 10.20 to 11.54, sigma 0.33 | | | | | met |
-| nf: noise figure (dB), extracted | at most 5 | 2.59 | 3.32 | 2.21 | 2.10 | 3.36 | met |
-| s11_band: S11, 2.40 to 2.4835 GHz, worst (dB), extracted | at most -8 | -17.26 | -13.37 | -12.38 | -16.02 | -11.81 | met |
-| k_min: Rollett K, least, 0.1 to 20 GHz, extracted | at least 1 | 6.01 | 5.96 | 5.85 | 6.36 | 5.92 | met |
-| delta_max: abs(delta), greatest, extracted | at most 1 | 0.861 | 0.835 | 0.831 | 0.886 | 0.878 | met |
-| power: supply power (mW), extracted (schematic 1.48 at tt) | at most 2.6 at tt | 1.45 | | | | | met |
-| bias_start: stack current after a supply ramp (mA), extracted | at least 0.3 | 1.059 | 1.141 | 0.813 | 1.041 | 1.083 | met |
-| ip1db: input P1dB (dBm), the Verilog-A model by transient | at least -40 | -29.63 | -28.42 | -30.92 | -29.88 | -28.60 | met |
-| model_s21: abs(model S21 - transistors' S21) (dB) | at most 0.7 | 0.036 | 0.037 | 0.035 | 0.035 | 0.042 | met |
-| nf_typ (stretch): NF at tt, extracted | at most 3.5 dB | 2.59 | | | | | met |
-| s11_typ (stretch): S11 at tt, extracted | at most -12 dB | -19.62 | | | | | met |
-| s21_core (`signoff/pohreu_core.toml`): S21 (dB), extracted | 8 to 14 | 10.91 | 10.56 | 10.62 | 10.98 | 9.92 | met |
-| input P1dB of the transistors (dBm), transient, extracted (`make compression`; no row) | (-37 aimed) | -29.45 | -28.30 | -30.79 | -29.73 | -28.46 | |
+| s21_low, s21_high: S21 (dB), extracted | 8 to 14 | 11.14 | 10.76 | 10.73 | 11.19 | 10.13 | met |
+| S21 (dB), schematic (not the judged netlist: see below) | (9 to 13 aimed) | 9.86 | 9.43 | 9.06 | 9.93 | 9.29 | |
+| s21_spread_db (goal), extracted | at most 4 dB | | | | | | 1.05 dB, met |
+| s21_mismatch: S21, 20 fixed seeds at tt, extracted | 8 to 14 dB | 10.71 at worst (sample 5), 10.71 to 11.63, sigma 0.24 | | | | | met |
+| nf: noise figure (dB), extracted | at most 5 | 2.68 | 3.44 | 2.32 | 2.17 | 3.44 | met |
+| s11_band: S11, 2.40 to 2.4835 GHz, worst (dB), extracted | at most -8 | -18.61 | -14.19 | -12.73 | -18.72 | -12.93 | met |
+| k_min: Rollett K, least, 0.1 to 20 GHz, extracted | at least 1 | 10.34 | 10.37 | 10.54 | 11.01 | 10.06 | met |
+| delta_max: abs(delta), greatest, extracted | at most 1 | 0.860 | 0.834 | 0.829 | 0.885 | 0.877 | met |
+| power: supply power (mW), extracted (schematic 1.31 at tt) | at most 2.6 at tt | 1.29 | | | | | met |
+| bias_start: stack current after a supply ramp (mA), extracted | at least 0.3 | 0.940 | 1.010 | 0.725 | 0.926 | 0.957 | met |
+| ip1db: input P1dB (dBm), the Verilog-A model by transient | at least -40 | -30.93 | -29.74 | -31.87 | -31.21 | -29.91 | met |
+| model_s21: abs(model S21 - transistors' S21) (dB) | at most 0.7 | 0.029 | 0.030 | 0.020 | 0.027 | 0.038 | met |
+| nf_typ (stretch): NF at tt, extracted | at most 3.5 dB | 2.68 | | | | | met |
+| s11_typ (stretch): S11 at tt, extracted | at most -12 dB | -22.86 | | | | | met |
+| s21_core (`signoff/pohreu_core.toml`): S21 (dB), extracted | 8 to 14 | 11.14 | 10.76 | 10.73 | 11.19 | 10.13 | met |
+| input P1dB of the transistors (dBm), transient, extracted (`make compression`; no row) | (-37 aimed) | @P@ | |
 
 Corners (locked): tt 1.2 V 27 C; ss_hot 1.08 V 125 C (res, cap, hbt wcs); ss_cold 1.08 V -40 C
 (wcs); ff_cold 1.32 V -40 C (bcs); ff_hot 1.08 V 125 C (res wcs, cap and hbt bcs). Other figures
-of the same run, extracted: S12 -34.2 dB and S22 -9.35 dB at tt (S22 -9.0 dB at worst, ss_cold:
-no row judges it; `doc/design-notes.md`); S21 peak 2.426 GHz at tt; supply current 1.21 mA at tt
-(stack 1.06 mA, bias 0.15 mA); leakage with EN low 0.04 uA at tt, 1.16 uA at ff_hot. The
-sign-off run also plants `tests/faults/no_startup.patch` (the start-up removed from the circuit
-and the layout, GDS rebuilt), which bias_start catches, and `tests/faults/rfout_load_unit.patch`
-(RFOUT's wire load written 35p for 35f), which s21_low catches. The core's run
-(`signoff run signoff/pohreu_core.toml`) passes DRC (the kit's main and maximal decks), LVS and
-extraction, and plants `tests/faults/m1_source_via.patch` (M1's source via stack left out),
-which LVS catches. Mismatch at ff_hot (`make mismatch-ff-hot`, 20 seeds, extracted): 9.23 dB at
-worst. The 20 crossings of the specification's ranges (`make crossings`, extracted) meet every
-row; their table is in `doc/design-notes.md`. The model's IIP3 (its cubic's, P1dB + 9.6 dB) is
--20.0 dBm at tt; `doc/datasheet.md` compares every figure with the published design's.
+of the same run, extracted: S12 -38.7 dB and S22 -10.19 dB at tt (S22 -9.73 dB at worst, ff_hot:
+no row judges it); S21 peak 2.411 GHz at tt (2.359 to 2.478 GHz over the corners); supply
+current 1.077 mA at tt (stack 0.940 mA, bias 0.136 mA); leakage with EN low 0.04 uA at tt,
+1.13 uA at ff_hot. The sign-off run also plants `tests/faults/no_startup.patch` (the start-up
+removed from the circuit and the layout, GDS rebuilt), which bias_start catches, and
+`tests/faults/rfout_load_unit.patch` (RFOUT's wire load written 35p for 35f), which s21_low
+catches. The core's run (`signoff run signoff/pohreu_core.toml`) passes DRC (the kit's
+`ihp-sg13g2.drc` with its recommended rules and `sg13g2_maximal.drc`; no density or antenna rules),
+LVS and extraction, and plants `tests/faults/m1_source_via.patch` (M1's source via array left
+out), which LVS catches. `make antenna` (the kit's antenna deck, run by `.ci/run`) finds no
+violation. The rule script (`make test`) measures every listed current path on the GDS by its
+via cuts: 0.08 to 0.73 ohm (1 ohm budget), every cut at 5 % of its half DC limit or less at
+1.2 mA; a 1 x 1 via stack planted in a copy of the layout script fails it.
+Mismatch at ff_hot (`make mismatch-ff-hot`, 20 seeds, extracted): 9.79 dB at worst. The 20
+crossings of the specification's ranges (`make crossings`, extracted) meet every row (S21 9.97 dB
+at least); their table is in `doc/design-notes.md`. The model's IIP3 (its cubic's, P1dB + 9.6
+dB) is -21.5 dBm at tt; `doc/datasheet.md` compares every figure with the published design's.
+The gate's resistance and capacitance (`make ygate`, `make bracket`, review R15) are in
+`doc/design-notes.md`. The schematic writes M1 and M2 one finger an instance as the extraction
+does, but with pre_layout=1 the kit's RF card gives a single finger 40 nm more charge length, so
+the schematic's M1 holds 31 % more gate capacitance than the device at rfmode=0, where the
+extraction's fingers with their wiring hold 20 % more: its S21 peak sits at 2.30 GHz at tt (2.41 GHz extracted) and its band S11 at
+ss_cold is -8.52 dB (-12.73 dB extracted). The rows and the tuning are the extracted core's.
 
 ![S21 and S11 at the five corners](doc/sparam.png)
 ![noise figure at the five corners](doc/nf.png)
@@ -105,7 +123,9 @@ make test    # the tests: measurement code known answers, design script worked c
              # model's known answers, the layout rule script on its cases and the built core
 ```
 
-Other targets: `make gds` (the drawn core), `make model` (the Verilog-A model, compiled by
+Other targets: `make gds` (the drawn core and its paths file), `make antenna` (the kit's
+antenna deck on the core), `make ygate` and `make bracket` (the gate's Y11 and the one-instance
+bracketing run), `make model` (the Verilog-A model, compiled by
 OpenVAF), `make design` (the design script), `make plots` (the plots above), `make compression`
 (transient IP1dB of the transistors at the five corners), `make mismatch-ff-hot` (20 seeds at
 ff_hot), `make crossings` and `make crossings-compression` (the crossings of the specification's
@@ -121,7 +141,7 @@ half the kit's DC limit a cut; metal is taken as ideal).
 judges the layout and the benches against the locked rows; the project does not wrap or
 reimplement it. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means every failure is on `signoff/pending`. `.ci/run` installs what the project uses, builds the
-GDS and the model, runs `make test`, then `signoff run signoff/pohreu_core.toml` and
+GDS and the model, runs `make test` and `make antenna`, then `signoff run signoff/pohreu_core.toml` and
 `signoff run signoff/pohreu.toml`, prints `signoff/pending` and its own wall time, and fails on
 anything but PASS or OPEN from either.
 
@@ -132,10 +152,14 @@ anything but PASS or OPEN from either.
 - `model/`: the Verilog-A model (`pohreu.va`); its fit and closed forms are `pohreu/model.py`,
   its bench `pohreu/model_bench.py`.
 - `layout/`: klayout.db scripts that draw the core (`pohreu_core.py`, which places the bias of
-  `pohreu_bias.py`) with the kit's PCells, small drawing helpers (`parts.py`), the rule script
-  (`rules.py`) and the picture (`picture.py`).
+  `pohreu_bias.py` and writes the paths file of the current paths beside the GDS) with the kit's
+  PCells, small drawing helpers (`parts.py`), the rule script (`rules.py`), the kit's antenna
+  deck's runner (`antenna.py`) and the picture (`picture.py`).
 - `benches/`: plain ngspice decks (sparam, noise, supply, compression, gm); each writes raw files,
-  and a Python post in `pohreu/post_*.py` computes and prints its figures from them.
+  and a Python post in `pohreu/post_*.py` computes and prints its figures from them. Two command
+  benches: the model's (`pohreu/model_bench.py`) and the gate's (`pohreu/ygate_bench.py`, Y11 of
+  M1's and M2's fingers as the judged netlist writes them; `pohreu/ygate_parts.py` splits it,
+  `pohreu/bracket.py` writes the one-instance copy for `make bracket`).
 - `pohreu/`: measurement code (`rawfile`, `rf`, `noisefig`, `picks`), the design script
   (`design`), the netlist reader and check (`netlist`, `netlist_check`), the kit runner and
   device runs for tests (`spice`), tables, plots and the datasheet's sweeps (`table`, `plots`,
@@ -147,5 +171,5 @@ anything but PASS or OPEN from either.
   `pohreu_core.limits.toml` (copied unchanged from the shared lock), `crossings.toml` (a design
   run, not a sign-off), and `pending`.
 - `doc/datasheet.md`: the user guide and datasheet.
-- `doc/design_review.rst`: the design review's findings R1 to R14 and the run or test that
-  covers each; `doc/design-notes.md`: each design failure met, with its cause and fix.
+- `doc/design_review.rst`: the design review's findings R1 to R24 and the run or test that
+  covers each (R17 to R19, R23 and R24 open, for the parts not built yet); `doc/design-notes.md`: each design failure met, with its cause and fix.

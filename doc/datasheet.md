@@ -1,9 +1,10 @@
 # Pohreu: 2.45 GHz current-reuse LNA on IHP SG13G2, datasheet
 
 Pohreu is a low-noise amplifier for the 2.4 GHz ISM band (2.40 to 2.4835 GHz) of an industrial
-sensor node's radio on IHP SG13G2, with the kit's 1.2 V devices (sg13_lv). It gives about 11 dB
-of gain from about 1.45 mW, from a 1.08 to 1.32 V supply and from -40 to 125 C, with its input
-and output matched to 50 ohm. Two common-source stages share one DC current of about 1 mA: an
+sensor node's radio on IHP SG13G2, with the kit's 1.2 V devices (sg13_lv; the two amplifying
+devices in the kit's RF mode). It gives about 11 dB of gain from about 1.3 mW, from a 1.08 to
+1.32 V supply and from -40 to 125 C, with its input and output matched to 50 ohm. Two
+common-source stages share one DC current of about 0.94 mA: an
 inductively degenerated input stage with a gate-source capacitor (CM) into an LC tank, and a
 second stage stacked on the first, into an rppd resistor that matches the output. A constant-gm
 bias with a DC start-up sets the current. There is no logic and no trim: every figure below is
@@ -22,11 +23,11 @@ the series loss of Q = 10 at 2.45 GHz in every figure here).
 
 | pin | direction | what it is |
 |---|---|---|
-| RFIN | input | RF input, 50 ohm; to the core's IN through Lg (8.0 nH); DC-blocked inside (CIN) |
+| RFIN | input | RF input, 50 ohm; to the core's IN through Lg (8.45 nH); DC-blocked inside (CIN) |
 | RFOUT | output | RF output, 50 ohm, DC-blocked inside (COUT); drives a 50 ohm load |
-| VDD | supply | 1.08 to 1.32 V (1.2 V typical); 1.21 mA at tt, enabled |
+| VDD | supply | 1.08 to 1.32 V (1.2 V typical); 1.08 mA at tt, enabled |
 | VSS | ground | ground and substrate |
-| EN | input | static CMOS level at VDD: high runs the LNA; low holds the bias off (both gates at VSS), and the LNA draws leakage only (0.04 uA at tt, 1.2 uA at ff_hot) |
+| EN | input | static CMOS level at VDD: high runs the LNA; low holds the bias off (both gates at VSS), and the LNA draws leakage only (0.04 uA at tt, 1.1 uA at ff_hot) |
 
 The drawn core `pohreu_core` (`layout/pohreu_core.py`, 300 x 240 um, 0.072 mm2 without pads or
 inductors) has the ports below; the three inductors and the routes to them and to the pads are
@@ -36,7 +37,7 @@ outside it (their wire loads are in `circuits/pohreu.spice`).
 |---|---|---|
 | IN | left | Lg's core end (Lg's other end is RFIN) |
 | SRC | left | Ls (2.6 nH) to VSS: M1's source degeneration |
-| TANK, TAP | top | the two ends of L1 (8.2 nH), the tank; DC flows through L1 from TAP to TANK |
+| TANK, TAP | top | the two ends of L1 (9.2 nH), the tank; DC flows through L1 from TAP to TANK |
 | RFOUT | right | the RFOUT pad |
 | VDD, VSS, EN | bottom | supply, ground, enable |
 
@@ -50,44 +51,57 @@ Runs: **S** is the sign-off run `signoff run signoff/pohreu.toml` (as `.ci/run` 
 commit that last changed this table; **C** the core's run `signoff run signoff/pohreu_core.toml`;
 **P** `make compression`; **M** `make mismatch-ff-hot`; **X** `make crossings`;
 **K** `signoff sim signoff/pohreu.toml sparam noise supply --schematic --samples 0`;
-**T** `make gm-temp`; **E** `make sensitivity`. All at 2.45 GHz with 50 ohm ports unless said.
+**T** `make gm-temp`; **E** `make sensitivity`; **A** `make antenna`; **G** `make ygate` and
+`make bracket`. All at 2.45 GHz with 50 ohm ports unless said.
 
 Corners (locked): tt 1.2 V 27 C; ss_hot 1.08 V 125 C (res, cap wcs); ss_cold 1.08 V -40 C (res,
 cap wcs); ff_cold 1.32 V -40 C (res, cap bcs); ff_hot 1.08 V 125 C (res wcs, cap bcs).
 
 | row (limit) | kind | run | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| S21 (8 to 14 dB) | extracted | S | 10.91 | 10.56 | 10.62 | 10.98 | 9.92 |
-| S21 | schematic | K | 11.32 | 11.05 | 11.27 | 11.33 | 9.88 |
-| S21 spread over corners (at most 4 dB) | extracted | S | 1.06 | | | | |
-| noise figure (at most 5 dB; stretch 3.5 at tt) | extracted | S | 2.59 | 3.32 | 2.21 | 2.10 | 3.36 |
-| S11, worst in the band (at most -8 dB) | extracted | S | -17.26 | -13.37 | -12.38 | -16.02 | -11.81 |
-| S11 at 2.45 GHz (stretch: at most -12 dB at tt) | extracted | S | -19.62 | -15.29 | -14.17 | -22.06 | -15.08 |
-| Rollett K, least, 0.1 to 20 GHz (above 1) | extracted | S | 6.01 | 5.96 | 5.85 | 6.36 | 5.92 |
-| abs(delta), greatest, 0.1 to 20 GHz (below 1) | extracted | S | 0.861 | 0.835 | 0.831 | 0.886 | 0.878 |
-| supply power (at most 2.6 mW at tt) | extracted | S | 1.45 | 1.41 | 1.01 | 1.57 | 1.33 |
-| supply power | schematic | K | 1.48 | | | | |
-| stack current after a supply ramp (at least 0.3 mA) | extracted | S | 1.059 | 1.141 | 0.813 | 1.041 | 1.083 |
-| input P1dB (at least -40 dBm) | model | S | -29.63 | -28.42 | -30.92 | -29.88 | -28.60 |
-| input P1dB of the transistors (no row) | extracted | P | -29.45 | -28.30 | -30.79 | -29.73 | -28.46 |
-| model S21 against the transistors' (at most 0.7 dB) | model | S | 0.036 | 0.037 | 0.035 | 0.035 | 0.042 |
-| IIP3 of the model's cubic (no row) | model | S | -20.00 | -18.74 | -21.41 | -20.29 | -18.92 |
-| S12 (no row) | extracted | S | -34.21 | -33.90 | -33.73 | -34.75 | -33.60 |
-| S22 (no row) | extracted | S | -9.35 | -9.20 | -9.00 | -9.59 | -9.04 |
-| S21 (s21_core of the core's own configuration) | extracted | C | 10.91 | 10.56 | 10.62 | 10.98 | 9.92 |
+| S21 (8 to 14 dB) | extracted | S | 11.14 | 10.76 | 10.73 | 11.19 | 10.13 |
+| S21 (not the judged netlist: below) | schematic | K | 9.86 | 9.43 | 9.06 | 9.93 | 9.29 |
+| S21 spread over corners (at most 4 dB) | extracted | S | 1.05 | | | | |
+| noise figure (at most 5 dB; stretch 3.5 at tt) | extracted | S | 2.68 | 3.44 | 2.32 | 2.17 | 3.44 |
+| S11, worst in the band (at most -8 dB) | extracted | S | -18.61 | -14.19 | -12.73 | -18.72 | -12.93 |
+| S11 at 2.45 GHz (stretch: at most -12 dB at tt) | extracted | S | -22.86 | -16.57 | -14.69 | -31.33 | -17.09 |
+| Rollett K, least, 0.1 to 20 GHz (above 1) | extracted | S | 10.34 | 10.37 | 10.54 | 11.01 | 10.06 |
+| abs(delta), greatest, 0.1 to 20 GHz (below 1) | extracted | S | 0.860 | 0.834 | 0.829 | 0.885 | 0.877 |
+| supply power (at most 2.6 mW at tt) | extracted | S | 1.29 | 1.25 | 0.90 | 1.40 | 1.18 |
+| supply power | schematic | K | 1.31 | | | | |
+| stack current after a supply ramp (at least 0.3 mA) | extracted | S | 0.940 | 1.010 | 0.725 | 0.926 | 0.957 |
+| input P1dB (at least -40 dBm) | model | S | -30.93 | -29.74 | -31.87 | -31.21 | -29.91 |
+| input P1dB of the transistors (no row) | extracted | P | -30.82 | -29.67 | @PSSC@ | -31.06 | -29.87 |
+| model S21 against the transistors' (at most 0.7 dB) | model | S | 0.029 | 0.030 | 0.020 | 0.027 | 0.038 |
+| IIP3 of the model's cubic (no row) | model | S | -21.49 | -20.21 | -22.52 | -21.78 | -20.39 |
+| S12 (no row) | extracted | S | -38.68 | -38.44 | -38.49 | -39.21 | -37.94 |
+| S22 (no row) | extracted | S | -10.19 | -10.04 | -9.93 | -10.45 | -9.73 |
+| S21 (s21_core of the core's own configuration) | extracted | C | 11.14 | 10.76 | 10.73 | 11.19 | 10.13 |
 
-Mismatch (the kit's mismatch models, 20 fixed seeds, extracted): at tt (run S) S21 from 10.20 to
-11.54 dB, sigma 0.33 dB; at ff_hot (run M) from 9.23 to 10.49 dB, sigma 0.32 dB. Every sample is
+Mismatch (the kit's mismatch models, 20 fixed seeds, extracted): at tt (run S) S21 from 10.71 to
+11.63 dB, sigma 0.24 dB; at ff_hot (run M) from 9.79 to 10.64 dB, sigma 0.24 dB. Every sample is
 within 8 to 14 dB (8.5 dB or more was aimed at).
 
 The 20 crossings of the specification's ranges beyond the corners (run X: ss and ff with the
 resistors and MIMs at each other extreme, sf and fs, tt at 1.08 and 1.32 V, ff at 1.08 V hot and
-cold) meet every row; the least S21 is 9.80 dB (ff, 1.08 V, -40 C, res wcs, cap bcs); the table
+cold) meet every row; the least S21 is 9.97 dB (ff, 1.08 V, 125 C, res and cap wcs); the table
 is in `doc/design-notes.md`.
 
-Not in the specification, but expected by a user: S22 is -9.0 to -9.6 dB (the output is matched
-by RM in parallel with M2's drain, whose 65 fF of extracted capacitance detunes it); the core's
-DRC (the kit's main and maximal decks) and LVS pass (run C).
+Not in the specification, but expected by a user: S22 is -9.7 to -10.5 dB (the output is matched
+by RM in parallel with M2's drain capacitance). The schematic view (run K) writes M1 and M2 one
+finger an instance as the extraction does, but with the kit's pre-layout setting its RF card
+gives each single finger more gate capacitance (31 % over the device in its plain mode, against
+20 % for the extraction's fingers with their wiring: `make ygate`), so its S21 peak sits at
+2.30 GHz (2.41 GHz extracted) and its band S11 at ss_cold is -8.52 dB: use the extracted view for
+tuning; every figure judged here is extracted.
+
+Layout checks (run C): the kit's DRC deck `ihp-sg13g2.drc` with its recommended rules and its
+maximal deck `sg13g2_maximal.drc` (as signoff runs them) find no error; LVS matches. Density rules
+were not run: the fill is the chip's, not the core's. signoff runs no antenna rules; the kit's
+antenna deck (run A) finds no violation. The project's rule script (`make test`) finds no MIM over
+a device or resistor, and counts every current path of the stack and every MIM-plate-to-gate path
+at 0.08 to 0.73 ohm by its via cuts at the kit's LEF figures (metal taken as ideal), every cut at
+5 % of its half DC limit or less at 1.2 mA.
 
 ![S21 and S11 at the five corners, extracted](sparam.png)
 ![noise figure at the five corners, extracted](nf.png)
@@ -107,12 +121,13 @@ under the simulation.
 | | published (section III, IV) | Pohreu | why |
 |---|---|---|---|
 | supply | 1 V | 1.2 V typical, 1.08 to 1.32 V | SG13G2's sg13_lv devices are 1.2 V devices; at 1.08 V and -40 C the two stacked devices each keep VDS of Vdsat + 0.1 V or more |
-| devices | 0.18 um, gm1 = gm2 = 15 mS at 1 mA | 0.13 um; M1 96 um (24 x 4 um), M2 192 um (48 x 4 um); gm1 12.1 to 12.8 mS, gm2 14 to 15 mS (run T) | at SG13G2's density the 0.13 um device gives the least gate capacitance per mS; M2 twice M1 gives more gm2 at the same current and less VGS for headroom (M2's body is at VSS, its source at TAP) |
-| stack current, power | 1 mA, 1.1 mW | 1.06 mA, 1.45 mW at tt (0.81 mA at ss_cold) | the input P1dB of -37 dBm budgeted at every corner needs 0.8 mA at ss_cold; the bias's temperature law sets tt from there |
-| CM (gate-source capacitor) | 0.4 pF with Cgs1 = 50 fF, Ls = 2 nH | 0.30 pF (cap_cmim 14 x 14 um), 71 % of Cgs1 + CM; Ls 2.6 nH, Lg 8.0 nH | a larger CM share keeps Cgs1's corner spread out of the input resonance; the design script's NF against CM (`doc/nf_vs_cm.png`) is flat within 0.1 dB from its optimum (0.17 pF) to there, and Lg stays under 10 nH |
-| tank at the shared node | L1 with Req = 333 ohm (rds 1 kohm beside a 500 ohm tank loss) | L1 8.2 nH with CT 0.11 pF and RT 1.6 kohm (rppd): Req about 0.41 kohm, loaded Q about 3.2 | without CT, L1 resonating the device capacitance alone would be near 25 nH with S21 above 20 dB (review R1); RT and RM in rppd like the bias resistor, so the resistor corner moves gain opposite to gm and cancels |
+| devices | 0.18 um, gm1 = gm2 = 15 mS at 1 mA | 0.13 um; M1 96 um (24 x 4 um), M2 192 um (48 x 4 um), both in the kit's RF mode; gm1 12.4 mS and gm2 15.0 mS at tt (extracted, run G), gm1 10.8 to 11.8 mS and gm2 12.9 to 14.3 mS at ss and ff from -40 to 125 C (schematic, run T) | at SG13G2's density the 0.13 um device gives the least gate capacitance per mS; M2 twice M1 gives more gm2 at the same current and less VGS for headroom (M2's body is at VSS, its source at TAP) |
+| stack current, power | 1 mA, 1.1 mW | 0.94 mA, 1.29 mW at tt (0.73 mA at ss_cold) | the specification's "about 1.3 mW" at 1.2 V: the stack 0.95 mA and the bias 0.13 mA aimed at; the input P1dB stays inside its -37 dBm budget at every corner from each corner's own current (-31.9 dBm at ss_cold, model, run S), so no corner needs a current floor |
+| CM (gate-source capacitor) | 0.4 pF with Cgs1 = 50 fF, Ls = 2 nH | 0.30 pF (cap_cmim 14 x 14 um), 71 % of Cgs1 + CM; Ls 2.6 nH, Lg 8.45 nH | a larger CM share keeps Cgs1's corner spread out of the input resonance; the design script's NF against CM (`doc/nf_vs_cm.png`) is flat within 0.1 dB from its optimum (0.17 pF) to there, and Lg stays under 10 nH |
+| tank at the shared node | L1 with Req = 333 ohm (rds 1 kohm beside a 500 ohm tank loss) | L1 9.2 nH with CT 0.11 pF and RT 1.6 kohm (rppd): Req about 0.42 kohm, loaded Q about 3.2 | without CT, L1 resonating the device capacitance alone would be near 25 nH with S21 above 20 dB (review R1); RT and RM in rppd like the bias resistor, so the resistor corner moves gain opposite to gm and cancels |
 | output | RM to match | RM 66 ohm (rppd) and COUT 8.4 pF | |
-| bias | not given (gain fell with gm 1.14 times low: section IV.A) | constant-gm beta multiplier (rppd) summed with a VGS/R current, 74 % PTAT, fed through a 1/8 replica of the stack to M1's gate; TAP from a diode at M2's density | holds gm1 within -3.1 to +0.7 % of its 27 C value from -40 to 125 C at ff and -2.4 to +0.1 % at ss (run T, plot below): the published LNA lost 1.8 dB of its gain to a transconductance 1.14 times low |
+| bias | not given (gain fell with gm 1.14 times low: section IV.A) | constant-gm beta multiplier (rppd) summed with a VGS/R current, 72 % PTAT, fed through a 1/8 replica of the stack to M1's gate; TAP from a diode at M2's density | holds gm1 within -2.7 to +0.5 % of its 27 C value from -40 to 125 C at ff and -2.0 to +0.0 % at ss (run T, plot below): the published LNA lost 1.8 dB of its gain to a transconductance 1.14 times low |
+| RF devices and drawing | not given | M1, M2 and their bias replicas in the kit's RF mode (rfmode=1: gate resistance, non-quasi-static channel, substrate network), written one finger an instance as the extraction simulates them; every finger's gate contacted at both ends, a substrate ring round each row; every current path of the stack and every MIM-plate-to-gate path 1 ohm or less by its via cuts | the kit's RF card gives each instance about 40 ohm of gate resistance whatever its fingers: one 24-finger M1 shows 42.7 ohm, the 24 fingers 4.65 ohm (run G); one instance each costs 1.3 to 2.0 dB of S21 (run G) |
 
 ![gm1 and S21 against temperature at ss and ff](gm_temp.png)
 
@@ -120,14 +135,14 @@ under the simulation.
 
 | figure | published, simulated (Table I and section IV unless said) | published, measured (Table I and section IV) | Pohreu, extracted, tt (runs S, P) | Pohreu, worst of five corners (run S) |
 |---|---|---|---|---|
-| S21 | about 10.6 dB (Monte Carlo mean 10.85 dB, section IV.A) | 5.6 dB (section IV) | 10.91 dB | 9.92 dB (ff_hot) |
-| NF | 2.8 dB | 4.8 dB | 2.59 dB | 3.36 dB (ff_hot) |
-| S11 at 2.45 GHz | -15.5 dB | -10.5 dB | -19.62 dB | -14.17 dB (ss_cold); in the band -11.81 dB (ff_hot) |
-| S12 | -38.8 dB | -25.5 dB | -34.21 dB | -33.60 dB (ff_hot) |
-| S22 | not given in the copy at hand | below -15 dB | -9.35 dB | -9.00 dB (ss_cold) |
-| input P1dB | about -31 dBm (7 dB under the measured, section IV) | -23.9 dBm (section IV) | -29.63 dBm (model); -29.45 dBm (transistors) | -30.92 dBm (model, ss_cold) |
-| IIP3 | not given | about -14.2 dBm (estimated from P1dB, section IV) | -20.00 dBm (model, cubic: P1dB + 9.6 dB) | -21.41 dBm (model, ss_cold) |
-| supply power | 1.1 mW at 1 V | 1.1 mW | 1.45 mW at 1.2 V | 1.57 mW (ff_cold, 1.32 V) |
+| S21 | about 10.6 dB (Monte Carlo mean 10.85 dB, section IV.A) | 5.6 dB (section IV) | 11.14 dB | 10.13 dB (ff_hot) |
+| NF | 2.8 dB | 4.8 dB | 2.68 dB | 3.44 dB (ss_hot, ff_hot) |
+| S11 at 2.45 GHz | -15.5 dB | -10.5 dB | -22.86 dB | -14.69 dB (ss_cold); in the band -12.73 dB (ss_cold) |
+| S12 | -38.8 dB | -25.5 dB | -38.68 dB | -37.94 dB (ff_hot) |
+| S22 | not given in the copy at hand | below -15 dB | -10.19 dB | -9.73 dB (ff_hot) |
+| input P1dB | about -31 dBm (7 dB under the measured, section IV) | -23.9 dBm (section IV) | -30.93 dBm (model); -30.82 dBm (transistors) | -31.87 dBm (model, ss_cold) |
+| IIP3 | not given | about -14.2 dBm (estimated from P1dB, section IV) | -21.49 dBm (model, cubic: P1dB + 9.6 dB) | -22.52 dBm (model, ss_cold) |
+| supply power | 1.1 mW at 1 V | 1.1 mW | 1.29 mW at 1.2 V | 1.40 mW (ff_cold, 1.32 V) |
 | area | 0.95 mm2 (Table I, with its on-chip inductors and pads, as read from a garbled copy) | | 0.072 mm2 (core only: inductors and pads are outside) | |
 
 The second published design at hand, an inductively degenerated cascode LNA in 0.18 um CMOS at
@@ -139,27 +154,27 @@ Pohreu's gain and lower noise for its own power; it is cited only as the alterna
 S21 at 2.45 GHz and the worst S11 in the band with each inductor 5 % off, one at a time
 (run E, extracted; each inductor's Q-10 loss scales with it):
 
-S21 at 2.45 GHz and the worst S11 from 2.40 to 2.4835 GHz, extracted core, one inductor changed at a time (its Q-10 loss scales with it); 5e6fdd1
+S21 at 2.45 GHz and the worst S11 from 2.40 to 2.4835 GHz, extracted core, one inductor changed at a time (its Q-10 loss scales with it); 1f2fb0a
 
 | inductor | change | corner | S21 dB | delta S21 dB | S11 band dB |
 |---|---|---|---|---|---|
-| none | 0 % | tt | 10.91 | +0.00 | -17.26 |
-| none | 0 % | ff_hot | 9.92 | +0.00 | -11.81 |
-| Lg (8.0 nH) | -5 % | tt | 10.98 | +0.07 | -15.69 |
-| Lg (8.0 nH) | -5 % | ff_hot | 9.90 | -0.03 | -10.04 |
-| Lg (8.0 nH) | +5 % | tt | 10.80 | -0.10 | -14.44 |
-| Lg (8.0 nH) | +5 % | ff_hot | 9.90 | -0.02 | -13.91 |
-| Ls (2.6 nH) | -5 % | tt | 11.08 | +0.17 | -16.48 |
-| Ls (2.6 nH) | -5 % | ff_hot | 10.09 | +0.17 | -11.30 |
-| Ls (2.6 nH) | +5 % | tt | 10.74 | -0.17 | -17.97 |
-| Ls (2.6 nH) | +5 % | ff_hot | 9.75 | -0.17 | -12.29 |
-| L1 (8.2 nH) | -5 % | tt | 10.65 | -0.26 | -16.15 |
-| L1 (8.2 nH) | -5 % | ff_hot | 9.52 | -0.40 | -10.44 |
-| L1 (8.2 nH) | +5 % | tt | 11.01 | +0.11 | -15.66 |
-| L1 (8.2 nH) | +5 % | ff_hot | 10.16 | +0.24 | -13.58 |
+| none | 0 % | tt | 11.14 | +0.00 | -18.61 |
+| none | 0 % | ff_hot | 10.13 | +0.00 | -12.93 |
+| Lg (8.45 nH) | -5 % | tt | 11.21 | +0.07 | -17.75 |
+| Lg (8.45 nH) | -5 % | ff_hot | 10.11 | -0.02 | -10.80 |
+| Lg (8.45 nH) | +5 % | tt | 11.03 | -0.11 | -14.95 |
+| Lg (8.45 nH) | +5 % | ff_hot | 10.11 | -0.02 | -15.70 |
+| Ls (2.6 nH) | -5 % | tt | 11.29 | +0.15 | -18.14 |
+| Ls (2.6 nH) | -5 % | ff_hot | 10.29 | +0.15 | -12.48 |
+| Ls (2.6 nH) | +5 % | tt | 10.98 | -0.15 | -18.93 |
+| Ls (2.6 nH) | +5 % | ff_hot | 9.98 | -0.15 | -13.35 |
+| L1 (9.2 nH) | -5 % | tt | 10.94 | -0.19 | -18.90 |
+| L1 (9.2 nH) | -5 % | ff_hot | 9.79 | -0.34 | -11.46 |
+| L1 (9.2 nH) | +5 % | tt | 11.17 | +0.04 | -16.72 |
+| L1 (9.2 nH) | +5 % | ff_hot | 10.31 | +0.18 | -14.85 |
 
-The input inductors move the band's S11 most (Lg 5 % low leaves -10.04 dB at ff_hot); L1 moves
-S21 most (L1 5 % low: -0.40 dB at ff_hot). Every case meets S21 of 8 dB and S11 of -8 dB.
+The input inductors move the band's S11 most (Lg 5 % low leaves -10.80 dB at ff_hot); L1 moves
+S21 most (L1 5 % low: -0.34 dB at ff_hot). Every case meets S21 of 8 dB and S11 of -8 dB.
 
 ## Views
 
@@ -177,20 +192,21 @@ corner by the model bench, are in that run's `model_params.txt`:
 ```
 # Pohreu model (model/pohreu.va) fitted at corner tt (1.2 V, 27 C), extracted core
 # python3 -m pohreu.model_bench; SI units as in the Verilog-A
-.model pohreu_tt pohreu gm=0.02781657067 rin=36.55730708 lin=1.304631733e-08 cin=3.348319959e-13 gout=0.01631422864 cout=6.101326749e-13 cf=5.193920767e-14 a3=1.633218788 rn=40.76202175 idd=0.001211209265
+.model pohreu_tt pohreu gm=0.02991950392 rin=41.96105723 lin=1.324245141e-08 cin=3.293037379e-13 gout=0.01571014976 cout=5.76518389e-13 cf=2.901167256e-14 a3=2.846225237 rn=42.67200829 idd=0.001076773168
 #
 # figure                    transistors        model
-# S21 at 2.45 GHz (dB)           10.909       10.872
-# S11 at 2.45 GHz (dB)          -19.620      -19.534
-# S12 at 2.45 GHz (dB)          -34.210      -34.258
-# S22 at 2.45 GHz (dB)           -9.351       -9.323
-# NF at 2.45 GHz (dB)             2.589        2.589
-# IP1dB (dBm)                   -29.419      -29.631
+# S21 at 2.45 GHz (dB)           11.135       11.106
+# S11 at 2.45 GHz (dB)          -22.859      -22.701
+# S12 at 2.45 GHz (dB)          -38.679      -38.726
+# S22 at 2.45 GHz (dB)          -10.194      -10.167
+# NF at 2.45 GHz (dB)             2.680        2.680
+# IP1dB (dBm)                   -30.820      -30.930
 ```
 
-The model's S11 is within 0.03 to 0.11 dB of the transistors' and its NF equal to theirs at
+The model's S11 is within 0.04 to 0.46 dB of the transistors' and its NF equal to theirs at
 2.45 GHz (its noise is one input voltage, so it holds for a 50 ohm source only); it has no tank,
-so away from the band its S21 falls off differently from the transistors'. Its IP1dB is 0.17 to
-0.23 dB under the transistors' own (run S; the compressed output fed back through cf).
+so away from the band its S21 falls off differently from the transistors'. Its IP1dB is 0.10 to
+0.12 dB under the transistors' own short sweep in the model bench (run S; the compressed output
+fed back through cf).
 
 ![the drawn core, 300 x 240 um](layout.png)

@@ -490,3 +490,136 @@ At tt, M1 (ygate parts; each split at the same terminal voltages):
   extraction's tuning (S21 peak 2.40 against 2.59 GHz at ss_hot); the schematic's fingers with
   pre_layout=0 give the extraction's 102.2 fF exactly (the wiring then still missing), one
   instance gives 117.0 fF with the 40 ohm offset whole.
+
+### The gate runs at the re-centred sizes (`make ygate`, `make bracket` on the final drawing)
+The drawing in the product is layout-rf's (d9451e8 above); with Lg 8.45 nH, L1 9.2 nH and the
+27 + 20 feed, `make ygate` and `make bracket` (JOBS=7) give:
+
+| netlist | corner | Re(1/Y11) M1 ohm | M1 judged fF (fingers + wiring) | rfmode=0 fF | M1 over the reference | Re(1/Y11) M2 ohm | M2 judged fF | M2 over the reference |
+|---|---|---|---|---|---|---|---|---|
+| extracted | tt | 4.65 | 137.6 (102.2 + 35.4) | 114.8 | 19.8 % | 2.57 | 214.2 | 8.8 % |
+| extracted | ss_hot | 4.65 | 130.8 (95.5 + 35.4) | 107.6 | 21.6 % | 2.48 | 207.6 | 9.4 % |
+| extracted | ff_hot | 4.52 | 134.4 (99.0 + 35.4) | 112.4 | 19.6 % | 2.34 | 211.0 | 7.8 % |
+| schematic | tt | 4.34 | 151.0 | 114.9 | 31.4 % | 2.34 | 257.2 | 30.4 % |
+
+| M1 and M2 | corner | S21 dB | NF dB | band S11 dB | S21 peak GHz | stack mA |
+|---|---|---|---|---|---|---|
+| one instance each (schematic) | ss_hot | 8.84 | 4.29 | -19.39 | 2.370 | 1.024 |
+| one instance each (schematic) | ff_hot | 8.11 | 4.54 | -12.59 | 2.455 | 0.970 |
+| finger by finger (schematic) | ss_hot | 9.43 | 3.55 | -9.35 | 2.281 | 1.024 |
+| finger by finger (schematic) | ff_hot | 9.29 | 3.52 | -15.09 | 2.364 | 0.970 |
+| extracted core (finger by finger, judged) | ss_hot | 10.76 | 3.44 | -14.19 | 2.391 | 1.010 |
+| extracted core (finger by finger, judged) | ff_hot | 10.13 | 3.44 | -12.93 | 2.478 | 0.957 |
+
+The gate's resistance is what the bracket moves: one instance each costs 1.3 to 2.0 dB of S21
+and 0.9 to 1.1 dB of NF against the judged extraction at ss_hot and ff_hot, and still meets the
+rows there (8.11 dB at ff_hot). The schematic, finger by finger, holds 31 % more gate capacitance
+than the reference (the card's ng < 3 length correction, above): its S21 peak sits 0.11 GHz
+under the extraction's, and its band S11 at ss_hot (-9.35 dB) is not the judged netlist's
+(-14.19 dB). The rows and the tuning are the extraction's.
+
+## Re-centred on the RF transistors and the drawn current paths
+
+Runs here are `signoff sim signoff/pohreu.toml sparam noise supply --samples 0` on the extracted
+core at the five locked corners (a step's corners named where fewer), then the sign-off run
+`signoff run signoff/pohreu.toml`.
+
+### The RF mode moved the tuning (review R15)
+- Seen: with M1, M2, M1R, M2R and MD as the kit's RF devices (rfmode=1, one finger an instance)
+  and nothing else changed (Lg 8.0 nH, L1 8.2 nH, feed 31 + 22), the extracted core gave S21
+  11.21 dB at tt and 9.75 dB at ff_hot, NF 2.66 and 3.51 dB, the S21 peak at 2.60 GHz (tt) and
+  2.67 GHz (ff_hot), and the band's S11 at ff_hot -7.71 dB: the s11_band row failed.
+- Cause: the RF card with pre_layout=0 (as the extraction simulates it) drops cfrw and takes
+  9 nm off lov and 20 nm off dlq: M1's fingers hold 102 fF against 115 fF at rfmode=0 (the gate
+  bench above), so the input loop and the tank resonate higher.
+- Fix: below, with the power and the new drawing.
+
+### Power (review R20)
+- Seen: 1.45 mW at tt against the specification's about 1.3 mW; the reason given for it, a
+  0.8 mA floor at ss_cold for compression, did not hold (the transistors' IP1dB was -30.7 dBm at
+  0.77 mA, 6 dB inside the -37 dBm budget).
+- Fix: the replica's feed from 31 + 22 to 27 + 20 units (rail A + rail C; 72 % PTAT by
+  current): stack 0.94 mA and bias 0.136 mA at tt, 1.29 mW (the first extracted run of the RF
+  mode with it: 1.294 mW; sign-off run: 1.292 mW); the stack is 0.73 mA at ss_cold. The
+  architecture's 1.45 mW fallback was not needed: `make mismatch-ff-hot` at 1.29 mW gives S21
+  9.79 dB at worst (sample 5), 8.5 dB aimed at.
+- The bias draws 136 uA against its 130 uA budget (stack/8 plus 15 uA for the cells: 119 uA of
+  feed, 6.4 uA in the beta multiplier, 3.4 uA in the VGS/R cell, 4.9 uA for VB2 and the
+  start-up's 0.4 uA). Left as it is: the 6 uA cost 7 uW.
+
+### The new drawing pulled the tuning down
+- Seen: Lg 8.6 nH and L1 9.4 nH, tuned on the first drawing in the RF mode (S21 10.48 to 11.65
+  dB, band S11 -11.79 dB at worst, ff_hot), gave on the drawing with gates contacted at both
+  ends and filled via arrays an S21 peak at 2.385 GHz (tt) and a band S11 of -11.66 dB at
+  ss_cold.
+- Cause: the gate buses, now filled from Metal1 to TopMetal1, and the second gate bar add wiring
+  capacitance on G1 and G2 (the gate bench: 35.4 fF of wiring on G1 against 20.6 fF); Magic's
+  wiring total rose from 991 to 1077 fF.
+- Fix: Lg 8.45 nH and L1 9.2 nH (three tries, extracted, five corners):
+
+| Lg, L1 (nH) | S21 least (dB) | band S11 worst (dB) | S21 peak tt, ff_hot (GHz) |
+|---|---|---|---|
+| 8.6, 9.4 | 10.22 (ff_hot) | -11.66 (ss_cold) | 2.385, 2.451 |
+| 8.3, 9.0 | 10.00 (ff_hot) | -11.48 (ff_hot) | 2.438, 2.505 |
+| 8.2, 8.8 | 9.82 (ff_hot) | -10.48 (ff_hot) | 2.464, 2.531 |
+| 8.45, 9.2 (kept) | 10.13 (ff_hot) | -12.73 (ss_cold; -12.93 at ff_hot) | 2.411, 2.478 |
+
+### The sign-off run at the re-centred sizes
+`signoff run signoff/pohreu.toml`, SIGNOFF PASS, 9 min 52 s on 6 jobs (the model bench is the
+long pole):
+
+| extracted | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| S21 (dB) | 11.14 | 10.76 | 10.73 | 11.19 | 10.13 |
+| NF (dB) | 2.68 | 3.44 | 2.32 | 2.17 | 3.44 |
+| band S11, worst (dB) | -18.61 | -14.19 | -12.73 | -18.72 | -12.93 |
+| S21 peak (GHz) | 2.411 | 2.391 | 2.359 | 2.427 | 2.478 |
+| stack current (mA) | 0.940 | 1.010 | 0.725 | 0.926 | 0.957 |
+| supply power (mW) | 1.292 | 1.248 | 0.899 | 1.402 | 1.179 |
+| IP1dB, model (dBm) | -30.93 | -29.74 | -31.87 | -31.21 | -29.91 |
+
+Mismatch, 20 seeds: tt (sign-off run) 10.71 to 11.63 dB, sigma 0.24 dB; ff_hot (`make
+mismatch-ff-hot`) 9.79 to 10.64 dB, sigma 0.24 dB. Margins aimed at, all met: S21 9 dB or more
+at every corner, every mismatch sample 8.5 dB or more, band S11 -10 dB or better, NF 3.0 dB or
+less at tt (2.68 dB).
+
+### The bias's VSS spine moved with its MIMs (layout)
+- Seen: taking the bias's two 1 pF MIMs out of `layout/pohreu_bias.py` (they lay over its PMOS
+  mirrors, review R21) moved the bias block's VSS spine from its left edge to x = 64 um, which cut
+  the VSS port off M1's ring strap down the left edge.
+- Cause: the MIMs' bottom-plate via stacks had fixed the VSS spines' places at the block's edges;
+  without them the spine placer put VSS where its stubs were.
+- Fix: the spine is pinned at the block's left edge; XCV1 and XCV2 are drawn by the core in its
+  empty left middle, on the ring's strap, still instances of pohreu_bias in the schematic.
+
+### Crossings at the re-centred sizes (`make crossings`, extracted core)
+Every crossing of the architecture's Corners section and the added ff_cold_low, run once after
+the re-centring (232 s on 7 jobs); each meets every locked row (the power column is for
+reference; the row is the typical corner's):
+
+| where | s21_low | nf | s11_band | k_min | delta_max | power | bias_start |
+|---|---|---|---|---|---|---|---|
+| ss_hot_rb_cb | 11.52 | 3.231 | -14.68 | 10.94 | 0.8885 | 1.616 | 1.305 |
+| ss_hot_rb_cw | 11.39 | 3.314 | -14.3 | 11.23 | 0.8488 | 1.616 | 1.305 |
+| ss_hot_rw_cb | 10.87 | 3.356 | -12.75 | 9.956 | 0.877 | 1.248 | 1.01 |
+| ss_cold_rb_cb | 11.52 | 2.14 | -18.07 | 11.14 | 0.8857 | 1.136 | 0.9154 |
+| ss_cold_rb_cw | 11.26 | 2.223 | -12.74 | 11.5 | 0.8444 | 1.136 | 0.9154 |
+| ss_cold_rw_cb | 10.99 | 2.228 | -15.69 | 10.06 | 0.8741 | 0.8988 | 0.7254 |
+| ff_cold_rw_cw | 10.44 | 2.362 | -12.09 | 10.32 | 0.8284 | 1.105 | 0.7314 |
+| ff_cold_rb_cw | 10.91 | 2.261 | -12.22 | 11.36 | 0.8436 | 1.402 | 0.9264 |
+| ff_cold_rw_cb | 10.71 | 2.261 | -15.67 | 9.855 | 0.8735 | 1.105 | 0.7314 |
+| ff_hot_rb_cb | 10.87 | 3.297 | -15.29 | 10.98 | 0.8883 | 1.536 | 1.244 |
+| ff_hot_rw_cw | 9.966 | 3.547 | -13.21 | 10.51 | 0.8329 | 1.179 | 0.957 |
+| ff_hot_rb_cw | 10.69 | 3.393 | -13.49 | 11.28 | 0.8485 | 1.536 | 1.244 |
+| sf_cold | 10.93 | 2.224 | -17.14 | 10.8 | 0.8587 | 1.007 | 0.8124 |
+| sf_hot | 11.09 | 3.31 | -20.39 | 10.51 | 0.8624 | 1.416 | 1.145 |
+| fs_cold | 10.23 | 2.3 | -16.5 | 11.14 | 0.8584 | 0.949 | 0.7666 |
+| fs_hot | 10.53 | 3.383 | -19.24 | 10.74 | 0.8619 | 1.338 | 1.084 |
+| ff_hot_typ | 10.51 | 3.381 | -18.71 | 10.63 | 0.8618 | 1.337 | 1.084 |
+| tt_low | 10.75 | 2.716 | -18.37 | 10.64 | 0.8603 | 1.123 | 0.908 |
+| tt_high | 11.49 | 2.648 | -18.84 | 10.07 | 0.8597 | 1.465 | 0.9693 |
+| ff_cold_low | 9.989 | 2.328 | -15.51 | 10.3 | 0.874 | 0.8482 | 0.6859 |
+
+Least S21 9.97 dB (ff_hot_rw_cw; 9.99 dB at ff_cold_low), greatest 11.52 dB; worst band S11
+-12.09 dB (ff_cold_rw_cw); least stack current 0.69 mA (ff_cold_low), 0.73 mA at ss_cold_rw_cb
+and ff_cold_rw_cw. None misses a row; none is mended or listed.
