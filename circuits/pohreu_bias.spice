@@ -24,8 +24,10 @@
 * 5. Start-up, in DC: while either rail carries no current, S is high and injects current into
 *    both loops, so no zero-current state (of either loop) is a DC solution; running, S is at VSS.
 * 6. Enable: an inverter makes ENB; EN gates the rails, the start-up and the gate pull-downs.
-* Bias current 136 uA at tt (budget 130 uA: stack/8 and 15 uA for the cells, doc/design-notes.md); leakage with EN low 40 nA at tt, 1.2 uA at ff_hot.
-* Stack current spread (kit mismatch, 20 seeds): 5 to 6 %, M1R's 3 mV sigma VT in the main.
+* Bias current 136 uA at tt (budget 130 uA: stack/8 and 15 uA for the cells, doc/design-notes.md);
+* leakage with EN low 40 nA at tt, 1.1 uA at ff_hot.
+* Stack current spread (kit mismatch, 20 seeds at tt, extracted): sigma 3.9 %, 0.87 to 1.01 mA;
+* M1R's 3 mV sigma VT is the main term.
 *
 * If M1 or M2 changes size, M1R, M2R (1/8 of M1, M2) and MD (1/192 of M2) follow it.
 * Matched groups are separate instances (copies made with m share one mismatch draw in the kit).

@@ -98,8 +98,9 @@ The gate's resistance and capacitance (`make ygate`, `make bracket`, review R15)
 `doc/design-notes.md`. The schematic writes M1 and M2 one finger an instance as the extraction
 does, but with pre_layout=1 the kit's RF card gives a single finger 40 nm more charge length, so
 the schematic's M1 holds 31 % more gate capacitance than the device at rfmode=0, where the
-extraction's fingers with their wiring hold 20 % more: its S21 peak sits at 2.30 GHz at tt (2.41 GHz extracted) and its band S11 at
-ss_cold is -8.52 dB (-12.73 dB extracted). The rows and the tuning are the extracted core's.
+extraction's fingers with their wiring hold 20 % more: its S21 peak sits at 2.30 GHz at tt
+(2.41 GHz extracted) and its band S11 at ss_cold is -8.52 dB (-12.73 dB extracted). The rows and
+the tuning are the extracted core's.
 
 ![S21 and S11 at the five corners](doc/sparam.png)
 ![noise figure at the five corners](doc/nf.png)
@@ -141,9 +142,9 @@ half the kit's DC limit a cut; metal is taken as ideal).
 judges the layout and the benches against the locked rows; the project does not wrap or
 reimplement it. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means every failure is on `signoff/pending`. `.ci/run` installs what the project uses, builds the
-GDS and the model, runs `make test` and `make antenna`, then `signoff run signoff/pohreu_core.toml` and
-`signoff run signoff/pohreu.toml`, prints `signoff/pending` and its own wall time, and fails on
-anything but PASS or OPEN from either.
+GDS and the model, runs `make test` and `make antenna`, then `signoff run
+signoff/pohreu_core.toml` and `signoff run signoff/pohreu.toml`, prints `signoff/pending` and its
+own wall time, and fails on anything but PASS or OPEN from either.
 
 ## Layout of the repository
 
