@@ -48,7 +48,7 @@ check could pass falsely or a run grows slow.
      - high
      - IP1dB budgeted from each corner's own current, with no current floor (review R20): the
        stack 0.725 mA at ss_cold, 0.94 mA and 1.29 mW at tt
-     - compression, IP1dB of the transistors on the extracted core: @P_LIST@, -37 dBm or better
+     - compression, IP1dB of the transistors on the extracted core: -30.82 dBm (tt), -29.67 (ss_hot), -31.86 (ss_cold), -31.06 (ff_cold), -29.87 dBm (ff_hot), -37 dBm or better
        aimed; sign-off run, bias_start 0.725 mA at ss_cold
      - closed; the locked ip1db row, from the model, is met at every corner: -29.74 to -31.87
        dBm (sign-off run)
@@ -106,7 +106,7 @@ check could pass falsely or a run grows slow.
        from the raw file
      - sign-off run, model bench: the model's IP1dB within 1 dB of the compression bench's at
        every corner (model -30.93, -29.74, -31.87, -31.21, -29.91 dBm against the compression
-       bench's @P_LIST2@ at tt, ss_hot, ss_cold, ff_cold, ff_hot); ``tests/test_model.py``: with a3 = 0 the bench's code prints no
+       bench's -30.82, -29.67, -31.86, -31.06, -29.87 dBm at tt, ss_hot, ss_cold, ff_cold, ff_hot); ``tests/test_model.py``: with a3 = 0 the bench's code prints no
        ip1db figure and says why; the known answers (small-signal gain and IP1dB by transient
        within 0.1 dB of the closed form; twice a3 and swapped ports fail)
      - closed
@@ -148,8 +148,14 @@ check could pass falsely or a run grows slow.
      - low
      - the compression bench stays a make target with no row; the model bench's transistor sweep
        is short: 8 power steps of 40 ns (about 100 s a corner extracted)
-     - ``.ci/run`` prints its wall time: 241 s on 8 cores in a fresh clone (both configurations, DRC, LVS, five corners extracted with the model bench, 20 mismatch seeds, three planted faults); ``make compression`` on the extracted core
-       took 7 min 19 s for the five corners on 5 cores (about 4 times the schematic's 1 min 47 s)
+     - ``.ci/run`` prints its wall time: 793 s on 8 cores in a fresh clone (the tests, the antenna
+       deck, both configurations: DRC, LVS, five corners extracted with the model bench, 20
+       mismatch seeds, three planted faults; 241 s before the RF mode: the RF devices' NQS nodes
+       on every finger lengthen the transients), of which the models configuration's rows took
+       545 s and its faults 168 s. ``make compression`` on the
+       extracted core: tt, ss_hot, ff_cold and ff_hot in 30 minutes on 7 jobs, where ss_cold
+       did not finish within signoff's 30-minute time-out; ss_cold alone in 39 minutes on one
+       job (the bench now has 90 minutes, ``doc/design-notes.md``)
      - closed
    * - R15
      - the RF transistors' gate modelled by how the netlist splits them: one 24-finger instance
@@ -205,7 +211,7 @@ check could pass falsely or a run grows slow.
      - the replica's feed 27 + 20 units: stack 0.94 mA, bias 0.136 mA at tt; no current floor
      - sign-off run: power 1.29 mW at tt (bias_start 0.725 mA at ss_cold); ``make
        mismatch-ff-hot`` at 1.29 mW: 9.79 dB at worst of 20 (8.5 dB aimed), so the 1.45 mW
-       fallback is not taken; compression: IP1dB of the transistors @P_WORST@ at worst
+       fallback is not taken; compression: IP1dB of the transistors -31.86 dBm (ss_cold) at worst
      - closed
    * - R21
      - the bias's 1 pF MIMs over its PMOS mirrors; M1's substrate ring grounded through CB's and

@@ -73,7 +73,7 @@ are from the model bench (the Verilog-A model fitted at each corner to the extra
 | nf_typ (stretch): NF at tt, extracted | at most 3.5 dB | 2.68 | | | | | met |
 | s11_typ (stretch): S11 at tt, extracted | at most -12 dB | -22.86 | | | | | met |
 | s21_core (`signoff/pohreu_core.toml`): S21 (dB), extracted | 8 to 14 | 11.14 | 10.76 | 10.73 | 11.19 | 10.13 | met |
-| input P1dB of the transistors (dBm), transient, extracted (`make compression`; no row) | (-37 aimed) | @P@ | |
+| input P1dB of the transistors (dBm), transient, extracted (`make compression`; no row) | (-37 aimed) | -30.82 | -29.67 | -31.86 | -31.06 | -29.87 | |
 
 Corners (locked): tt 1.2 V 27 C; ss_hot 1.08 V 125 C (res, cap, hbt wcs); ss_cold 1.08 V -40 C
 (wcs); ff_cold 1.32 V -40 C (bcs); ff_hot 1.08 V 125 C (res wcs, cap and hbt bcs). Other figures

@@ -71,7 +71,7 @@ cap wcs); ff_cold 1.32 V -40 C (res, cap bcs); ff_hot 1.08 V 125 C (res wcs, cap
 | supply power | schematic | K | 1.31 | | | | |
 | stack current after a supply ramp (at least 0.3 mA) | extracted | S | 0.940 | 1.010 | 0.725 | 0.926 | 0.957 |
 | input P1dB (at least -40 dBm) | model | S | -30.93 | -29.74 | -31.87 | -31.21 | -29.91 |
-| input P1dB of the transistors (no row) | extracted | P | -30.82 | -29.67 | @PSSC@ | -31.06 | -29.87 |
+| input P1dB of the transistors (no row) | extracted | P | -30.82 | -29.67 | -31.86 | -31.06 | -29.87 |
 | model S21 against the transistors' (at most 0.7 dB) | model | S | 0.029 | 0.030 | 0.020 | 0.027 | 0.038 |
 | IIP3 of the model's cubic (no row) | model | S | -21.49 | -20.21 | -22.52 | -21.78 | -20.39 |
 | S12 (no row) | extracted | S | -38.68 | -38.44 | -38.49 | -39.21 | -37.94 |

@@ -623,3 +623,16 @@ reference; the row is the typical corner's):
 Least S21 9.97 dB (ff_hot_rw_cw; 9.99 dB at ff_cold_low), greatest 11.52 dB; worst band S11
 -12.09 dB (ff_cold_rw_cw); least stack current 0.69 mA (ff_cold_low), 0.73 mA at ss_cold_rw_cb
 and ff_cold_rw_cw. None misses a row; none is mended or listed.
+
+### The compression bench outran its time-out (review R14)
+- Seen: `make compression` on the re-centred extracted core finished tt, ss_hot, ff_cold and
+  ff_hot (about 30 minutes on 7 jobs) but not ss_cold: signoff stopped it at its 30-minute
+  time-out, so the make target failed with four corners of five.
+- Cause: the kit's RF card adds non-quasi-static nodes to every finger (swnqs = 5), and the
+  extraction simulates 24 + 48 fingers: the 1.3 us transient at 8 ps steps is several times
+  slower than in the plain mode (7 min 19 s for all five corners before).
+- Fix: the bench's `minutes = 90` in signoff/pohreu.toml (it has no row and stays out of CI);
+  ss_cold rerun alone (`signoff sim signoff/pohreu.toml compression --corner ss_cold -j 1`):
+  2361 s. The transistors' IP1dB, extracted: -30.82 (tt), -29.67 (ss_hot), -31.86 (ss_cold),
+  -31.06 (ff_cold), -29.87 dBm (ff_hot), all inside the -37 dBm budget at 0.73 to 1.01 mA; the
+  model's IP1dB in the sign-off run is within 0.15 dB of these at every corner (review R9).
