@@ -6,6 +6,7 @@
 * available power, and IP1dB is where it falls 1 dB below the first step's gain. The settling
 * time covers the bias network's coupling (RB1, RB2 with the gate caps, CB) at each step.
 .include ../circuits/ind_q10.spice
+.include ../circuits/pohreu_pad.spice
 .include ../circuits/pohreu.spice
 .param f0=2.45e9 tstep=50n pmin=-42 pstep=1 nstep=26
 VDD vdd 0 {vdd}

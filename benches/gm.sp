@@ -6,6 +6,7 @@
 * instance, XM1_1..XM1_24 and XM2_1..XM2_48; gm is their sum), which the extracted core
 * renumbers: run it with --schematic.
 .include ../circuits/ind_q10.spice
+.include ../circuits/pohreu_pad.spice
 .include ../circuits/pohreu.spice
 
 VDD vdd 0 {vdd}

@@ -4,6 +4,7 @@
 * F = 1 + inoise^2 / (4 k 290 K * 50 ohm) at any .temp. The deck writes raw files and prints
 * no figure: pohreu.post_noise computes nf_db and each device's share.
 .include ../circuits/ind_q10.spice
+.include ../circuits/pohreu_pad.spice
 .include ../circuits/pohreu.spice
 
 VDD vdd 0 {vdd}

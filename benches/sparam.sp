@@ -4,6 +4,7 @@
 * voltages to raw files and prints no figure: pohreu.post_sparam computes S, K and |delta| from
 * them (S_kk = 2 V_k - 1, S_jk = 2 V_j) and prints the figures.
 .include ../circuits/ind_q10.spice
+.include ../circuits/pohreu_pad.spice
 .include ../circuits/pohreu.spice
 
 VDD vdd 0 {vdd}

@@ -7,6 +7,7 @@
 * ideal L inside Ls) and the supply current, each averaged over 10 us starting 50 us after the
 * last edge of its case: A 150-160 us, B 251-261 us, C 250-260 us.
 .include ../circuits/ind_q10.spice
+.include ../circuits/pohreu_pad.spice
 .include ../circuits/pohreu.spice
 
 VDDA vdda 0 PWL(0 0 100u {vdd})

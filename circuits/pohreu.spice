@@ -1,4 +1,5 @@
-* pohreu: the whole LNA, the drawn pohreu_core inside its three lumped inductors.
+* pohreu: the whole LNA, the drawn pohreu_core inside its three lumped inductors, with the drawn
+* RF pads (pohreu_pad: the kit's bondpad and 2 kV ESD diodes) at RFIN and RFOUT.
 * Ports: RFIN RFOUT VDD VSS EN. EN is a static VDD-level CMOS input: high runs the LNA, low holds
 * the bias off (both gates at VSS) and the LNA draws leakage only. No logic, no trim.
 * The inductors are ind_q10 models (Q 10 at 2.45 GHz), not drawn: the kit has no inductor model.
@@ -17,17 +18,22 @@ XLS SRC VSS ind_q10 l=2.6n
 * corner with the least gain); the tank sits above the band when the MIMs are low.
 XL1 TANK TAP ind_q10 l=9.2n
 XCORE IN SRC TANK TAP RFOUT VDD VSS EN pohreu_core
+* The RF pins' pads, each with diodevdd_2kv to VDD and diodevss_2kv to VSS (about 60 fF at 0 V,
+* part of the input and output match). M1's gate behind CIN has its own clamp in pohreu_core.
+XPADIN RFIN VDD VSS pohreu_pad
+XPADOUT RFOUT VDD VSS pohreu_pad
 * Wire loads: the nets that leave the core for the lumped inductors and the pads are never
 * extracted, so each keeps an estimate from the floorplan for good: Metal5 at about 0.1 fF/um to
-* substrate, 5 fF for an inductor's terminal, 25 fF for an 80 um TopMetal2 pad.
-* RFIN: the pad, 100 um to Lg and Lg's terminal.
-CWRFIN RFIN VSS 40f
+* substrate, 5 fF for an inductor's terminal. The pads are drawn (pohreu_pad) and extracted, so
+* these two keep only the routes: the pad's cell ends at its diodes.
+* RFIN: 100 um from the pad cell to Lg, and Lg's terminal.
+CWRFIN RFIN VSS 15f
 * IN, SRC: 50 um from the core's left edge to Lg and Ls, and their terminals.
 CWIN IN VSS 10f
 CWSRC SRC VSS 10f
 * TANK, TAP: 50 um from the core's top edge to L1, and its terminals.
 CWTANK TANK VSS 10f
 CWTAP TAP VSS 10f
-* RFOUT: 100 um from the core's right edge to the pad, and the pad.
-CWRFOUT RFOUT VSS 35f
+* RFOUT: 100 um from the core's right edge to the pad cell.
+CWRFOUT RFOUT VSS 10f
 .ends pohreu
