@@ -3,7 +3,10 @@
 # make test         the project's tests: measurement code, design script, layout rule script
 # make design       the design script: sizes and predicted figures
 # make gds          the drawn core, build/gds/pohreu_core.gds (layout/pohreu_core.py), and the
-#                   current paths whose via cuts are counted, build/gds/pohreu_core.paths.json
+#                   current paths whose via cuts are counted, build/gds/pohreu_core.paths.json;
+#                   the RF pad, build/gds/pohreu_pad.gds (layout/pohreu_pad.py, which checks its
+#                   ESD current budget), and its own extracted netlist (the kit's LVS deck's
+#                   diodes and Magic's wiring capacitance), build/extracted_own/pohreu_pad.spice
 # make antenna      the kit's antenna deck on the drawn core (KLayout, one thread); signoff runs none
 # make model        the Verilog-A model compiled by OpenVAF, build/pohreu.osdi (model/pohreu.va)
 # make compression  transient compression at the five corners (review R2)
@@ -25,6 +28,8 @@ CORE_CONFIG := signoff/pohreu_core.toml
 PYTHON ?= python3
 JOBS ?= 8
 GDS := build/gds/pohreu_core.gds
+PAD_GDS := build/gds/pohreu_pad.gds
+PAD_NETLIST := build/extracted_own/pohreu_pad.spice
 OSDI := build/pohreu.osdi
 CROSSINGS = $(shell awk '/^\[\[corner\]\]/{f=1;next} f&&/^name = /{gsub(/name = |"/,"");print;f=0}' signoff/crossings.toml | paste -sd, -)
 
@@ -40,11 +45,19 @@ test: $(GDS) $(OSDI)
 design:
 	$(PYTHON) -m pohreu.design
 
-gds: $(GDS)
+gds: $(GDS) $(PAD_GDS) $(PAD_NETLIST)
 
 $(GDS): layout/*.py circuits/pohreu_core.spice circuits/pohreu_bias.spice
 	mkdir -p $(dir $@)
 	$(PYTHON) -m layout.pohreu_core $@
+
+$(PAD_GDS): layout/pohreu_pad.py layout/parts.py circuits/pohreu_pad.spice
+	mkdir -p $(dir $@)
+	$(PYTHON) -m layout.pohreu_pad $@
+
+# the kit's KLayout LVS deck and Magic each on the pad's GDS (build/pad_extract), merged
+$(PAD_NETLIST): $(PAD_GDS) layout/pad_extract.py circuits/pohreu_pad.spice
+	$(PYTHON) -m layout.pad_extract $(PAD_GDS) $@ --work build/pad_extract
 
 antenna: $(GDS)
 	$(PYTHON) -m layout.antenna $(GDS) --cell pohreu_core --run-dir build/antenna
