@@ -3,11 +3,12 @@ corner, then simulated and compared with them.
 
 signoff runs `python3 -m pohreu.model_bench` once a corner in the project's root, with
 SIGNOFF_DIR (the run folder), SIGNOFF_HEADER (the corner's models, .temp and vdd),
-SIGNOFF_NETLIST (the extracted pohreu_core) and SIGNOFF_VDD. Each simulation runs in its own
+SIGNOFF_NETLIST (the extracted pohreu_core and pohreu_pad) and SIGNOFF_VDD. Each simulation runs in its own
 folder under SIGNOFF_DIR, one ngspice after another:
 
 1. the transistors (the header, the netlist, then circuits/ind_q10.spice and
-   circuits/pohreu.spice by absolute path):
+   circuits/pohreu.spice by absolute path; the pad is the netlist's, so a bench's own .include
+   of the pad's schematic is dropped as signoff drops it for a listed cell):
    tr_sparam       benches/sparam.sp as it is: S-parameters, the band and 2.45 GHz;
    tr_noise        benches/noise.sp as it is: NF at 2.45 GHz, source and load noiseless (R6);
    tr_compression  a short transient: a 2.45 GHz tone from 50 ohm at the available powers
@@ -67,6 +68,7 @@ MODEL_STEPS_DBM = tuple(float(p) for p in range(-42, -21))
 SOURCE_MATCH_DB = 0.05   # each step's measured source power against the staircase
 LNA_INCLUDE = ".include ../circuits/pohreu.spice"
 IND_INCLUDE = ".include ../circuits/ind_q10.spice"
+PAD_INCLUDE = ".include ../circuits/pohreu_pad.spice"
 
 
 class BenchError(RuntimeError):
@@ -81,14 +83,17 @@ def say(text):
 
 def transistor_deck(bench, header, netlist):
     """benches/<bench>.sp with the corner's header and the netlist after its title line, and its
-    .include lines of the LNA's levels given by absolute path."""
+    .include lines of the LNA's levels given by absolute path; its .include of the pad's
+    schematic is dropped, since the netlist holds the drawn pad."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body = [ln.strip().lower() for ln in lines]
-    for need in (LNA_INCLUDE, IND_INCLUDE):
+    for need in (LNA_INCLUDE, IND_INCLUDE, PAD_INCLUDE):
         if body.count(need) != 1:
             raise BenchError(f"benches/{bench}.sp: expected one line {need!r}")
     out = [lines[0], f".include {header}", f".include {netlist}"]
     for ln, low in zip(lines[1:], body[1:]):
+        if low == PAD_INCLUDE:
+            continue
         if low == IND_INCLUDE:
             out.append(f".include {ROOT / 'circuits' / 'ind_q10.spice'}")
         elif low == LNA_INCLUDE:

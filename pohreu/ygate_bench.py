@@ -5,8 +5,8 @@ The kit's RF card (rfmode=1) gives each instance its own gate resistance offset 
 network, and pre_layout=0 drops the outer fringe capacitance, so the gate's resistance and
 capacitance follow how the netlist splits the device. This bench measures them on the fingers
 as the netlist writes them. signoff runs `python3 -m pohreu.ygate_bench` once a corner, with
-SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (the extracted pohreu_core, or the schematic
-with --schematic). Two simulations, one after the other, each in its own folder:
+SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (the extracted pohreu_core and pohreu_pad, or
+their schematics with --schematic). Two simulations, one after the other, each in its own folder:
 
 1. op: the LNA's operating point (the header, the netlist, circuits/ind_q10.spice and
    circuits/pohreu.spice; VDD and EN at vdd, 50 ohm ports as in benches/sparam.sp). op.raw

@@ -187,7 +187,7 @@ def test_transistor_decks_take_the_corner_and_the_extracted_core():
     deck = mb.transistor_deck("sparam", "/run/header.spice", "/run/cells.spice")
     lines = deck.splitlines()
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
-    assert "../circuits" not in deck
+    assert "../circuits" not in deck and "pohreu_pad.spice" not in deck   # the netlist's pad
     assert f".include {mb.ROOT / 'circuits' / 'pohreu.spice'}" in lines[3:]
     sweep = mb.transistor_sweep_deck("/run/header.spice", "/run/cells.spice").splitlines()
     assert sweep[1:5] == [".include /run/header.spice", ".include /run/cells.spice",

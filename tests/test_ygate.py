@@ -45,6 +45,8 @@ def made_up(m1=24, m2=48, current=True, caps=True):
     if current:
         lines.append("R1 TANK SRC 300")
     lines.append(".ends pohreu_core")
+    # signoff's netlist holds the drawn pad too (a bench cell): a stand-in, no DC path
+    lines += [".subckt pohreu_pad PAD VDD VSS", "Cpad PAD VSS 60f", ".ends pohreu_pad"]
     return "\n".join(lines) + "\n"
 
 
