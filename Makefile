@@ -7,45 +7,50 @@
 #                   the RF pad, build/gds/pohreu_pad.gds (layout/pohreu_pad.py, which checks its
 #                   ESD current budget), and its own extracted netlist (the kit's LVS deck's
 #                   diodes and Magic's wiring capacitance), build/extracted_own/pohreu_pad.spice
-# make antenna      the kit's antenna deck on the drawn core (KLayout, one thread); signoff runs none
+# make antenna      the kit's antenna deck on the drawn core and pad (KLayout, one thread); signoff
+#                   runs none
 # make model        the Verilog-A model compiled by OpenVAF, build/pohreu.osdi (model/pohreu.va)
 # make compression  transient compression at the five corners (review R2)
 # make mismatch-ff-hot   20 mismatch seeds at ff_hot, S21 (recorded in doc/design-notes.md)
 # make crossings    the crossings of the specification's ranges, extracted (design notes)
 # make crossings-compression   the transistors' IP1dB at the crossings with the least current
-# make s2p          Touchstone files of the LNA on the extracted core, build/s2p/pohreu_CORNER.s2p
+# make s2p          Touchstone files of the LNA on the extracted core and pads, build/s2p/pohreu_CORNER.s2p
 # make gm-temp      gm1, gm2 (schematic) and S21 (extracted) from -40 to 125 C at ss and ff: doc/gm_temp.png
 # make sensitivity  S21 and the band's S11 with Lg, Ls, L1 each 5 % low and high: build/sensitivity/table.md
 # make ygate        Y11 of M1's and M2's gates at tt, ss_hot, ff_hot, extracted and schematic, and what
 #                   makes it up (pohreu.ygate_parts): build/ygate-parts/CORNER/table.md (review R15)
 # make bracket      M1 and M2 each as one RF instance against the fingers and the extraction, ss_hot
 #                   and ff_hot: build/bracket/table.md (review R15)
-# make signoff      the whole sign-off run: both configurations, every corner, the mismatch seeds
+# make signoff      the whole sign-off run: the three configurations (the core alone, the pad with the
+#                   core, the whole LNA), every corner, the mismatch seeds
 # make plots        doc/sparam.png, doc/nf.png, doc/compression.png from the last sign-off run;
-#                   doc/layout.png from the GDS
+#                   doc/layout.png and doc/pad_layout.png from the GDS
 CONFIG := signoff/pohreu.toml
 CORE_CONFIG := signoff/pohreu_core.toml
+PAD_CONFIG := signoff/pohreu_pad.toml
 PYTHON ?= python3
 JOBS ?= 8
 GDS := build/gds/pohreu_core.gds
 PAD_GDS := build/gds/pohreu_pad.gds
 PAD_NETLIST := build/extracted_own/pohreu_pad.spice
+# the drawn blocks that every sign-off row simulates: the core, the pad and its own netlist
+DRAWN := $(GDS) $(PAD_GDS) $(PAD_NETLIST)
 OSDI := build/pohreu.osdi
 CROSSINGS = $(shell awk '/^\[\[corner\]\]/{f=1;next} f&&/^name = /{gsub(/name = |"/,"");print;f=0}' signoff/crossings.toml | paste -sd, -)
 
 .PHONY: sim test design gds antenna model compression mismatch-ff-hot crossings crossings-compression \
 	s2p gm-temp sensitivity ygate bracket signoff plots clean
 
-sim: $(GDS) $(OSDI)
+sim: $(DRAWN) $(OSDI)
 	signoff sim $(CONFIG) sparam noise supply --corner tt
 
-test: $(GDS) $(OSDI)
+test: $(DRAWN) $(OSDI)
 	$(PYTHON) -m pytest -q tests
 
 design:
 	$(PYTHON) -m pohreu.design
 
-gds: $(GDS) $(PAD_GDS) $(PAD_NETLIST)
+gds: $(DRAWN)
 
 $(GDS): layout/*.py circuits/pohreu_core.spice circuits/pohreu_bias.spice
 	mkdir -p $(dir $@)
@@ -59,8 +64,9 @@ $(PAD_GDS): layout/pohreu_pad.py layout/parts.py circuits/pohreu_pad.spice
 $(PAD_NETLIST): $(PAD_GDS) layout/pad_extract.py circuits/pohreu_pad.spice
 	$(PYTHON) -m layout.pad_extract $(PAD_GDS) $@ --work build/pad_extract
 
-antenna: $(GDS)
+antenna: $(GDS) $(PAD_GDS)
 	$(PYTHON) -m layout.antenna $(GDS) --cell pohreu_core --run-dir build/antenna
+	$(PYTHON) -m layout.antenna $(PAD_GDS) --cell pohreu_pad --run-dir build/antenna-pad
 
 model: $(OSDI)
 
@@ -68,32 +74,32 @@ $(OSDI): model/pohreu.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-compression: $(GDS)
+compression: $(DRAWN)
 	signoff sim $(CONFIG) compression -j $(JOBS) --out build/compression
 
-mismatch-ff-hot: $(GDS)
+mismatch-ff-hot: $(DRAWN)
 	signoff sim $(CONFIG) sparam --corner ff_hot --samples 20 -j $(JOBS) --out build/mismatch-ff-hot
 	$(PYTHON) -m pohreu.table build/mismatch-ff-hot s21_mismatch
 
-crossings: $(GDS)
+crossings: $(DRAWN)
 	signoff sim signoff/crossings.toml sparam noise supply --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 	$(PYTHON) -m pohreu.table build/crossings
 
-crossings-compression: $(GDS)
+crossings-compression: $(DRAWN)
 	signoff sim signoff/crossings.toml compression --corner ff_cold_low,ss_cold_rw_cb,ff_cold_rw_cw --samples 0 -j $(JOBS) --out build/crossings-compression
 
-s2p: $(GDS)
+s2p: $(DRAWN)
 	rm -f build/s2p/*.s2p
 	signoff sim $(CONFIG) sparam --samples 0 -j $(JOBS) --out build/s2p/run
 	$(PYTHON) -m pohreu.sweeps s2p build/s2p/run build/s2p
 
-gm-temp: $(GDS)
+gm-temp: $(DRAWN)
 	$(PYTHON) -m pohreu.sweeps gm-temp --config $(CONFIG) --runs build/gm-temp --png doc/gm_temp.png -j $(JOBS)
 
-sensitivity: $(GDS)
+sensitivity: $(DRAWN)
 	$(PYTHON) -m pohreu.sweeps sensitivity --root build/sensitivity -j 2
 
-ygate: $(GDS)
+ygate: $(DRAWN)
 	signoff sim $(CONFIG) ygate --corner tt,ss_hot,ff_hot --samples 0 -j $(JOBS) --out build/ygate
 	signoff sim $(CONFIG) ygate --corner tt,ss_hot,ff_hot --samples 0 -j $(JOBS) --schematic \
 		--out build/ygate-schematic
@@ -105,7 +111,7 @@ ygate: $(GDS)
 # through the configuration's [vars] entry core_dir. A run whose rows fail exits 1 and is
 # expected here (the one-instance case is below the gain row); each --out is emptied first, and
 # the table step fails on any figure that a run did not print
-bracket: $(GDS)
+bracket: $(DRAWN)
 	$(PYTHON) -m pohreu.bracket patch build/bracket/circuits
 	-signoff sim $(CONFIG) sparam noise -D core_dir=build/bracket/circuits --schematic \
 		--corner ss_hot,ff_hot --samples 0 -j $(JOBS) --out build/bracket/one
@@ -115,13 +121,15 @@ bracket: $(GDS)
 		--out build/bracket/extracted
 	$(PYTHON) -m pohreu.bracket table build/bracket
 
-signoff: $(GDS) $(OSDI)
+signoff: $(DRAWN) $(OSDI)
 	signoff run $(CORE_CONFIG)
+	signoff run $(PAD_CONFIG)
 	signoff run $(CONFIG)
 
-plots: $(GDS)
+plots: $(DRAWN)
 	$(PYTHON) -m pohreu.plots build/signoff/pohreu
 	$(PYTHON) -m layout.picture $(GDS) doc/layout.png
+	$(PYTHON) -m layout.picture $(PAD_GDS) doc/pad_layout.png
 
 clean:
 	rm -rf build .pytest_cache
