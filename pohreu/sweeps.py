@@ -24,7 +24,9 @@ import shutil
 import subprocess
 import sys
 
-BUILT = ["build/gds/pohreu_core.gds"]   # built files a copy of the project needs besides git's
+# built files a copy of the project needs besides git's: the drawn core and pad, the pad's netlist
+BUILT = ["build/gds/pohreu_core.gds", "build/gds/pohreu_pad.gds",
+         "build/extracted_own/pohreu_pad.spice"]
 TEMPS = [-40, 0, 27, 85, 125]
 # the two process corners of the temperature sweep: the locked corner whose process, supply and
 # resistor and MIM corners are used at every temperature
