@@ -16,9 +16,12 @@ on the drawn and extracted core, the model's rows by the Verilog-A model fitted 
 corner, at 1.29 mW. The core's DRC (the kit's main deck with its recommended rules and its maximal
 deck, as signoff runs them), LVS and capacitance extraction pass; the kit's antenna deck finds no
 violation (`make antenna`: signoff runs no antenna rules); density rules are the chip's (its fill)
-and are not run on the core. Both sign-off runs end **SIGNOFF PASS**. `signoff/pending` holds the
-parts not built yet: the RF pad with ESD, the 5 GHz variant, and the open review findings. The
-user guide is `doc/datasheet.md`.
+and are not run on the core. Both sign-off runs end **SIGNOFF PASS**. The RF pads (`pohreu_pad`:
+the kit's bondpad on TopMetal2 with its 2 kV ESD diodes, drawn and extracted) have their own run,
+`signoff run signoff/pohreu_pad.toml`, which ends **SIGNOFF PASS** (DRC, LVS, row s21_pad at the
+five corners). `signoff/pending` holds the parts not built yet: the 5 GHz variant, and the open
+review findings (among them R17's secondary clamp and ESD bench). The user guide is
+`doc/datasheet.md`.
 
 ## Block diagram
 
@@ -45,6 +48,7 @@ user guide is `doc/datasheet.md`.
 | `ind_q10` | `circuits/ind_q10.spice` | A B, param l (ideal L and R = 2 pi 2.45 GHz l / 10: Q 10) |
 | `pohreu_core` | `circuits/pohreu_core.spice` | IN SRC TANK TAP RFOUT VDD VSS EN (drawn: `layout/pohreu_core.py`, 300 x 240 um, with the paths file `build/gds/pohreu_core.paths.json`) |
 | `pohreu_bias` | `circuits/pohreu_bias.spice` | VDD VSS EN VB1 VB2 (drawn: `layout/pohreu_bias.py`, inside the core) |
+| `pohreu_pad` | `circuits/pohreu_pad.spice` | PAD VDD VSS (drawn: `layout/pohreu_pad.py`, 110 x 80 um; its own extracted netlist from `layout/pad_extract.py`) |
 
 ## Results
 

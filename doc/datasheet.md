@@ -41,6 +41,16 @@ outside it (their wire loads are in `circuits/pohreu.spice`).
 | RFOUT | right | the RFOUT pad |
 | VDD, VSS, EN | bottom | supply, ground, enable |
 
+The RF pins are pads, `pohreu_pad` (`layout/pohreu_pad.py`, 110 x 80 um each): the kit's 80 um
+octagonal bondpad on TopMetal2 alone, with the kit's diodevdd_2kv to VDD and diodevss_2kv from
+VSS on TopMetal1 VDD and VSS rails, wired for the 1.33 A of a 2 kV human-body strike. Each loads
+its pin with about 117 fF at tt: 62.7 fF of wiring (Magic; 25.4 fF of it the bondpad) and 54.7 fF
+of junction (the kit's models at the pin's 0 V bias). `signoff/pohreu.toml` now simulates every
+row with both pads drawn and extracted; the results below predate the drawn pads and are renewed
+by the next sign-off run. `signoff run signoff/pohreu_pad.toml` gives S21 9.99 (ff_hot) to
+11.08 dB (ff_cold), 0.04 to 0.09 dB under the same LNA with the pads' schematic. The diodes alone do not
+keep a strike off M1's gate oxide (review R17): the secondary clamp is not built yet.
+
 Operating range: supply 1.08 to 1.32 V, junction temperature -40 to 125 C; the five locked
 corners below span it (process tt, ss, ff; resistors and MIMs each at their own extremes).
 Start-up: the bias starts from a 0 to VDD ramp whether EN rises with VDD or later (review R8).

@@ -636,3 +636,88 @@ and ff_cold_rw_cw. None misses a row; none is mended or listed.
   2361 s. The transistors' IP1dB, extracted: -30.82 (tt), -29.67 (ss_hot), -31.86 (ss_cold),
   -31.06 (ff_cold), -29.87 dBm (ff_hot), all inside the -37 dBm budget at 0.73 to 1.01 mA; the
   model's IP1dB in the sign-off run is within 0.15 dB of these at every corner (review R9).
+
+## The RF pad (layout/pohreu_pad.py, layout/pad_extract.py, signoff/pohreu_pad.toml)
+`pohreu_pad` is the kit's 80 um octagonal bondpad with diodevdd_2kv and diodevss_2kv beside it,
+110.0 x 80.0 um (8803 um2, signoff's pohreu_pad.area_um2), placed at RFIN and RFOUT. Figures
+below: **F** is `signoff run signoff/pohreu_pad.toml` (SIGNOFF PASS: DRC, LVS, the extraction,
+s21_pad, the planted fault) on the commit that added this section; **W** the check of the whole
+LNA with both pads drawn, `signoff sim signoff/pohreu.toml sparam noise model ygate --corner tt
+--samples 0 -j 2 --out build/padcheck`; **D** Magic run by hand on scratch GDS files of the
+bondpad alone and of the two diode cells alone (the same set-up as layout/pad_extract.py).
+
+### Choices
+- Pad stack (D): Magic puts 25.4 fF from PAD to the substrate for the octagon on TopMetal2 alone
+  (stack nil), 46.2 fF with a TopMetal1 ring (bottomMetal TM1), 94.6 fF with the kit's default
+  rings down to Metal3 and 152 fF down to Metal1. TopMetal2 alone is drawn: every fF is part of
+  the input match, and it passes DRC.
+- ESD wiring: 2 kV through 1.5 kohm is 1.33 A. The kit's own 2 kV cell takes it into its PAD
+  terminal through 72 Via1 cuts and three Metal2 fingers 3.56 um wide: 28.8 and 21.4 mA by the
+  tech LEF's average-current figures, which are electromigration limits, not pulse limits. Every
+  level from the pad to a diode and from a diode to its rail carries at least as much by the same
+  figures, and the layout script fails when one does not:
+
+| path | cuts a level | metal across the current |
+|---|---|---|
+| PAD to each diode | Via2-4 234, TopVia1 42, TopVia2 6 | TopMetal2 3.6 um (exit 32 um); Metal2 bar 3.6 um for the far finger's third |
+| diodevss_2kv to VSS | Via2-4 558, TopVia1 102 | Metal2 29.6 um, TopMetal1 rail 6 um |
+| diodevdd_2kv to VDD | Via2-4 868, TopVia1 204 | Metal2 29.6 um, TopMetal1 rail 6 um |
+| guard rings to their rails | Via1-4 80 and 96, TopVia1 15 and 18 | Metal1 3.2 um (the kit's ring pin is 1.35 um) |
+
+- Each PAD pin is filled with vias only over its two fingers nearest the exit: the whole pin
+  filled added 5.6 fF to PAD (D, 68.1 against 62.5 fF) for current that the budget does not
+  need; the far finger's third runs along the kit's own bar, as wide as that finger.
+- The own netlist: Magic extracts no ESD diode, and `signoff extract` of the pad asks for the
+  project's own netlist (by design), so `make gds` runs the kit's KLayout LVS deck (run_lvs.py
+  --net_only) for the diodes and their nets and Magic directly for the wiring, and merges them
+  into build/extracted_own/pohreu_pad.spice with the schematic's port order. Magic's capacitance
+  there is signoff's own to the aF (F: 13.5482, 49.1944 and 55.1279 fF in both).
+
+### Failures
+- TM2.b (DRC, first drawing): notches at (69, 12.0) and (69, 67.6). Cause: one TopMetal2 strap
+  to each diode, each as tall as the diode's PAD pin, started at x = 70 um, outside the octagon's
+  slanted sides, leaving 45-degree notches. Fix below.
+- Pad.fR_TM2 (DRC, recommended: TopMetal2 leaves a pad straight for 7 um): the deck extends the
+  exit's edge on the pad 7 um outward, and a strap across a slanted side leaves a triangle
+  uncovered. Fix: one TopMetal2 exit 32 um tall across the octagon's flat right side (33.1 um),
+  from the pad's centre out to both PAD pins.
+- The layout script's budget refused the guard rings (TopVia1 15 cuts, 21.0 mA; Metal1 3.2 um,
+  3.2 mA, both under 28.8 and 21.4 mA). Cause: the PAD terminal's budget was applied to paths
+  that leave the kit's cell by a 1.32 um Metal1 ring with a 1.35 um pin. Fix: a ring's path is
+  budgeted against that pin (1.35 mA by the LEF) and carries several times more.
+- layout/pad_extract.py refused the deck's first diode ("a device the merge does not know: D").
+  Cause: its comment rule cut lines at any '$', and the deck names devices D$1. Fix: only a '$'
+  after a space is a comment, as in Magic's "$ **FLOATING"; the deck writes an unlabelled net as
+  \$4, which stays a net. A unit test keeps both.
+- On the planted fault's scratch copy (a GDS not named pohreu_pad.gds) the deck wrote
+  f_extracted.cir: run_lvs.py names its netlist after the GDS file, not the top cell. Fix: the
+  script takes the one *_extracted.cir of its folder and fails on none or two.
+- Before the pad was drawn, three tests failed (test_model's transistor decks, test_ygate's two
+  runs: "unknown subckt pohreu_pad"). Cause: circuits/pohreu.spice places pohreu_pad, but a
+  command bench's SIGNOFF_NETLIST holds only its listed cells, and the model bench passed the
+  sparam deck's relative `.include ../circuits/pohreu_pad.spice` into its own run folder. Fix:
+  the model and gate benches list both cells, so the netlist holds the drawn pad; the model bench
+  drops the deck's pad include as signoff does for a listed cell; the tests' made-up netlists
+  carry a stand-in pad.
+
+### Figures
+- Magic's wiring capacitance of PAD (F): 62.7 fF, 49.2 fF to VSS (the substrate) and 13.5 fF to
+  VDD; of it the bondpad 25.4 fF and the two diode cells' own PAD metal about 29.5 fF (D), the
+  exit and via stacks the rest. VDD to VSS 55.1 fF; 117.9 fF in all (pohreu_pad.wiring_fF).
+- The diodes (the kit's models at tt, 27 C, 2.45 GHz; a scratch ngspice AC run): diodevdd_2kv
+  30.5 fF at 0 V and 21.7 fF at the pad's bias (1.2 V reverse), diodevss_2kv 33.0 fF at 0 V
+  (its bias). Each RF pin carries about 117 fF at tt: 62.7 fF of wiring and 54.7 fF of junction.
+- DRC (F): no violation in the kit's main deck with its recommended rules or its maximal deck;
+  `make antenna`: no violation on the pad. LVS (F, by the kit's KLayout deck, which extracts the
+  ESD diodes): 2 devices and 3 ports match.
+- The planted fault tests/faults/pad_no_vss_diode.patch (diodevss_2kv's PAD pin left unwired)
+  fails lvs:pohreu_pad (F): "only in the layout: D$2 (vdd vss #$4) diodevss_2kv".
+
+| S21 at 2.45 GHz (dB) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| s21_pad, pads drawn and extracted (F) | 11.05 | 10.70 | 10.68 | 11.08 | 9.99 |
+| s21_core, the pads' schematic (`signoff run signoff/pohreu_core.toml`, same commit) | 11.11 | 10.74 | 10.71 | 11.16 | 10.08 |
+
+The pads' wiring costs 0.04 to 0.09 dB of S21. W at tt: S21 11.05 dB, NF 2.70 dB, the band's S11
+-20.26 dB, S11 -26.7 dB, k_min 10.3, the model's S21 error 0.03 dB, IP1dB -30.91 dBm: every row
+at tt met with both pads drawn, before the re-match of Lg and Ls.
