@@ -6,8 +6,8 @@
 Floorplan, 110 x 80 um (x right, from the chip's edge toward the core; y up):
   left    the bondpad, the kit's 80 um octagon on TopMetal2 alone, centred at (40, 40)
   middle  diodevss_2kv (below) and diodevdd_2kv (above), upright, their PAD pins facing the pad
-          and their Activ 11.2 um from its opening (Pad.d1R); each PAD pin is filled with vias
-          up to TopMetal2 and joined to the pad by a TopMetal2 strap as tall as the pin
+          and their Activ 11.2 um from its opening (Pad.d1R); one TopMetal2 exit across the
+          octagon's flat right side reaches both PAD pins, each filled with vias up to it
   right   the VSS rail (TopMetal1) over the diodes' rail pins, the VDD rail (TopMetal1) beside
           it: DVSS's VSS pin is filled up into the VSS rail, DVDD's VDD pin runs out on Metal2
           under the VSS rail and is filled up into the VDD rail. Each diode's guard ring (DVDD's
@@ -26,6 +26,7 @@ fails when a level falls short. A guard ring (the well-to-substrate diode's and 
 bipolar's current) leaves the kit's cell by its own Metal1 alone, a ring 1.32 um wide with a pin
 1.35 um wide (1.35 mA by the LEF): its strap here carries at least that (RING_MA).
 """
+import math
 import pathlib
 import sys
 
@@ -90,13 +91,13 @@ def draw(ly):
     log = []
 
     # ---- the bondpad: TopMetal2 alone (stack nil). Its capacitance to the substrate is part of
-    # the LNA's input match: TopMetal2 is 11 um over it (about 25 fF for the octagon), where the
-    # kit's default stack of rings down to Metal3 would add several times that
+    # the LNA's input match: 25.4 fF by Magic, where a TopMetal1 ring gives 46.2 fF and the
+    # kit's default rings down to Metal3 94.6 fF
     pad = P.pcell(ly, "bondpad", shape="octagon", stack="nil", diameter=f"{PAD_DIAMETER:g}u",
                   topMetal="TM2")
     P.place(top, pad, *PAD_CENTRE)
     opening = PAD_CENTRE[0] + PAD_DIAMETER / 2 - PASSIV_ENCL
-    x0 = round((opening + PAD_TO_ACTIV - DIODE_ACTIV) / 0.01 + 0.5) * 0.01
+    x0 = math.ceil(round((opening + PAD_TO_ACTIV - DIODE_ACTIV) / 0.01, 6)) * 0.01   # 10 nm grid
 
     # ---- the diodes: the kit's PCells, as drawn (9.72 x 37.05 um each)
     dvss = P.pcell(ly, "esd", model="diodevss_2kv")
