@@ -641,7 +641,8 @@ and ff_cold_rw_cw. None misses a row; none is mended or listed.
 `pohreu_pad` is the kit's 80 um octagonal bondpad with diodevdd_2kv and diodevss_2kv beside it,
 110.0 x 80.0 um (8803 um2, signoff's pohreu_pad.area_um2), placed at RFIN and RFOUT. Figures
 below: **F** is `signoff run signoff/pohreu_pad.toml` (SIGNOFF PASS: DRC, LVS, the extraction,
-s21_pad, the planted fault) on the commit that added this section; **W** the check of the whole
+s21_pad, the planted fault) at commit 46d6412 (pad layout and configuration as committed here,
+the same figures as its first pass); **W** the check of the whole
 LNA with both pads drawn, `signoff sim signoff/pohreu.toml sparam noise model ygate --corner tt
 --samples 0 -j 2 --out build/padcheck`; **D** Magic run by hand on scratch GDS files of the
 bondpad alone and of the two diode cells alone (the same set-up as layout/pad_extract.py).
@@ -716,7 +717,7 @@ bondpad alone and of the two diode cells alone (the same set-up as layout/pad_ex
 | S21 at 2.45 GHz (dB) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | s21_pad, pads drawn and extracted (F) | 11.05 | 10.70 | 10.68 | 11.08 | 9.99 |
-| s21_core, the pads' schematic (`signoff run signoff/pohreu_core.toml`, same commit) | 11.11 | 10.74 | 10.71 | 11.16 | 10.08 |
+| s21_core, the pads' schematic (`signoff run signoff/pohreu_core.toml`, same circuits) | 11.11 | 10.74 | 10.71 | 11.16 | 10.08 |
 
 The pads' wiring costs 0.04 to 0.09 dB of S21. W at tt: S21 11.05 dB, NF 2.70 dB, the band's S11
 -20.26 dB, S11 -26.7 dB, k_min 10.3, the model's S21 error 0.03 dB, IP1dB -30.91 dBm: every row
