@@ -44,9 +44,26 @@ XM1_21 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 XM1_22 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 XM1_23 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 XM1_24 TANK G1 SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
-* CM: the gate-source capacitor of the published design; 0.30 pF, 71 % of Ct = Cgs1 + CM, so
-* Cgs1's process spread moves the input resonance little, and Lg stays under 10 nH.
-XCM G1 SRC cap_cmim w=14u l=14u
+* CM: the gate-source capacitor of the published design; 0.26 pF, with the ESD clamp's 45 fF
+* below about 71 % of Ct = Cgs1 + CM + clamp, so Cgs1's process spread moves the input resonance
+* little, and Lg stays under 10 nH (0.30 pF before the clamp took 45 fF of it).
+XCM G1 SRC cap_cmim w=13u l=13u
+* Secondary ESD clamp at M1's gate (review R17): CIN hands a strike on RFIN to G1 (85 % of it,
+* 9.8 V at 2 kV without a clamp: benches/esd.sp), against the card's 1.6 V. Two diodes in series
+* from G1 to VSS (0.25 V each at G1's 0.5 V bias: off) and one back. Each diode is the p+ or n+
+* junction of a MOS whose channel is held off: the PSP card models the junction in forward
+* conduction, where the kit's antenna diodes are fitted in reverse only (their series resistance,
+* 1.7e5 ohm um2, holds a 100 um2 one to 0.2 mA at 1.2 V; doc/design-notes.md). CIN (2.4 pF)
+* passes the pad's edge, about 15 to 40 mA; 40 um each: four times as wide lowered the peak by
+* 0.08 V for four times the capacitance. Together 45 fF at G1 (part of CM's 0.30 pF before),
+* Q over 1000, and 0.22 uA of leakage at ff_hot (5 mV across RB1).
+* XCL1: p+ (G1) into its n-well (CX); XCL2: p+ (CX) into an n-well at VSS. Their gates sit at VDD,
+* 0.7 V over their sources: off at 125 C too (gates at their sources leaked 0.8 uA there).
+XCL1 CX VDD G1 CX sg13_lv_pmos w=40u l=0.13u ng=10
+XCL2 VSS VDD CX VSS sg13_lv_pmos w=40u l=0.13u ng=10
+* XCL3: n+ (G1) in the substrate, gate at VSS (a grounded-gate NMOS): carries G1 back up from
+* below VSS when the pad falls.
+XCL3 G1 VSS VSS VSS sg13_lv_nmos w=40u l=0.13u ng=10
 * RB1: feeds VB1 to the gate; 23 kohm of rhigh, 460 times the source resistance, so its
 * thermal noise current at the gate is small beside the source's.
 XRB1 VB1 G1 VSS rhigh w=0.5u l=7u
@@ -133,6 +150,13 @@ XRM VDD D2 VSS rppd w=4u l=0.75u
 * COUT: output DC block; 8.4 pF, -j7.7 ohm at 2.45 GHz (a 2.4 pF one left S22 near -10 dB).
 * Bottom plate (50 fF) on RFOUT, the 50 ohm side, not on M2's drain.
 XCOUT D2 RFOUT cap_cmim w=75u l=75u
+* Secondary ESD clamp at M2's drain (review R17): COUT hands a strike on RFOUT to D2 (4.0 V over
+* TAP at 2 kV without a clamp, M2's VDS and VGD against the card's 1.6 V). A diode from D2 to VDD
+* (off: D2 sits RM's drop under VDD; its gate at D2 turns its channel on too above VDD) and one
+* back from VSS, junctions of MOS as at G1; COUT (8.4 pF) passes about 50 to 130 mA at the pad's
+* edge: 80 um each, 98 fF at D2 beside M2's drain.
+XCL4 VDD D2 D2 VDD sg13_lv_pmos w=80u l=0.13u ng=20
+XCL5 D2 VSS VSS VSS sg13_lv_nmos w=80u l=0.13u ng=20
 * CDEC: supply decoupling inside the core, 9.8 pF, so RM's top is at AC ground on chip; two MIMs
 * of 57 x 57 um like CB.
 XCDEC1 VDD VSS cap_cmim w=57u l=57u
