@@ -11,6 +11,9 @@
 #                   runs none
 # make model        the Verilog-A model compiled by OpenVAF, build/pohreu.osdi (model/pohreu.va)
 # make compression  transient compression at the five corners (review R2)
+# make esd          the human-body model, 2 kV into RFIN and RFOUT, both polarities, to VSS and to
+#                   VDD, at tt on the schematic (benches/esd.sp); fails on any peak over 1.6 V
+#                   across M1's and M2's terminals (pohreu.post_esd check; review R17)
 # make mismatch-ff-hot   20 mismatch seeds at ff_hot, S21 (recorded in doc/design-notes.md)
 # make crossings    the crossings of the specification's ranges, extracted (design notes)
 # make crossings-compression   the transistors' IP1dB at the crossings with the least current
@@ -39,7 +42,7 @@ OSDI := build/pohreu.osdi
 CROSSINGS = $(shell awk '/^\[\[corner\]\]/{f=1;next} f&&/^name = /{gsub(/name = |"/,"");print;f=0}' signoff/crossings.toml | paste -sd, -)
 
 .PHONY: sim test design gds antenna model compression mismatch-ff-hot crossings crossings-compression \
-	s2p gm-temp sensitivity ygate bracket signoff plots clean
+	s2p gm-temp sensitivity ygate bracket signoff plots clean esd
 
 sim: $(DRAWN) $(OSDI)
 	signoff sim $(CONFIG) sparam noise supply --corner tt
@@ -76,6 +79,13 @@ $(OSDI): model/pohreu.va
 
 compression: $(DRAWN)
 	signoff sim $(CONFIG) compression -j $(JOBS) --out build/compression
+
+# eight runs, one a strike; the schematic's device names carry the diodes' currents, and the
+# extraction adds only wiring capacitance (fF beside the tester's 100 pF and 1.5 kohm)
+esd: $(DRAWN)
+	signoff sim $(CONFIG) esd --corner tt --schematic --samples 0 --at case=1,2,3,4,5,6,7,8 -j $(JOBS) \
+		--out build/esd
+	$(PYTHON) -m pohreu.post_esd check build/esd
 
 mismatch-ff-hot: $(DRAWN)
 	signoff sim $(CONFIG) sparam --corner ff_hot --samples 20 -j $(JOBS) --out build/mismatch-ff-hot

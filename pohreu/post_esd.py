@@ -2,8 +2,9 @@
 
     python3 -m pohreu.post_esd [RUN_FOLDER]     one case: reads esd.raw, prints the figures
     python3 -m pohreu.post_esd check OUT        every case of `signoff sim ... esd --at case=1,...,8
-                                                --out OUT`: a table, and exit 1 on any oxide peak
-                                                over 1.6 V or any case or figure missing
+                                                --out OUT`: a table; exit 1 on any peak over 1.6 V,
+                                                exit 2 when a case or a figure is missing (a check
+                                                that could not run, never a pass)
 
 Figures of one run (a strike of 2 kV into one pin, benches/esd.sp), each the extreme over the
 whole transient, signed (the larger of the two excursions in magnitude):
@@ -110,26 +111,27 @@ def case_folders(out):
 
 
 def check(out):
-    """Table of every case and its oxide peaks; the failures as a list of lines (empty: pass)."""
+    """Table of every case and its oxide peaks, the peaks over the limit and what is missing, each
+    a list of lines (both empty: pass)."""
     folders = case_folders(out)
-    fails, rows = [], []
+    fails, missing_runs, rows = [], [], []
     names = ["pin_v", "rail_v"] + [n for n, _, _ in OXIDES]
     for case, what in CASES.items():
         if case not in folders:
-            fails.append(f"case {case} ({what}): no run folder under {out}/spec/esd")
+            missing_runs.append(f"case {case} ({what}): no run folder under {out}/spec/esd")
             continue
         log = folders[case] / "post.log"
         figs = read_log(log) if log.exists() else {}
         missing = [n for n in names if n not in figs]
         if missing:
-            fails.append(f"case {case} ({what}): no figure {', '.join(missing)} in {log}")
+            missing_runs.append(f"case {case} ({what}): no figure {', '.join(missing)} in {log}")
             continue
         rows.append(f"| {case} | {what} | " + " | ".join(f"{figs[n]:.2f}" for n in names) + " |")
         for n, _, _ in OXIDES:
             if abs(figs[n]) > LIMIT_V:
                 fails.append(f"case {case} ({what}): {n} = {figs[n]:.3f} V, over {LIMIT_V} V")
     head = "| case | strike | " + " | ".join(names) + " |\n" + "|---" * (len(names) + 2) + "|"
-    return head + "\n" + "\n".join(rows), fails
+    return head + "\n" + "\n".join(rows), fails, missing_runs
 
 
 def main(argv=None):
@@ -137,11 +139,16 @@ def main(argv=None):
     if argv[:1] == ["check"]:
         if len(argv) != 2:
             raise SystemExit("usage: python3 -m pohreu.post_esd check OUT")
-        table, fails = check(argv[1])
+        table, fails, missing = check(argv[1])
         print(table)
+        for line in missing:
+            print("ERROR", line)
         for line in fails:
-            print("FAIL", line)
-        print(f"esd: {'FAIL' if fails else 'PASS'} ({len(fails)} over {LIMIT_V} V or missing)")
+            print("OVER", line)
+        if missing:
+            print(f"esd: ERROR ({len(missing)} cases not run or not read)")
+            return 2
+        print(f"esd: {'OVER' if fails else 'PASS'} ({len(fails)} peaks over {LIMIT_V} V)")
         return 1 if fails else 0
     for name, value in figures(run_folder(argv)).items():
         print(f"{name} = {value:.6g}")

@@ -722,3 +722,72 @@ bondpad alone and of the two diode cells alone (the same set-up as layout/pad_ex
 The pads' wiring costs 0.04 to 0.09 dB of S21. W at tt: S21 11.05 dB, NF 2.70 dB, the band's S11
 -20.26 dB, S11 -26.7 dB, k_min 10.3, the model's S21 error 0.03 dB, IP1dB -30.91 dBm: every row
 at tt met with both pads drawn, before the re-match of Lg and Ls.
+
+## ESD: the human-body model and the secondary clamps (benches/esd.sp, make esd; review R17)
+The bench strikes one RF pin a run with the human-body model (100 pF at 2 kV through 1.5 kohm, a
+1.36 uH series inductance for the standard's fastest rise, 2 ns), unpowered, in eight cases: RFIN
+and RFOUT, both polarities, to VSS (VDD joined through the rail clamp) and to VDD (VSS joined
+through it). The rail clamp is the chip's, taken as its on-resistance, 1 ohm both ways. pohreu/
+post_esd.py prints the pin, the rail and every terminal pair of M1 and M2 (VGS, VGB, VGD, VDS,
+VDB; the card allows 1.6 V on each) and each ESD diode's current; `make esd` runs it at tt on the
+schematic (the extraction adds only wiring capacitance beside the tester's 100 pF) and fails on a
+peak over 1.6 V. The pad diodes' models (level-1, rs 8.3 and 5.7 ohm) run far outside their
+fitted range at 1.3 A: the figures say what the kit's models say, not what silicon does there.
+
+Runs below: tt, schematic, `signoff sim signoff/pohreu.toml esd --schematic --at case=...`, each
+into its own folder under build/ (named beside the figures); a variant's circuit was a copy under
+build/attN/circuits read through -D core_dir.
+
+### Without a clamp (build/esd0, eight copies in one run, first 20 ns; build/esd1)
+The pad reaches 12.3 V over VSS (+2 kV to VSS: 1.2 V of rail clamp, the diode and 1.21 A through
+8.3 ohm) and -8.6 V under it; CIN passes 80 % to G1: G1-VSS +9.8 V and -6.8 V. COUT hands RFOUT's
+to D2 through RM: D2-TAP 4.0 V. diodevss_2kv breaks down (bv 11.3 V) and carries 78 mA of a
+positive strike beside diodevdd_2kv's 1.21 A. The hand estimate of R17 (+9.5 and -7.5 V) stands.
+
+### Attempts (the check's 1.6 V)
+1. The kit's antenna diodes, as in the kit's own secondary protection (sg13g2_SecondaryProtection):
+   two dpantenna of 10 x 10 um in series from G1, one dantenna back, 10 x 20 um at D2
+   (build/esd-att1): G1 -5.26 V, D2-TAP 3.83 V, hardly better than no clamp. Cause: their models
+   are fitted in reverse only ("designed for reverse direction"), with rs = 1.7e5 ohm um2 /
+   area: a 100 um2 dpantenna carries 0.2 mA at 1.2 V (build/diodeiv, a DC sweep). The positive
+   RFIN strike ran for 24 minutes with G1 near 9 V without ending and was stopped: its figure is
+   not known.
+2. Junctions of MOS devices held off, whose PSP card models forward conduction: p+ in an n-well
+   (PMOS, gate at its source) twice from G1, n+ in the substrate (grounded-gate NMOS) back; 40 um
+   each at G1, 80 um at D2 (a PMOS into VDD's well and a grounded-gate NMOS; build/esd3):
+   G1-SRC 2.43 V, G1-VSS 2.00 V, D2-VSS 2.05 V. The G1-SRC peak is over G1-VSS by Ls's kick:
+   when the clamp stops G1, the current that CM had been driving into Ls turns SRC 0.45 V under
+   VSS.
+3. The same, four times as wide (build/esd-att3): G1-SRC 2.36 V, G1-VSS 1.92 V, D2-VSS 2.02 V, for
+   four times the capacitance (about 180 fF at G1, more than half of CM). Two junctions at 15 to
+   40 mA hold about 1 V each; width buys 60 mV a decade.
+
+Chosen: 2, with the chain's PMOS gates at VDD (build/esd4): in a strike to VSS they sit under G1
+and their channels conduct beside the junctions: G1-SRC 2.08 V, G1-VSS 1.96 V, G1-TANK 2.08 V
+(RFIN +2 kV to VSS); D2-VSS 2.05 V, D2-TAP 2.03 V, G2-D2 -1.93 V (RFOUT +2 kV to VSS); every
+negative strike within 1.2 V at G1 and 0.9 V at D2. The check's 1.6 V is out of reach with two
+junctions in series (analysis above; D2 also rides on the rail clamp's 1.2 to 1.3 V), and stays
+on signoff/pending (esd) with these figures. Against no clamp: 9.8 to 2.1 V at G1, 4.0 to 2.0 V
+at D2.
+
+### Failures on the way
+- The first chain had its PMOS gates at their sources (attempt 2): at ff_hot, 125 C, it leaked
+  0.84 uA from G1 (subthreshold at VGS = 0), and with the grounded-gate NMOS 1.04 uA: 24 mV across
+  RB1's 23 kohm, which cut the stack current by 6 % in the schematic at ff_hot (0.970 to 0.926 mA,
+  S21 -0.23 dB; build/sch-old against build/sch-new). Fix: the chain's gates at VDD, 0.7 V over
+  their sources: 0.22 uA at ff_hot (5 mV), 0.85 nA at tt.
+- A longer clamp NMOS (l = 0.3 and 0.5 um) leaked more, not less (1.1 and 1.4 uA at ff_hot): the
+  leakage grows with the gate's area. Kept at 0.13 um.
+- The back diode as a thick-oxide NMOS (sg13_hv_nmos, l = 0.45 um) leaked 17 nA at ff_hot but
+  held a negative strike only to -2.03 V (its channel, with its higher threshold, no longer
+  conducts beside the junction) and adds 6 uS at G1: kept the thin-oxide one (-1.20 V).
+- The first ESD deck, eight copies in one transient with steps of 0.1 ns, took 2.7 minutes for
+  20 ns and the positive RFIN strike over 12 minutes for 600 ns (PSP with G1 at 9.8 V). Fix: one
+  case a run (`--at case=1,...,8`, eight runs in parallel), steps of 0.5 ns at most: about
+  75 s for all eight with the clamps.
+
+### What the clamps cost (schematic, small-signal, build/diodeiv and build/sch-*)
+At G1 45 fF (Q over 1000, 0.85 nA at tt, 0.22 uA at ff_hot), taken out of CM: 14 x 14 to
+13 x 13 um (0.30 to 0.26 pF). At D2 98 fF beside M2's drain (S22 -9.99 to -9.14 dB at ff_hot on
+the schematic). The drawn clamps' figures and the re-match through pads and clamps are in the
+next section.
