@@ -14,16 +14,21 @@ Floorplan, 300 x 240 um (x right, y up):
            row, between the D2 pad and the VDD pad, whose TopMetal2 trunk runs down to the rail
   top left CIN at the left edge (IN port), the SRC port below it; CM; M1's row (dummy, M1, M1R,
            dummy) in a ptap ring, the TANK port straight over its drain bus; CC beside it. M1's
-           ring has its own Metal5 strap, below SRC and down the left edge to the VSS port
+           ring has its own Metal5 strap, below SRC and down the left edge to the VSS port. The
+           ESD clamps at G1 (XCL1 to XCL3) between CM and the ring, under G1's TopMetal1 strap,
+           their VSS into the ring's strap
   top      M2's row turned upright between CC and CB1: its gate bus faces CC's top plate, its
            source bus faces CB1's; M2R and MD at its top end, next to M1R. CB1, CB2 in the top
            right corner, the TAP port on CB1; CT and RT between the TANK and TAP ports
-  right    COUT at the RFOUT edge, its top plate on TopMetal2 from the D2 pad
+  right    COUT at the RFOUT edge, its top plate on TopMetal2 from the D2 pad; the ESD clamps at
+           D2 (XCL4, XCL5) under that strap beside the D2 pad, VDD from the VDD pad, VSS into
+           CB1's bottom plate
 A row's fingers are vertical, every finger's gate contacted at both ends (a poly bar at each end,
 their Metal1 bars joined by straps beside the device). Source and drain strips carry a Via1
 column their whole length; the inner bus is on Metal2, the outer on Metal3. M1's and M2's current
 paths and gate buses are via arrays filling their buses and pads (parts.fill), at most 1 ohm a
-path by the kit's per-cut resistance. The bias nets run across on Metal3 and up on Metal4.
+path by the kit's per-cut resistance. The bias nets run across on Metal3 and up on Metal4. The
+ESD clamps' wiring is counted against their strike's current (ESD_MA) and printed.
 """
 import json
 import pathlib
@@ -32,6 +37,7 @@ import sys
 import klayout.db as db
 
 from layout import parts as P
+from layout.pohreu_pad import budget
 from pohreu import netlist
 
 WIDTH, TOP = 300.0, 240.0   # the core, um: x from 0, y from 0 to TOP
@@ -269,6 +275,95 @@ def place_row(top, cell, terms, trans):
     """Place a row cell; its terminal boxes in the top cell's coordinates."""
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
     return {k: trans * b for k, (_, b) in terms.items()}
+
+
+# --- ESD clamps ---------------------------------------------------------------------------------
+# The secondary clamps XCL1 to XCL5 pass the edge of a strike that CIN or COUT hands on: about
+# 40 mA at G1 and 130 mA at D2 for the HBM's 2 ns rise (circuits/pohreu_core.spice). The tech LEF
+# gives average-current (electromigration) figures only (layout.pohreu_pad: 0.4 mA a Via1 to Via4
+# cut, 1.4 mA a TopVia1, 10 mA a TopVia2; 1 mA/um of Metal1, 2 of Metal2 to Metal5). A pulse heats
+# a conductor instead: the kit's own 2 kV diode takes its 1.33 A HBM peak (150 ns) through cuts
+# that the LEF rates at 28.8 mA, 46 times over; for 2 ns the same heating allows sqrt(150 / 2),
+# 8.7 times, more current again. The clamps' wiring is counted at ESD_TIMES_LEF times the LEF's
+# figures, under a quarter of the kit cell's own ratio before that credit: 10 cuts a Via level and
+# 2 um of Metal2 to Metal5 for G1's 40 mA; 33 cuts, 10 TopVia1 and 6.5 um for D2's 130 mA. The
+# script fails when a level falls short (pohreu_pad.budget). Inside a clamp each strip's share
+# (8 mA at G1, 13 mA at D2) runs in the finger itself: the kit's 0.16 um Metal1 strip over half
+# its length, then a 0.2 um Metal2 column, 25 and 20 times the LEF at G1, 41 and 33 at D2: within
+# the kit cell's own ratio, not the wiring's 10.
+ESD_MA = {"G1": 40.0, "D2": 130.0}
+ESD_TIMES_LEF = 10.0
+
+
+def esd_need(net):
+    """A level's least current by the LEF's figures (mA) on the path of `net`'s strike."""
+    ma = ESD_MA[net] / ESD_TIMES_LEF
+    return {"cut": ma, "metal": ma}
+
+
+def clamp(cell, ly, inst, x, y, up, gate, y_up, y_down):
+    """Clamp `inst` (the kit's nmos or pmos PCell, its w, l and ng) with its Activ's lower-left
+    corner at (x, y), fingers upright. The strips named by `up` ('odd' or 'even', counted from
+    0 at the left) carry a Via1 column over their upper half and run up on Metal2 to y_up, the
+    others a column over their lower half and run down to y_down: the two terminals' Metal2 are
+    never side by side (a whole column on every strip added 12 fF at G1 by Magic). gate = (end,
+    join): a contacted poly bar across the fingers at end 'top' or 'bottom' with a Metal1 bar,
+    joined on Metal1 to the strips that run 'up' or 'down' (a diode or a grounded gate), or to
+    none (join None).
+    Returns {'activ': box, 'bar': Metal1 box, 'up' / 'down': [Metal1 strips], 'via1': {'up': n,
+    'down': n}}."""
+    ng = int(inst.params["ng"])
+    wf, l = um(inst.params["w"]) / ng, um(inst.params["l"])
+    kind = "pmos" if "pmos" in inst.model else "nmos"
+    m = P.pcell(ly, kind, w=s(wf * ng), l=s(l), ng=str(ng))
+    P.place(cell, m, x, y)
+    merged = lambda name: sorted((p.bbox().to_dtype(ly.dbu) for p in db.Region(
+        m.begin_shapes_rec(P.layer(ly, name))).merged().each()), key=lambda b: b.left)
+    activ = max(merged("Activ"), key=lambda b: b.area()).moved(x, y)
+    strips = [b.moved(x, y) for b in merged("Metal1")]
+    polys = [b.moved(x, y) for b in merged("GatPoly")]
+    if len(strips) != ng + 1 or len(polys) != ng:
+        raise RuntimeError(f"{inst.name}: {len(strips)} strips and {len(polys)} gates drawn")
+    odd, even = strips[1::2], strips[0::2]
+    out = {"activ": activ, "up": odd if up == "odd" else even,
+           "down": even if up == "odd" else odd}
+    end, join = gate
+    g0, g1 = polys[0].left, polys[-1].right
+    y0 = y - 0.48 if end == "bottom" else y + wf + 0.18
+    P.box(cell, ly, "GatPoly", g0, y0, g1, y0 + 0.3)
+    stack(cell, ly, (g0 + g1) / 2, y0 + 0.15, "GatPoly", "Metal1",
+          max(1, int((g1 - g0 + 0.04) // 0.34)), 1)
+    bar = (db.DBox(strips[0].left, y - 0.75, strips[-1].right, y - 0.25) if end == "bottom" else
+           db.DBox(strips[0].left, y + wf + 0.25, strips[-1].right, y + wf + 0.75))
+    P.box(cell, ly, "Metal1", *corners(bar))
+    out["bar"] = bar
+    if join:
+        for st in out[join]:
+            P.box(cell, ly, "Metal1", st.left, min(st.bottom, bar.top), st.right,
+                  max(st.top, bar.bottom))
+    rows_v = P.fit(wf / 2, 0.19, 0.22, 0.05)
+    for way, to in (("up", y_up), ("down", y_down)):
+        vy = y + wf * (0.75 if way == "up" else 0.25)
+        for st in out[way]:
+            cx = st.center().x
+            stack(cell, ly, cx, vy, "Metal1", "Metal2", 1, rows_v)
+            P.box(cell, ly, "Metal2", cx - 0.1, min(vy, to), cx + 0.1, max(vy, to))
+    out["via1"] = {way: rows_v * len(out[way]) for way in ("up", "down")}
+    return out
+
+
+def activ_w(ly, inst):
+    """The width of a clamp's Activ as the kit's PCell draws it (um)."""
+    ng = int(inst.params["ng"])
+    kind = "pmos" if "pmos" in inst.model else "nmos"
+    m = P.pcell(ly, kind, w=s(um(inst.params["w"])), l=s(um(inst.params["l"])), ng=str(ng))
+    activ = db.Region(m.begin_shapes_rec(P.layer(ly, "Activ"))).merged()
+    return activ.bbox().to_dtype(ly.dbu).width()
+
+
+def tie(cell, ly, kind, box):
+    """The kit's ntap1 or ptap1 over `box` (its Activ, um)."""
+    P.place(cell, P.pcell(ly, kind, w=s(box.width()), l=s(box.height())), box.left, box.bottom)
 
 
 # --- the core -----------------------------------------------------------------------------------
@@ -525,6 +620,112 @@ def draw(ly, bias_module=None):
     B("Metal5", cv[0]["m5"].right - 0.5, cv[0]["m5"].top - 6.0, cv[1]["m5"].left + 0.5,
       cv[0]["m5"].top)
 
+    # ---- ESD clamps at G1 (XCL1 to XCL3), left of M1's ring under G1's TopMetal1 strap. XCL1 (p+
+    # at G1 in its own n-well, CX) and XCL3 (grounded-gate NMOS) side by side: their G1 strips,
+    # the odd ones (5 of 11: the less junction at G1), run up into one bus filled from Metal2 to
+    # Metal5 and, right of CM's bottom plate, on to a TopMetal1 tab into the strap. XCL2 (p+ at CX
+    # in an n-well at VSS) under XCL1, the CX bus between them on Metal2; each n-well's ntap beside
+    # its device, joined on Metal1 to the device's first strip (CX, VSS). The VSS strips run down
+    # into buses filled to Metal5 and into M1's ring strap (Metal5, 3 um) beside them: the clamps
+    # return into M1's own substrate. The gates of XCL1 and XCL2 (VDD, no current) by a Metal3
+    # line from the VDD pad
+    esd = []
+    xcl = {k: nl[k] for k in ("XCL1", "XCL2", "XCL3", "XCL4", "XCL5")}
+    wf = {k: um(i.params["w"]) / int(i.params["ng"]) for k, i in xcl.items()}
+    aw = {k: activ_w(ly, i) for k, i in xcl.items()}
+    g1_top = cm["m5"].bottom - 0.3           # the bus's Metal5 clear of CM's bottom plate (SRC)
+    ya = g1_top - 2.4 - wf["XCL1"]           # XCL1 and XCL3: Activ's bottom
+    x3 = ring1.left - 0.7 - aw["XCL3"]
+    x1 = x3 - 0.7 - aw["XCL1"]               # NW.d: XCL1's n-well 0.39 um clear of XCL3's n+
+    y2 = ya - 2.45 - wf["XCL2"]              # NW.b1: the two n-wells 1.8 um apart or more
+    g1_bus_y = (g1_top - 1.7, g1_top)       # TopMetal1 at its least width, 1.64 um
+    cx_y = (ya - 1.95, ya - 0.95)
+    cl1 = clamp(top, ly, xcl["XCL1"], x1, ya, "odd", ("bottom", None), g1_bus_y[0] + 0.5,
+                sum(cx_y) / 2)
+    cl3 = clamp(top, ly, xcl["XCL3"], x3, ya, "odd", ("bottom", "down"), g1_bus_y[0] + 0.5,
+                ya - 1.3)
+    cl2 = clamp(top, ly, xcl["XCL2"], x1, y2, "odd", ("bottom", None), sum(cx_y) / 2, y2 - 1.35)
+    g1_strips = cl1["up"] + cl3["up"]
+    g1_bus = db.DBox(g1_strips[0].left - 0.12, g1_bus_y[0], g1_strips[-1].right + 0.12,
+                     g1_bus_y[1])
+    cuts = P.fill(top, ly, g1_bus, "Metal2", "Metal5")
+    tab = db.DBox(max(g1_bus.left, cm["m5"].right + 0.1), g1_bus.bottom, g1_bus.right,
+                  g1_bus.top)
+    cuts.update(P.fill(top, ly, tab, "Metal5", "TopMetal1"))
+    B("TopMetal1", tab.left, tab.bottom, tab.right, g1.bottom + 0.35)
+    for name, c in (("XCL1", cl1), ("XCL3", cl3)):
+        esd.append(budget(f"G1 to {name}", dict(cuts, Via1=c["via1"]["up"]),
+                          {"TopMetal1": tab.width()}, esd_need("G1")))
+    # CX: XCL1's drain and n-well, XCL2's source
+    B("Metal2", x1, cx_y[0], x1 + aw["XCL1"], cx_y[1])
+    esd.append(budget("CX, XCL1 to XCL2", {"Via1": min(cl1["via1"]["down"], cl2["via1"]["up"])},
+                      {"Metal2": aw["XCL1"]}, esd_need("G1")))
+    # the n-wells: CX's and its ntap over XCL1's top 2 um (its nBuLay 2.2 um or more from the
+    # n-well at VSS, NBL.d); the VSS one's over XCL2's bottom 2 um
+    for c, y0, y1, top_part in ((cl1, ya, ya + wf["XCL1"], True),
+                                (cl2, y2, y2 + wf["XCL2"], False)):
+        t = db.DBox(x1 - 1.5, y1 - 2.0 if top_part else y0, x1 - 0.5, y1 if top_part else y0 + 2.0)
+        tie(top, ly, "ntap1", t)
+        # joined to the first strip on Metal1, down over its Via1 column's landing (M1.b)
+        B("Metal1", t.right - 0.1, t.bottom - 0.1 if top_part else t.bottom + 0.1,
+          c["down"][0].left + 0.05, t.top - 0.1)
+        B("NWell", t.left - 0.24, y0 - 0.31, c["activ"].right + 0.31, y1 + 0.31)
+    # VSS: XCL3's bus and XCL2's, each filled from Metal2 to Metal5 into M1's ring strap
+    ring_strap = ring1.left + 3.0
+    for name, c, y in (("XCL3", cl3, ya - 1.8), ("XCL2", cl2, y2 - 1.85)):
+        bus = db.DBox(c["down"][0].left - 0.12, y - 1.0, ring_strap, y + 1.0)
+        cuts = P.fill(top, ly, bus, "Metal2", "Metal5")
+        esd.append(budget(f"{name} to VSS", dict(cuts, Via1=c["via1"]["down"]),
+                          {"Metal5": min(bus.height(), ring_strap - ring1.left)}, esd_need("G1")))
+    # VDD to the gates of XCL1 and XCL2: Metal3 from the VDD pad, left under the middle and up
+    x_vdd = x1 - 2.6
+    y_vdd = vdd_pad.bottom + 2.0
+    W("Metal3", [(vdd_pad.left + 0.5, y_vdd), (x_vdd, y_vdd), (x_vdd, cl1["bar"].center().y)])
+    for c in (cl1, cl2):
+        bar = c["bar"]
+        B("Metal1", x_vdd - 0.35, bar.bottom, bar.left, bar.top)
+        stack(top, ly, x_vdd, bar.center().y, "Metal1", "Metal3")
+
+    # ---- ESD clamps at D2 (XCL4, XCL5) under D2's TopMetal2 strap to COUT, right of the TR and
+    # VB2 corridors. XCL4 (p+ at D2 in VDD's n-well, its gate at D2) and XCL5 (grounded-gate
+    # NMOS) side by side: their D2 strips (the odd ones, 10 of 21) run up into one array filled
+    # from Metal2 up into the strap. Below them VDD's bus over XCL4's ntap, filled from Metal1 to
+    # TopMetal2 and out on TopMetal2 over the corridors to the VDD pad; VSS's bus over XCL5's
+    # ptap, filled to Metal5 and up on Metal5, 7 um wide, into CB1's bottom plate (the output's
+    # return, not M1's ring strap)
+    strap_y = d2_pad.top - 4.8               # D2's TopMetal2 strap to COUT, its lower edge
+    yd = strap_y - 5.13                      # XCL4 and XCL5: Activ's bottom
+    x4 = cor["VB2"] + 1.8                    # the fills' Metal4 1.2 um clear of the corridor
+    x5 = x4 + aw["XCL4"] + 0.7               # NW.d: XCL4's n-well 0.39 um clear of XCL5's n+
+    d2_y0 = yd + wf["XCL4"] + 0.6
+    bus_y = (yd - 3.9, yd - 0.5)
+    cl4 = clamp(top, ly, xcl["XCL4"], x4, yd, "odd", ("top", "up"), d2_y0 + 0.5, bus_y[1] - 0.5)
+    cl5 = clamp(top, ly, xcl["XCL5"], x5, yd, "odd", ("bottom", "down"), d2_y0 + 0.5,
+                bus_y[1] - 0.5)
+    d2_fill = db.DBox(cl4["up"][0].left - 0.12, d2_y0, cl5["up"][-1].right + 0.12, d2_y0 + 2.2)
+    cuts = P.fill(top, ly, d2_fill, "Metal2", "TopMetal2")
+    for name, c in (("XCL4", cl4), ("XCL5", cl5)):
+        esd.append(budget(f"D2 to {name}", dict(cuts, Via1=c["via1"]["up"]),
+                          {"TopMetal2": d2_pad.top - strap_y}, esd_need("D2")))
+    # VDD: XCL4's n-well and ntap, its bus, out on TopMetal2 to the VDD pad
+    vdd_bus = db.DBox(x4 - 0.3, bus_y[0], cl4["down"][-1].right + 0.12, bus_y[1])
+    t = db.DBox(x4, bus_y[0] + 1.0, x4 + aw["XCL4"], bus_y[0] + 2.0)
+    tie(top, ly, "ntap1", t)
+    B("NWell", x4 - 0.31, t.bottom - 0.24, x4 + aw["XCL4"] + 0.31, yd + wf["XCL4"] + 0.31)
+    cuts = P.fill(top, ly, vdd_bus, "Metal1", "TopMetal2")
+    B("TopMetal2", vdd_pad.right - 1.0, vdd_bus.bottom, vdd_bus.left + 1.0, vdd_bus.top)
+    cuts["Via1"] = cl4["via1"]["down"]
+    esd.append(budget("XCL4 to VDD", cuts, {"TopMetal2": vdd_bus.height()}, esd_need("D2")))
+    # VSS: XCL5's ptap and bus, up on Metal5 into CB1's bottom plate
+    vss_bus = db.DBox(cl5["down"][0].left - 0.12, bus_y[0], cl5["activ"].right + 0.12, bus_y[1])
+    tie(top, ly, "ptap1", db.DBox(x5, t.bottom, x5 + aw["XCL5"], t.top))
+    cuts = P.fill(top, ly, vss_bus, "Metal1", "Metal5")
+    x_up = d2_fill.right + 0.6
+    B("Metal5", vss_bus.right - 0.5, vss_bus.bottom, x_up + 7.0, vss_bus.top)
+    B("Metal5", x_up, vss_bus.bottom, x_up + 7.0, cb[0]["m5"].bottom + 0.5)
+    cuts["Via1"] = cl5["via1"]["down"]
+    esd.append(budget("XCL5 to VSS", cuts, {"Metal5": 7.0}, esd_need("D2")))
+
     # ---- the current paths, for the count of their via cuts (python3 -m layout.pohreu_core) ----
     def at(metal, b):
         c = b.center()
@@ -544,7 +745,7 @@ def draw(ly, bias_module=None):
         "cm_gate": ([at("TopMetal1", cm["mim"])], [at("Metal1", g1_m1)], False),
         "cc_gate": ([at("TopMetal1", cc["mim"])], [at("Metal1", g2_m1)], False),
     }
-    return top, paths
+    return top, paths, esd
 
 
 def corners(b):
@@ -567,7 +768,7 @@ def main(argv=None):
         return 2
     P.kit_env()
     ly = P.new_layout()
-    top, paths = draw(ly)
+    top, paths, esd = draw(ly)
     out = pathlib.Path(argv[0])
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
@@ -575,6 +776,8 @@ def main(argv=None):
     write_paths(side, paths)
     b = top.dbbox()
     print(f"pohreu_core: {b.width():.1f} x {b.height():.1f} um -> {out}, {side.name}")
+    for line in esd:
+        print(f"  {line}")
     return 0
 
 
