@@ -1,4 +1,5 @@
-"""The built core (make gds): its current-path sidecar, and no MIM over a device or a resistor."""
+"""The built core (make gds): its current-path sidecar, no MIM over a device or a resistor, and the
+layout script's own checks (the path rules on a thin via stack, the ESD clamps' budget)."""
 import json
 import os
 import shutil
@@ -115,3 +116,29 @@ def test_a_one_by_one_stack_fails_the_path_rules(tmp_path):
     line = next(ln for ln in out.splitlines() if ln.startswith("  path m1_source:"))
     assert "PATH.r FAIL" in line and "PATH.i FAIL" in line, line
     assert "PATH.r: 1 violations" in out and "PATH.i: 3 violations" in out, out   # Via2 to Via4
+
+
+# Deliberate test bug, planted in a copy of the layout script: G1's bus reaches its TopMetal1 tab
+# through the TopVia1 array of a 1.7 um square instead of the tab's whole length (one cut, 1.4 mA
+# by the LEF, under the 4 mA that G1's 40 mA strike needs at ten times the LEF). The script must
+# refuse to write the core.
+TAB_FILL = '    cuts.update(P.fill(top, ly, tab, "Metal5", "TopMetal1"))\n'
+ONE_CUT = ('    # deliberate test bug: one TopVia1 for the tab\'s array\n'
+           '    cuts.update(P.fill(top, ly, db.DBox(tab.left, tab.bottom, tab.left + 1.7, tab.top),\n'
+           '                       "Metal5", "TopMetal1"))\n')
+
+
+def test_a_short_clamp_via_array_fails_the_esd_budget(tmp_path):
+    copy = tmp_path / "layout"
+    shutil.copytree(ROOT / "layout", copy, ignore=shutil.ignore_patterns("__pycache__"))
+    script = copy / "pohreu_core.py"
+    text = script.read_text()
+    assert text.count(TAB_FILL) == 1, "G1's tab fill is no longer where the test plants"
+    script.write_text(text.replace(TAB_FILL, ONE_CUT))
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join([str(tmp_path), str(ROOT)]))
+    gds = tmp_path / "core.gds"
+    run = subprocess.run([sys.executable, "-m", "layout.pohreu_core", str(gds)], cwd=tmp_path,
+                         env=env, capture_output=True, text=True)
+    assert run.returncode != 0 and not gds.exists(), run.stdout + run.stderr
+    assert "G1 to XCL1 is under its ESD budget: TopVia1: 1 cuts, 1.4 mA < 4.0 mA" in run.stderr, \
+        run.stderr
