@@ -703,7 +703,10 @@ def draw(ly, bias_module=None):
     cl5 = clamp(top, ly, xcl["XCL5"], x5, yd, "odd", ("bottom", "down"), d2_y0 + 0.5,
                 bus_y[1] - 0.5)
     d2_fill = db.DBox(cl4["up"][0].left - 0.12, d2_y0, cl5["up"][-1].right + 0.12, d2_y0 + 2.2)
-    cuts = P.fill(top, ly, d2_fill, "Metal2", "TopMetal2")
+    cuts = P.fill(top, ly, d2_fill, "Metal2", "TopMetal1")
+    # TopVia2 over the strap's whole height: two rows (one gave D2's path 0.1 ohm more by count)
+    cuts.update(P.fill(top, ly, db.DBox(d2_fill.left, d2_y0, d2_fill.right, d2_pad.top),
+                       "TopMetal1", "TopMetal2"))
     for name, c in (("XCL4", cl4), ("XCL5", cl5)):
         esd.append(budget(f"D2 to {name}", dict(cuts, Via1=c["via1"]["up"]),
                           {"TopMetal2": d2_pad.top - strap_y}, esd_need("D2")))
@@ -712,10 +715,14 @@ def draw(ly, bias_module=None):
     t = db.DBox(x4, bus_y[0] + 1.0, x4 + aw["XCL4"], bus_y[0] + 2.0)
     tie(top, ly, "ntap1", t)
     B("NWell", x4 - 0.31, t.bottom - 0.24, x4 + aw["XCL4"] + 0.31, yd + wf["XCL4"] + 0.31)
-    cuts = P.fill(top, ly, vdd_bus, "Metal1", "TopMetal2")
-    B("TopMetal2", vdd_pad.right - 1.0, vdd_bus.bottom, vdd_bus.left + 1.0, vdd_bus.top)
+    cuts = P.fill(top, ly, vdd_bus, "Metal1", "TopMetal1")
+    # TopMetal1 to TopMetal2 down to the VDD pad's foot: four rows of TopVia2 (one gave 0.3 ohm
+    # more by count), and the link to the pad as tall
+    link = db.DBox(vdd_bus.left, vdd_pad.bottom, vdd_bus.right, vdd_bus.top)
+    cuts.update(P.fill(top, ly, link, "TopMetal1", "TopMetal2"))
+    B("TopMetal2", vdd_pad.right - 1.0, link.bottom, link.left + 1.0, link.top)
     cuts["Via1"] = cl4["via1"]["down"]
-    esd.append(budget("XCL4 to VDD", cuts, {"TopMetal2": vdd_bus.height()}, esd_need("D2")))
+    esd.append(budget("XCL4 to VDD", cuts, {"TopMetal2": link.height()}, esd_need("D2")))
     # VSS: XCL5's ptap and bus, up on Metal5 into CB1's bottom plate
     vss_bus = db.DBox(cl5["down"][0].left - 0.12, bus_y[0], cl5["activ"].right + 0.12, bus_y[1])
     tie(top, ly, "ptap1", db.DBox(x5, t.bottom, x5 + aw["XCL5"], t.top))
