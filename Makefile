@@ -138,7 +138,7 @@ signoff: $(DRAWN) $(OSDI)
 
 plots: $(DRAWN)
 	$(PYTHON) -m pohreu.plots build/signoff/pohreu
-	$(PYTHON) -m layout.picture $(GDS) doc/layout.png
+	$(PYTHON) -m layout.picture $(GDS) doc/layout.png --beside $(PAD_GDS) --png-gds build/gds/picture.gds
 	$(PYTHON) -m layout.picture $(PAD_GDS) doc/pad_layout.png
 
 clean:

@@ -68,13 +68,14 @@ XCL3 G1 VSS VSS VSS sg13_lv_nmos w=40u l=0.13u ng=10
 * thermal noise current at the gate is small beside the source's.
 XRB1 VB1 G1 VSS rhigh w=0.5u l=7u
 
-* --- tank at TANK (node x of the published design), across the lumped L1 (9.2 nH) -----------
+* --- tank at TANK (node x of the published design), across the lumped L1 (9.4 nH) -----------
 * CT: 0.11 pF across L1 (bottom plate on TAP, an AC ground). With M1's drain capacitance, CC's
 * bottom plate and the CC-Cgs2 branch the tank resonates above the band on purpose: the series
 * input loop's response falls with frequency, so the product of the two peaks in the band (S21
-* peak 2.41 GHz at tt, 2.48 GHz at ff_hot, extracted) and stays flat across it. L1 went from 6.8
+* peak 2.39 GHz at tt, 2.46 GHz at ff_hot, extracted) and stays flat across it. L1 went from 6.8
 * to 8.2 nH with CT from 0.26 to 0.11 pF (a higher Req for the gain that the corners lost), then to
-* 9.2 nH for the RF mode's extraction and the gates' added wiring.
+* 9.2 nH for the RF mode's extraction and the gates' added wiring, and to 9.4 nH for the ESD
+* clamps.
 XCT TANK TAP cap_cmim w=8.5u l=8.5u
 * RT: 1.6 kohm of rppd beside L1's Q-10 loss (1.4 kohm) and M1's rds (about 0.95 kohm): Req about
 * 0.42 kohm, loaded Q about 3.2; RT keeps the gain's spread over the corners under 1 dB. RT and
