@@ -187,9 +187,19 @@ check could pass falsely or a run grows slow.
    * - R17
      - 2 kV at an RF pin reaches M1's thin oxide (about +9.5 and -7.5 V at G1)
      - high
-     - the RF pad with the kit's ESD diodes, a secondary clamp at G1, an ESD bench (plan)
-     - not built
-     - open (``signoff/pending``: review_r17, pohreu_pad)
+     - the RF pad with the kit's 2 kV diodes (``pohreu_pad``, drawn, its own extraction);
+       secondary clamps at G1 (two p+ junctions of PMOS in series to VSS, a grounded-gate NMOS
+       back) and at D2 (p+ to VDD, n+ to VSS), drawn in the core; the human-body-model bench
+       ``benches/esd.sp`` (eight strikes, a 1 ohm rail-clamp model)
+     - ``make esd`` at 2ae2b0d (tt, schematic): G1 to SRC 2.07 V, to VSS 1.96 V, to TANK 2.06 V
+       (RFIN +2 kV to VSS; 9.8 V with no clamp), D2 to VSS 2.05 V, to TAP 2.03 V (RFOUT +2 kV
+       to VSS; 4.0 V with no clamp), every negative strike within 1.2 V at G1; the pad diode
+       1.21 A. ``signoff run signoff/pohreu_pad.toml`` SIGNOFF PASS (s21_pad 9.67 to 11.05 dB;
+       its planted unwired diodevss_2kv caught by LVS); ``tests/test_esd.py``; the clamps'
+       wiring budget in the layout script and its planted one-cut test in
+       ``tests/test_core_layout.py``
+     - open: the 1.6 V of the kit's model card not held; three recorded attempts
+       (``signoff/pending``: esd; ``doc/design-notes.md``)
    * - R18
      - the 5 GHz variant cannot reach its S21 with the 2.45 GHz M2
      - high

@@ -1,7 +1,7 @@
 """The README's plots, from a sign-off run's bench folders (no simulation of its own).
 
 python3 -m pohreu.plots [RUN [NETLIST]]   RUN defaults to build/signoff/pohreu (after
-`signoff run`); NETLIST names what the run simulated (default "extracted core").
+`signoff run`); NETLIST names what the run simulated (default "extracted core and pads").
 Reads RUN/spec/sparam/CORNER/sparam.s2p and RUN/spec/noise/CORNER/nf_sweep.csv for the five
 corners, and the model bench's compression curves at tt (RUN/spec/model/tt/compression_tr.csv,
 compression_model.csv), and writes doc/sparam.png, doc/nf.png and doc/compression.png (small
@@ -34,7 +34,7 @@ def finish(fig, a, xlabel, ylabel, title, path):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     run = pathlib.Path(argv[0] if argv else "build/signoff/pohreu")
-    netlist = argv[1] if len(argv) > 1 else "extracted core"
+    netlist = argv[1] if len(argv) > 1 else "extracted core and pads"
     out = pathlib.Path("doc")
     fig, ax = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
     for c in CORNERS:

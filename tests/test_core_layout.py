@@ -96,17 +96,24 @@ ONE_BY_ONE = ('    # deliberate test bug: a 1 x 1 via stack for the filled array
               '    stack(top, ly, pad.center().x, pad.center().y, "Metal2", "Metal5", 1, 1)\n')
 
 
-def test_a_one_by_one_stack_fails_the_path_rules(tmp_path):
+def run_planted(tmp_path, old, new, where):
+    """The layout script copied under tmp_path with `old` (found once) replaced by `new`, run to
+    write tmp_path/core.gds; returns (the finished process, the GDS's path)."""
     copy = tmp_path / "layout"
     shutil.copytree(ROOT / "layout", copy, ignore=shutil.ignore_patterns("__pycache__"))
     script = copy / "pohreu_core.py"
     text = script.read_text()
-    assert text.count(FILL) == 1, "the SRC pad's filled array is no longer where the test plants"
-    script.write_text(text.replace(FILL, ONE_BY_ONE))
+    assert text.count(old) == 1, f"{where} is no longer where the test plants"
+    script.write_text(text.replace(old, new))
     env = dict(os.environ, PYTHONPATH=os.pathsep.join([str(tmp_path), str(ROOT)]))
     gds = tmp_path / "core.gds"
     run = subprocess.run([sys.executable, "-m", "layout.pohreu_core", str(gds)], cwd=tmp_path,
                          env=env, capture_output=True, text=True)
+    return run, gds
+
+
+def test_a_one_by_one_stack_fails_the_path_rules(tmp_path):
+    run, gds = run_planted(tmp_path, FILL, ONE_BY_ONE, "the SRC pad's filled array")
     assert run.returncode == 0, run.stdout + run.stderr
     check = subprocess.run([sys.executable, "-m", "layout.rules", str(gds), "--paths",
                             str(gds.with_suffix(".paths.json"))], cwd=ROOT, capture_output=True,
@@ -129,16 +136,7 @@ ONE_CUT = ('    # deliberate test bug: one TopVia1 for the tab\'s array\n'
 
 
 def test_a_short_clamp_via_array_fails_the_esd_budget(tmp_path):
-    copy = tmp_path / "layout"
-    shutil.copytree(ROOT / "layout", copy, ignore=shutil.ignore_patterns("__pycache__"))
-    script = copy / "pohreu_core.py"
-    text = script.read_text()
-    assert text.count(TAB_FILL) == 1, "G1's tab fill is no longer where the test plants"
-    script.write_text(text.replace(TAB_FILL, ONE_CUT))
-    env = dict(os.environ, PYTHONPATH=os.pathsep.join([str(tmp_path), str(ROOT)]))
-    gds = tmp_path / "core.gds"
-    run = subprocess.run([sys.executable, "-m", "layout.pohreu_core", str(gds)], cwd=tmp_path,
-                         env=env, capture_output=True, text=True)
+    run, gds = run_planted(tmp_path, TAB_FILL, ONE_CUT, "G1's tab fill")
     assert run.returncode != 0 and not gds.exists(), run.stdout + run.stderr
     assert "G1 to XCL1 is under its ESD budget: TopVia1: 1 cuts, 1.4 mA < 4.0 mA" in run.stderr, \
         run.stderr

@@ -11,40 +11,48 @@ pp. 32-42, sections III and IV) into SG13G2. There is no logic and no trim.
 Status: M1, M2 and their replicas are the kit's RF transistors (rfmode=1, one finger an
 instance, as the extraction simulates them), drawn with every finger's gate contacted at both ends
 in a substrate ring; every current path of the stack and every MIM-plate-to-gate path is 1 ohm or
-less by via count; no MIM lies over a device. Every locked row is met at the five locked corners
-on the drawn and extracted core, the model's rows by the Verilog-A model fitted to it at each
-corner, at 1.29 mW. The core's DRC (the kit's main deck with its recommended rules and its maximal
-deck, as signoff runs them), LVS and capacitance extraction pass; the kit's antenna deck finds no
-violation (`make antenna`: signoff runs no antenna rules); density rules are the chip's (its fill)
-and are not run on the core. Both sign-off runs end **SIGNOFF PASS**. The RF pads (`pohreu_pad`:
-the kit's bondpad on TopMetal2 with its 2 kV ESD diodes, drawn and extracted) have their own run,
-`signoff run signoff/pohreu_pad.toml`, which ends **SIGNOFF PASS** (DRC, LVS, row s21_pad at the
-five corners). `signoff/pending` holds the parts not built yet: the 5 GHz variant, and the open
-review findings (among them R17's secondary clamp and ESD bench). The user guide is
-`doc/datasheet.md`.
+less by via count; no MIM lies over a device. The RF pins are drawn pads (`pohreu_pad`: the kit's
+bondpad on TopMetal2 with its 2 kV ESD diodes, extracted by the project's own netlist of the
+kit's LVS deck and Magic), and M1's gate and M2's drain have drawn secondary ESD clamps. Every
+locked row is met at the five locked corners with the core and both pads drawn and extracted, the
+model's rows by the Verilog-A model fitted at each corner, at 1.29 mW. DRC (the kit's main deck
+with its recommended rules and its maximal deck, as signoff runs them), LVS and capacitance
+extraction pass on the core and the pad; the kit's antenna deck finds no violation on either
+(`make antenna`: signoff runs no antenna rules); density rules are the chip's (its fill) and are
+not run. The three sign-off runs (`pohreu_core`, `pohreu_pad`, `pohreu`) end **SIGNOFF PASS**.
+Not met: the human-body model (`make esd`) leaves 2.08 V on M1's gate oxide and 2.05 V on M2's
+drain, over the kit's 1.6 V (three recorded attempts; `signoff/pending`: esd). `signoff/pending`
+also holds the parts not built yet: the 5 GHz variant, and the open review findings. The user
+guide is `doc/datasheet.md`.
 
 ## Block diagram
 
 ```
-          Lg (lumped)         pohreu_core (drawn)                                  VDD
- RFIN ---[Lg]--- IN --||-- G1 ---+                                                  |
-                     CIN         |  CM (cap_cmim) G1-SRC                      RM (rppd, 66 ohm)
-              VB1 --[RB1 rhigh]--+                                                  |
-                                M1 (RF, 24 x 4/0.13 um, d = TANK)    G2 --- M2 (RF, 48 x 4/0.13)
-                                 | SRC                               |        |  drain D2 --||-- RFOUT
-                                [Ls] (lumped) to VSS   TANK --||-----+        |            COUT
-                                                            CC   VB2--[RB2]   source = TAP --[CB]-- VSS
-                         TANK ---[L1 (lumped)]--- TAP
-                         TANK ---[CT cap_cmim]--- TAP     tank: L1, CT and RT in parallel
-                         TANK ---[RT rppd]------- TAP
+ pohreu_pad (drawn)  Lg (lumped)    pohreu_core (drawn)                                       VDD
+ RFIN --+--[Lg]-- IN --||-- G1 --+-- ESD clamp XCL1, XCL2 (p+ twice to VSS),                   |
+        |             CIN        |   XCL3 (n+ back)                                  RM (rppd, 66 ohm)
+ diodevdd_2kv to VDD             +-- CM (cap_cmim) to SRC                                       |
+ diodevss_2kv from VSS           +--[RB1 rhigh]-- VB1                        G2 -- M2 (RF, 48 x 4/0.13)
+                                 |                                           |     drain D2, source TAP
+                          M1 (RF, 24 x 4/0.13 um)                            |     TAP --[CB]-- VSS
+                  drain TANK ----+--||-- CC ---------------------------------+
+                                 |           VB2 --[RB2 rhigh]-- G2     D2 --+-- ESD clamp XCL4 (p+ to
+                  source SRC --[Ls] (lumped) to VSS                          |   VDD), XCL5 (n+ to VSS)
+                                                                             +--||-- RFOUT --+ pohreu_pad
+                                                                               COUT              (drawn)
+ TANK ---[L1 (lumped)]--- TAP
+ TANK ---[CT cap_cmim]--- TAP     tank: L1, CT and RT in parallel
+ TANK ---[RT rppd]------- TAP
  DC: VDD -> RM -> M2 -> TAP -> L1 -> TANK -> M1 -> Ls -> VSS: one current, two gain stages.
  pohreu_bias (in the core): beta multiplier + VGS/R cell, DC start-up, EN, VB1 from a 1/8
  replica of the stack, VB2 from a diode at M2's density that sets TAP.
+ A 2 kV strike: each pad's diodes take the ampere into the rails; CIN (COUT) hands its edge on
+ to G1 (D2), where the clamp holds the thin oxide near 2 V (benches/esd.sp, make esd).
 ```
 
 | block | file | ports |
 |---|---|---|
-| `pohreu` | `circuits/pohreu.spice` | RFIN RFOUT VDD VSS EN (the core inside Lg 8.45 nH, Ls 2.6 nH, L1 9.2 nH, and the wire loads of the nets that leave it) |
+| `pohreu` | `circuits/pohreu.spice` | RFIN RFOUT VDD VSS EN (the core inside Lg 8.7 nH, Ls 2.6 nH, L1 9.4 nH, the RF pads, and the wire loads of the nets that leave it) |
 | `ind_q10` | `circuits/ind_q10.spice` | A B, param l (ideal L and R = 2 pi 2.45 GHz l / 10: Q 10) |
 | `pohreu_core` | `circuits/pohreu_core.spice` | IN SRC TANK TAP RFOUT VDD VSS EN (drawn: `layout/pohreu_core.py`, 300 x 240 um, with the paths file `build/gds/pohreu_core.paths.json`) |
 | `pohreu_bias` | `circuits/pohreu_bias.spice` | VDD VSS EN VB1 VB2 (drawn: `layout/pohreu_bias.py`, inside the core) |
@@ -53,63 +61,80 @@ review findings (among them R17's secondary clamp and ESD bench). The user guide
 ## Results
 
 Every locked row of `signoff/pohreu.limits.toml`, at 2.45 GHz with 50 ohm ports, from the
-sign-off run `signoff run signoff/pohreu.toml` (as `.ci/run` calls it) on the commit that last
-changed this table (2026-12-24). Every figure marked **extracted** is on the drawn core
-(`build/gds/pohreu_core.gds`, capacitance-only extraction by signoff) inside the lumped
-inductors and their wire loads; **schematic** marks the `--schematic` run of the same benches
-(`signoff sim signoff/pohreu.toml sparam noise supply --schematic --samples 0`); the model's rows
-are from the model bench (the Verilog-A model fitted at each corner to the extracted core).
+sign-off run `signoff run signoff/pohreu.toml` (as `.ci/run` calls it) at commit 2ae2b0d
+(2026-12-24, SIGNOFF PASS). Every figure marked **extracted** is on the drawn core and both drawn
+RF pads (`build/gds/pohreu_core.gds` with capacitance-only extraction by signoff;
+`build/extracted_own/pohreu_pad.spice`, the pad's own netlist) inside the lumped inductors and the
+routes' wire loads; **schematic** marks the `--schematic` run of the same benches at the same
+commit (`signoff sim signoff/pohreu.toml sparam noise supply --schematic --samples 0`); the
+model's rows are from the model bench (the Verilog-A model fitted at each corner to the
+extracted LNA).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| s21_low, s21_high: S21 (dB), extracted | 8 to 14 | 11.14 | 10.76 | 10.73 | 11.19 | 10.13 | met |
-| S21 (dB), schematic (not the judged netlist: see below) | (9 to 13 aimed) | 9.86 | 9.43 | 9.06 | 9.93 | 9.29 | |
-| s21_spread_db (goal), extracted | at most 4 dB | | | | | | 1.05 dB, met |
-| s21_mismatch: S21, 20 fixed seeds at tt, extracted | 8 to 14 dB | 10.71 at worst (sample 5), 10.71 to 11.63, sigma 0.24 | | | | | met |
-| nf: noise figure (dB), extracted | at most 5 | 2.68 | 3.44 | 2.32 | 2.17 | 3.44 | met |
-| s11_band: S11, 2.40 to 2.4835 GHz, worst (dB), extracted | at most -8 | -18.61 | -14.19 | -12.73 | -18.72 | -12.93 | met |
-| k_min: Rollett K, least, 0.1 to 20 GHz, extracted | at least 1 | 10.34 | 10.37 | 10.54 | 11.01 | 10.06 | met |
-| delta_max: abs(delta), greatest, extracted | at most 1 | 0.860 | 0.834 | 0.829 | 0.885 | 0.877 | met |
+| s21_low, s21_high: S21 (dB), extracted | 8 to 14 | 10.99 | 10.57 | 10.56 | 11.05 | 9.67 | met |
+| S21 (dB), schematic (not the judged netlist: see below) | | 9.79 | 9.35 | 8.99 | 9.84 | 8.94 | |
+| s21_spread_db (goal), extracted | at most 4 dB | | | | | | 1.38 dB, met |
+| s21_mismatch: S21, 20 fixed seeds at tt, extracted | 8 to 14 dB | 10.44 at worst (sample 3), 10.44 to 11.35, sigma 0.24 | | | | | met |
+| nf: noise figure (dB), extracted | at most 5 | 2.67 | 3.42 | 2.29 | 2.16 | 3.50 | met |
+| s11_band: S11, 2.40 to 2.4835 GHz, worst (dB), extracted | at most -8 | -17.40 | -13.92 | -12.85 | -18.99 | -12.54 | met |
+| k_min: Rollett K, least, 0.1 to 20 GHz, extracted | at least 1 | 10.34 | 10.43 | 10.37 | 11.00 | 10.43 | met |
+| delta_max: abs(delta), greatest, extracted | at most 1 | 0.861 | 0.844 | 0.847 | 0.886 | 0.877 | met |
 | power: supply power (mW), extracted (schematic 1.31 at tt) | at most 2.6 at tt | 1.29 | | | | | met |
-| bias_start: stack current after a supply ramp (mA), extracted | at least 0.3 | 0.940 | 1.010 | 0.725 | 0.926 | 0.957 | met |
-| ip1db: input P1dB (dBm), the Verilog-A model by transient | at least -40 | -30.93 | -29.74 | -31.87 | -31.21 | -29.91 | met |
-| model_s21: abs(model S21 - transistors' S21) (dB) | at most 0.7 | 0.029 | 0.030 | 0.020 | 0.027 | 0.038 | met |
-| nf_typ (stretch): NF at tt, extracted | at most 3.5 dB | 2.68 | | | | | met |
-| s11_typ (stretch): S11 at tt, extracted | at most -12 dB | -22.86 | | | | | met |
-| s21_core (`signoff/pohreu_core.toml`): S21 (dB), extracted | 8 to 14 | 11.14 | 10.76 | 10.73 | 11.19 | 10.13 | met |
-| input P1dB of the transistors (dBm), transient, extracted (`make compression`; no row) | (-37 aimed) | -30.82 | -29.67 | -31.86 | -31.06 | -29.87 | |
+| bias_start: stack current after a supply ramp (mA), extracted | at least 0.3 | 0.940 | 1.003 | 0.725 | 0.926 | 0.913 | met |
+| ip1db: input P1dB (dBm), the Verilog-A model by transient | at least -40 | -30.93 | -29.76 | -31.85 | -31.21 | -30.01 | met |
+| model_s21: abs(model S21 - transistors' S21) (dB) | at most 0.7 | 0.025 | 0.024 | 0.013 | 0.023 | 0.037 | met |
+| nf_typ (stretch): NF at tt, extracted | at most 3.5 dB | 2.67 | | | | | met |
+| s11_typ (stretch): S11 at tt, extracted | at most -12 dB | -19.96 | | | | | met |
+| s21_core (`signoff/pohreu_core.toml`, the pads' schematic): S21 (dB), extracted core | 8 to 14 | 11.04 | 10.61 | 10.59 | 11.12 | 9.76 | met |
+| s21_pad (`signoff/pohreu_pad.toml`): S21 (dB), core and pads extracted | 8 to 14 | 10.99 | 10.57 | 10.56 | 11.05 | 9.67 | met |
+| input P1dB of the transistors (dBm), transient, extracted (`make compression`; no row) | (-37 aimed) | -30.83 | -29.69 | -31.84 | -31.06 | -29.98 | |
+| thin-oxide peak at 2 kV HBM (V), schematic (`make esd`; not a row of the specification) | 1.6 (the kit's card) | 2.07 | | | | | not met: `signoff/pending` esd |
 
 Corners (locked): tt 1.2 V 27 C; ss_hot 1.08 V 125 C (res, cap, hbt wcs); ss_cold 1.08 V -40 C
 (wcs); ff_cold 1.32 V -40 C (bcs); ff_hot 1.08 V 125 C (res wcs, cap and hbt bcs). Other figures
-of the same run, extracted: S12 -38.7 dB and S22 -10.19 dB at tt (S22 -9.73 dB at worst, ff_hot:
-no row judges it); S21 peak 2.411 GHz at tt (2.359 to 2.478 GHz over the corners); supply
-current 1.077 mA at tt (stack 0.940 mA, bias 0.136 mA); leakage with EN low 0.04 uA at tt,
-1.13 uA at ff_hot. The sign-off run also plants `tests/faults/no_startup.patch` (the start-up
-removed from the circuit and the layout, GDS rebuilt), which bias_start catches, and
-`tests/faults/rfout_load_unit.patch` (RFOUT's wire load written 35p for 35f), which s21_low
-catches. The core's run (`signoff run signoff/pohreu_core.toml`) passes DRC (the kit's
-`ihp-sg13g2.drc` with its recommended rules and `sg13g2_maximal.drc`; no density or antenna rules),
-LVS and extraction, and plants `tests/faults/m1_source_via.patch` (M1's source via array left
-out), which LVS catches. `make antenna` (the kit's antenna deck, run by `.ci/run`) finds no
-violation. The rule script (`make test`) measures every listed current path on the GDS by its
-via cuts: 0.08 to 0.73 ohm (1 ohm budget), every cut at 5 % of its half DC limit or less at
-1.2 mA; a 1 x 1 via stack planted in a copy of the layout script fails it.
-Mismatch at ff_hot (`make mismatch-ff-hot`, 20 seeds, extracted): 9.79 dB at worst. The 20
-crossings of the specification's ranges (`make crossings`, extracted) meet every row (S21 9.97 dB
-at least); their table is in `doc/design-notes.md`. The model's IIP3 (its cubic's, P1dB + 9.6
-dB) is -21.5 dBm at tt; `doc/datasheet.md` compares every figure with the published design's.
+of the same run, extracted: S12 -38.9 dB and S22 -8.38 dB at tt (S22 -8.00 dB at worst, ff_hot:
+no row judges it; the pads and the output clamp cost about 2 dB of it); S21 peak 2.387 GHz at tt
+(2.336 to 2.457 GHz over the corners); supply current 1.076 mA at tt (stack 0.940 mA, bias
+0.136 mA); leakage with EN low 0.04 uA at tt, 1.82 uA at ff_hot. The sign-off run also plants
+`tests/faults/no_startup.patch` (the start-up removed from the circuit and the layout, GDS
+rebuilt), which bias_start catches, and `tests/faults/rfout_load_unit.patch` (RFOUT's wire load
+written 10p for 10f), which s21_low catches. The core's run (`signoff run
+signoff/pohreu_core.toml`) passes DRC (the kit's `ihp-sg13g2.drc` with its recommended rules and
+`sg13g2_maximal.drc`; no density or antenna rules), LVS and extraction, and plants
+`tests/faults/m1_source_via.patch` (M1's source via array left out), which LVS catches. The pad's
+run (`signoff run signoff/pohreu_pad.toml`) passes DRC and LVS (the kit's KLayout deck, which
+extracts the ESD diodes) on the pad, and plants `tests/faults/pad_no_vss_diode.patch`
+(diodevss_2kv's pad pin left unwired in the layout script), which LVS catches. `make antenna`
+(the kit's antenna deck, run by `.ci/run`) finds no violation on the core or the pad. The rule
+script (`make test`) measures every listed current path on the GDS by its via cuts: 0.08 to 0.73
+ohm (1 ohm budget), every cut at 5 % of its half DC limit or less at 1.2 mA; a 1 x 1 via stack
+planted in a copy of the layout script fails it. Mismatch at ff_hot (`make mismatch-ff-hot`, 20
+seeds, extracted): 9.13 dB at worst. The 20 crossings of the specification's ranges (`make
+crossings`, extracted) meet every row (S21 9.51 dB at least); their table is in
+`doc/design-notes.md`. The model's IIP3 (its cubic's, P1dB + 9.6 dB) is -21.5 dBm at tt;
+`doc/datasheet.md` compares every figure with the published design's.
+
+ESD (`make esd`, the human-body model at 2 kV through 1.5 kohm, 2 ns rise, on each RF pin, both
+polarities, to VSS and to VDD, tt, schematic): each pad's diode takes 1.21 A; behind CIN the
+clamp holds G1 at 2.07 V over SRC and 1.96 V over VSS (9.8 V with no clamp), behind COUT D2 at
+2.05 V over VSS (4.0 V with no clamp); every negative strike stays within 1.2 V at G1. The kit's
+1.6 V is not held: `signoff/pending` (esd) keeps the miss with three recorded attempts, and
+`doc/design-notes.md` gives them. The kit's diode models run far outside their fitted range at an
+ampere, so these figures are the models', not silicon's.
+
 The gate's resistance and capacitance (`make ygate`, `make bracket`, review R15) are in
-`doc/design-notes.md`. The schematic writes M1 and M2 one finger an instance as the extraction
-does, but with pre_layout=1 the kit's RF card gives a single finger 40 nm more charge length, so
-the schematic's M1 holds 31 % more gate capacitance than the device at rfmode=0, where the
-extraction's fingers with their wiring hold 20 % more: its S21 peak sits at 2.30 GHz at tt
-(2.41 GHz extracted) and its band S11 at ss_cold is -8.52 dB (-12.73 dB extracted). The rows and
-the tuning are the extracted core's.
+`doc/design-notes.md` (run before the pads and clamps; the fingers' own figures). The schematic
+writes M1 and M2 one finger an instance as the extraction does, but with pre_layout=1 the kit's
+RF card gives a single finger 40 nm more charge length, so the schematic's M1 holds 31 % more
+gate capacitance than the device at rfmode=0, where the extraction's fingers with their wiring
+hold 20 % more: its S21 peak sits at 2.27 GHz at tt (2.39 GHz extracted) and its band S11 at
+ss_cold is -8.75 dB (-12.85 dB extracted). The rows and the tuning are the extracted LNA's.
 
 ![S21 and S11 at the five corners](doc/sparam.png)
 ![noise figure at the five corners](doc/nf.png)
 ![gain compression of the model and the transistors at tt](doc/compression.png)
-![the drawn core](doc/layout.png)
+![the drawn core with an RF pad beside it](doc/layout.png)
 
 The plots are drawn by `make plots` from the sign-off run's bench folders (the run above) and
 from the GDS.
@@ -128,14 +153,16 @@ make test    # the tests: measurement code known answers, design script worked c
              # model's known answers, the layout rule script on its cases and the built core
 ```
 
-Other targets: `make gds` (the drawn core and its paths file), `make antenna` (the kit's
-antenna deck on the core), `make ygate` and `make bracket` (the gate's Y11 and the one-instance
+Other targets: `make gds` (the drawn core and its paths file, the RF pad and its own extracted
+netlist), `make antenna` (the kit's antenna deck on the core and the pad), `make esd` (the
+human-body model on both RF pins, both polarities, to VSS and to VDD, at tt: every thin-oxide
+peak, each pad diode's current, and a check that fails on a peak over 1.6 V), `make ygate` and `make bracket` (the gate's Y11 and the one-instance
 bracketing run), `make model` (the Verilog-A model, compiled by
 OpenVAF), `make design` (the design script), `make plots` (the plots above), `make compression`
 (transient IP1dB of the transistors at the five corners), `make mismatch-ff-hot` (20 seeds at
 ff_hot), `make crossings` and `make crossings-compression` (the crossings of the specification's
 ranges), `make s2p` (a Touchstone file a corner), `make gm-temp` and `make sensitivity` (the
-datasheet's runs), `make signoff` (both sign-off runs). `python3 -m pohreu.netlist_check`
+datasheet's runs), `make signoff` (the three sign-off runs). `python3 -m pohreu.netlist_check`
 compares the design script's equations with the circuit's sizes; `python3 -m layout.rules GDS
 [--paths GDS.paths.json]` measures the kit's LU.b and wide-line spacing rules on a GDS, fails a
 MIM over Activ, GatPoly or a resistor body, and, given the paths file the layout script writes
@@ -146,21 +173,23 @@ half the kit's DC limit a cut; metal is taken as ideal).
 judges the layout and the benches against the locked rows; the project does not wrap or
 reimplement it. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means every failure is on `signoff/pending`. `.ci/run` installs what the project uses, builds the
-GDS and the model, runs `make test` and `make antenna`, then `signoff run
-signoff/pohreu_core.toml` and `signoff run signoff/pohreu.toml`, prints `signoff/pending` and its
-own wall time, and fails on anything but PASS or OPEN from either.
+GDS and the model, runs `make test`, `make antenna` and `make esd` (a peak over 1.6 V is a listed
+miss while `signoff/pending` holds the row esd, and fails CI otherwise), then `signoff run` of
+`signoff/pohreu_core.toml`, `signoff/pohreu_pad.toml` and `signoff/pohreu.toml`, prints
+`signoff/pending` and its own wall time, and fails on anything but PASS or OPEN from any.
 
 ## Layout of the repository
 
-- `circuits/`: the four blocks, hand-written SPICE, one a file, with the reason for each size
+- `circuits/`: the five blocks, hand-written SPICE, one a file, with the reason for each size
   beside the device.
 - `model/`: the Verilog-A model (`pohreu.va`); its fit and closed forms are `pohreu/model.py`,
   its bench `pohreu/model_bench.py`.
 - `layout/`: klayout.db scripts that draw the core (`pohreu_core.py`, which places the bias of
-  `pohreu_bias.py` and writes the paths file of the current paths beside the GDS) with the kit's
-  PCells, small drawing helpers (`parts.py`), the rule script (`rules.py`), the kit's antenna
+  `pohreu_bias.py`, draws the ESD clamps and writes the paths file of the current paths beside
+  the GDS) and the RF pad (`pohreu_pad.py`) with the kit's PCells, the pad's own extraction
+  (`pad_extract.py`: the kit's KLayout LVS deck for the ESD diodes, Magic for the wiring), small drawing helpers (`parts.py`), the rule script (`rules.py`), the kit's antenna
   deck's runner (`antenna.py`) and the picture (`picture.py`).
-- `benches/`: plain ngspice decks (sparam, noise, supply, compression, gm); each writes raw files,
+- `benches/`: plain ngspice decks (sparam, noise, supply, compression, gm, esd); each writes raw files,
   and a Python post in `pohreu/post_*.py` computes and prints its figures from them. Two command
   benches: the model's (`pohreu/model_bench.py`) and the gate's (`pohreu/ygate_bench.py`, Y11 of
   M1's and M2's fingers as the judged netlist writes them; `pohreu/ygate_parts.py` splits it,
@@ -171,10 +200,11 @@ own wall time, and fails on anything but PASS or OPEN from either.
   `sweeps`).
 - `tests/`: pytest known-answer tests; `tests/cases/` the rule script's drawn cases;
   `tests/faults/` the planted faults.
-- `signoff/`: the configurations `pohreu.toml` (every row, extracted core) and `pohreu_core.toml`
-  (the drawn core: DRC, LVS, s21_core), the locked `pohreu.limits.toml` and
-  `pohreu_core.limits.toml` (copied unchanged from the shared lock), `crossings.toml` (a design
+- `signoff/`: the configurations `pohreu.toml` (every row, the core and pads extracted),
+  `pohreu_core.toml` (the drawn core: DRC, LVS, s21_core) and `pohreu_pad.toml` (the pad with the
+  core: DRC, LVS, s21_pad), the locked limits files (copied unchanged from the shared lock,
+  among them the 5 GHz variant's, which no configuration includes yet), `crossings.toml` (a design
   run, not a sign-off), and `pending`.
 - `doc/datasheet.md`: the user guide and datasheet.
 - `doc/design_review.rst`: the design review's findings R1 to R24 and the run or test that
-  covers each (R17 to R19, R23 and R24 open, for the parts not built yet); `doc/design-notes.md`: each design failure met, with its cause and fix.
+  covers each (R17 open on its 1.6 V; R18, R19, R23 and R24 open, for the parts not built yet); `doc/design-notes.md`: each design failure met, with its cause and fix.

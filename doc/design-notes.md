@@ -624,6 +624,39 @@ Least S21 9.97 dB (ff_hot_rw_cw; 9.99 dB at ff_cold_low), greatest 11.52 dB; wor
 -12.09 dB (ff_cold_rw_cw); least stack current 0.69 mA (ff_cold_low), 0.73 mA at ss_cold_rw_cb
 and ff_cold_rw_cw. None misses a row; none is mended or listed.
 
+### Crossings with the pads and the ESD clamps (`make crossings` at 2ae2b0d, extracted)
+The same crossings, run once more with both pads drawn and extracted, the clamps drawn, Lg 8.7 nH
+and L1 9.4 nH (306 s on 8 jobs); each meets every locked row:
+
+| where | s21_low | nf | s11_band | k_min | delta_max | power | bias_start |
+|---|---|---|---|---|---|---|---|
+| ss_hot_rb_cb | 11.36 | 3.229 | -15.33 | 11.12 | 0.889 | 1.61 | 1.299 |
+| ss_hot_rb_cw | 11.23 | 3.289 | -14.35 | 11.34 | 0.8495 | 1.61 | 1.299 |
+| ss_hot_rw_cb | 10.68 | 3.361 | -12.9 | 10.08 | 0.8776 | 1.241 | 1.003 |
+| ss_cold_rb_cb | 11.37 | 2.132 | -18.95 | 11.13 | 0.8863 | 1.136 | 0.9152 |
+| ss_cold_rb_cw | 11.12 | 2.193 | -13.04 | 11.39 | 0.8451 | 1.136 | 0.9152 |
+| ss_cold_rw_cb | 10.82 | 2.223 | -15.77 | 9.987 | 0.8747 | 0.8987 | 0.7253 |
+| ff_cold_rw_cw | 10.29 | 2.33 | -12.21 | 10.15 | 0.843 | 1.104 | 0.7312 |
+| ff_cold_rb_cw | 10.78 | 2.23 | -12.47 | 11.26 | 0.8443 | 1.401 | 0.9261 |
+| ff_cold_rw_cb | 10.56 | 2.257 | -15.43 | 9.789 | 0.8741 | 1.104 | 0.7312 |
+| ff_hot_rb_cb | 10.56 | 3.325 | -15.35 | 11.32 | 0.8889 | 1.501 | 1.21 |
+| ff_hot_rw_cw | 9.51 | 3.576 | -13.11 | 10.84 | 0.8431 | 1.133 | 0.9133 |
+| ff_hot_rb_cw | 10.39 | 3.394 | -13.66 | 11.57 | 0.8492 | 1.501 | 1.21 |
+| sf_cold | 10.76 | 2.211 | -16.55 | 10.71 | 0.8593 | 1.007 | 0.8122 |
+| sf_hot | 10.89 | 3.308 | -18.54 | 10.65 | 0.8631 | 1.407 | 1.137 |
+| fs_cold | 10.06 | 2.287 | -15.87 | 11.04 | 0.8591 | 0.9488 | 0.7664 |
+| fs_hot | 10.25 | 3.398 | -17.57 | 10.95 | 0.8625 | 1.315 | 1.062 |
+| ff_hot_typ | 10.12 | 3.416 | -17.28 | 10.96 | 0.8625 | 1.295 | 1.044 |
+| tt_low | 10.6 | 2.705 | -17.21 | 10.64 | 0.8609 | 1.123 | 0.9075 |
+| tt_high | 11.35 | 2.635 | -17.59 | 10.08 | 0.8603 | 1.464 | 0.9688 |
+| ff_cold_low | 9.811 | 2.325 | -15.2 | 10.22 | 0.8746 | 0.8479 | 0.6857 |
+
+Least S21 9.51 dB (ff_hot_rw_cw), greatest 11.37 dB; worst band S11 -12.21 dB (ff_cold_rw_cw);
+least stack current 0.69 mA (ff_cold_low). Against the table above every crossing lost 0.14 to
+0.2 dB of S21 (the pads), the hot ff and fs ones 0.28 to 0.46 dB (ff_hot_rw_cw 9.97 to 9.51 dB):
+the G1 clamp's leakage at 125 C (section "ESD", its failures).
+None misses a row; none is mended or listed.
+
 ### The compression bench outran its time-out (review R14)
 - Seen: `make compression` on the re-centred extracted core finished tt, ss_hot, ff_cold and
   ff_hot (about 30 minutes on 7 jobs) but not ss_cold: signoff stopped it at its 30-minute
@@ -772,10 +805,18 @@ at D2.
 
 ### Failures on the way
 - The first chain had its PMOS gates at their sources (attempt 2): at ff_hot, 125 C, it leaked
-  0.84 uA from G1 (subthreshold at VGS = 0), and with the grounded-gate NMOS 1.04 uA: 24 mV across
-  RB1's 23 kohm, which cut the stack current by 6 % in the schematic at ff_hot (0.970 to 0.926 mA,
-  S21 -0.23 dB; build/sch-old against build/sch-new). Fix: the chain's gates at VDD, 0.7 V over
-  their sources: 0.22 uA at ff_hot (5 mV), 0.85 nA at tt.
+  0.84 uA from G1 (subthreshold at VGS = 0), and with the grounded-gate NMOS 1.04 uA through
+  RB1's 23 kohm. Fix: the chain's gates at VDD, 0.7 V over their sources: 0.22 uA at ff_hot,
+  0.85 nA at tt. Measured again at 2ae2b0d (schematic, ff_hot, `signoff sim signoff/pohreu.toml
+  sparam --corner ff_hot --samples 0 --schematic`, the circuit copied under build/ and read
+  through -D core_dir): the stack current is 0.970 mA with no clamp (build/sch-noclamp), 0.798 mA
+  with the first chain (build/sch-oldchain) and 0.926 mA with the chosen one (build/sch-now).
+  An earlier version of this note gave the first chain's cut as 6 %; it was 18 %. The chosen
+  chain still costs 4.5 % at ff_hot: G1 sits 4.4 mV under VB1 (0.19 uA through RB1), and M1's
+  gm/Id is near 10 /V at 125 C. S21 at ff_hot pays about 0.6 dB of it (schematic: 9.65 dB with
+  no clamp, 9.03 dB with the chain); the re-match below keeps 9.67 dB extracted. At tt and the
+  cold corners the leak is under 1 nA. Not fixed: a replica of RB1 and the clamp on the bias
+  side would cancel it, at the cost of a new part in the bias block.
 - A longer clamp NMOS (l = 0.3 and 0.5 um) leaked more, not less (1.1 and 1.4 uA at ff_hot): the
   leakage grows with the gate's area. Kept at 0.13 um.
 - The back diode as a thick-oxide NMOS (sg13_hv_nmos, l = 0.45 um) leaked 17 nA at ff_hot but
@@ -790,4 +831,82 @@ at D2.
 At G1 45 fF (Q over 1000, 0.85 nA at tt, 0.22 uA at ff_hot), taken out of CM: 14 x 14 to
 13 x 13 um (0.30 to 0.26 pF). At D2 98 fF beside M2's drain (S22 -9.99 to -9.14 dB at ff_hot on
 the schematic). The drawn clamps' figures and the re-match through pads and clamps are in the
-next section.
+next two sections.
+
+## The ESD clamps, drawn (layout/pohreu_core.py)
+XCL1 to XCL3 sit left of M1's ring under G1's TopMetal1 strap: XCL1 (p+ at G1 in its own n-well,
+CX) and XCL3 (the grounded-gate NMOS) side by side, XCL2 (p+ at CX in an n-well at VSS) under
+XCL1; their VSS returns into M1's ring strap, so a strike's current at G1 goes back into M1's own
+substrate. XCL4 and XCL5 sit under D2's TopMetal2 strap to COUT beside the D2 pad, VDD from the
+VDD pad on TopMetal2, VSS on Metal5 into CB1's bottom plate (the output's return). The edge of a
+strike that CIN or COUT hands on is about 40 mA at G1 and 130 mA at D2; the layout script counts
+each clamp's wiring against it at ten times the tech LEF's average-current figures (a pulse of
+2 ns heats less than the LEF's DC figure allows; the kit's own 2 kV cell takes its 1.33 A at 46
+times them) and prints the count, `python3 -m layout.pohreu_core build/gds/pohreu_core.gds`:
+10 cuts a level and 2 um of metal at G1, 33 cuts and 6.5 um at D2 are needed; the least drawn is
+25 Via1 (G1), 50 Via1 and 20 TopVia2 (D2). A test plants one TopVia1 for G1's tab array in a copy
+of the script, which then refuses to write the core (`tests/test_core_layout.py`).
+
+Figures, run at 2ae2b0d: `signoff run signoff/pohreu_core.toml` SIGNOFF PASS (DRC with the kit's
+main deck and recommended rules and its maximal deck, LVS with the five clamps, extraction,
+s21_core, the planted source-via fault); `make antenna`: no violation. Magic's wiring capacitance
+(build/signoff/pohreu/netlists/pohreu_core.spice, summed a net; the drawing before the clamps
+from commit 461a843, built and extracted in a scratch worktree): G1 35.2 to 49.7 fF, D2 100.0 to
+133.9 fF, beside the devices' own 45 fF (G1) and 98 fF (D2) in the models.
+
+Failures on the way:
+- A Via1 column over every strip's whole length added 12 fF at G1 (Magic): the two terminals'
+  Metal2 ran side by side over each finger. Fix: the strips at G1 (or D2) carry their column over
+  the upper half and run up, the others over the lower half and run down.
+- D2's strap and XCL4's VDD link reached TopMetal2 through one row of TopVia2 each: 0.1 and 0.3
+  ohm more by count on the strike's path. Fix: filled from TopMetal1 to TopMetal2 over their whole
+  height (20 TopVia2 each).
+
+## Re-matched through the pads and clamps (circuits/pohreu.spice)
+With both pads drawn and the clamps drawn, Lg 8.45 nH and L1 9.2 nH (af1e162, `signoff run
+signoff/pohreu.toml`, SIGNOFF PASS) met every row, but the band's S11 at ff_hot was -10.77 dB
+(the margin aimed at is -10 dB) and the S21 peak at ff_hot had moved up to 2.489 GHz:
+
+| af1e162: Lg 8.45, L1 9.2 nH | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| S21 (dB) | 11.00 | 10.62 | 10.67 | 11.03 | 9.56 |
+| S11, band's worst (dB) | -17.15 | -15.70 | -14.58 | -15.47 | -10.77 |
+| NF (dB) | 2.67 | 3.41 | 2.27 | 2.17 | 3.53 |
+
+`make sensitivity` on it (af1e162, build/sensitivity) gave Lg +5 %: S11 at ff_hot -12.77 dB for
+no S21; L1 +5 %: S21 at ff_hot +0.20 dB. Three trials, five corners, extracted (each a copy of
+the project under build/rematch with circuits/pohreu.spice changed, `signoff sim
+signoff/pohreu.toml sparam --samples 0`):
+
+| trial | S21 least (dB) | S11 band, ss_cold (dB) | S11 band, ff_hot (dB) | S21 tt (dB) |
+|---|---|---|---|---|
+| Lg 8.7 nH | 9.57 (ff_hot) | -13.06 | -11.92 | 10.95 |
+| Lg 8.7, L1 9.4 nH | 9.67 (ff_hot) | -12.85 | -12.54 | 10.99 |
+| Lg 8.9 nH | 9.56 (ff_hot) | -12.03 | -12.92 | 10.90 |
+
+Chosen: Lg 8.7 nH and L1 9.4 nH (Ls 2.6 nH and CM 0.26 pF kept), the band's S11 alike at ss_cold
+and ff_hot. Sign-off at 2ae2b0d, the three configurations each SIGNOFF PASS:
+
+| 2ae2b0d: Lg 8.7, L1 9.4 nH | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| S21 (dB) | 10.99 | 10.57 | 10.56 | 11.05 | 9.67 |
+| S11, band's worst (dB) | -17.40 | -13.92 | -12.85 | -18.99 | -12.54 |
+| NF (dB) | 2.67 | 3.42 | 2.29 | 2.16 | 3.50 |
+| S21 peak (GHz) | 2.387 | 2.369 | 2.336 | 2.402 | 2.457 |
+| S22 (dB, no row) | -8.38 | -8.23 | -8.24 | -8.60 | -8.00 |
+
+Margins: S21 9.67 dB at least over the corners (9 dB aimed at); mismatch, 20 seeds, 10.44 dB at
+least at tt (sign-off run) and 9.13 dB at ff_hot (`make mismatch-ff-hot`, 9.13 to 10.00 dB, sigma
+0.23 dB), 8.5 dB aimed at; the band's S11 -12.54 dB at worst (-10 dB aimed at). NF at tt 2.67 dB
+against 2.68 dB for the core alone before the pads (the previous sign-off): the pads and clamps
+cost no NF at tt that the run can tell (0.3 dB allowed); at ff_hot 3.50 against 3.44 dB.
+
+The transistors' IP1dB (`make compression` at 2ae2b0d, extracted, 2699 s on 8 jobs beside other
+runs): -30.83 (tt), -29.69 (ss_hot), -31.84 (ss_cold), -31.06 (ff_cold), -29.98 dBm (ff_hot);
+the model's in the sign-off run is within 0.15 dB of each (review R9). Crossings, the table
+above in "Crossings with the pads and the ESD clamps".
+
+What the pads and clamps did cost: S22, about 250 fF more at RFOUT (the pad's 118 fF, XCL4 and
+XCL5's 98 fF, 34 fF of their wiring) beside RM: -10.2 to -8.4 dB at tt, -9.7 to -8.0 dB at
+ff_hot; no row judges it, and the datasheet says it. The leakage with EN low at ff_hot rose from
+1.13 to 1.82 uA (the clamps and the pads' diodes at 125 C).
