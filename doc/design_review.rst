@@ -148,8 +148,10 @@ check could pass falsely or a run grows slow.
      - low
      - the compression bench stays a make target with no row; the model bench's transistor sweep
        is short: 8 power steps of 40 ns (about 100 s a corner extracted)
-     - ``.ci/run`` prints its wall time: 793 s on 8 cores in a fresh clone (the tests, the antenna
-       deck, both configurations: DRC, LVS, five corners extracted with the model bench, 20
+     - ``.ci/run`` prints its wall time: 825 s on 8 cores in a fresh clone at e7f3de4 (the tests,
+       the antenna deck, ``make esd``, the three configurations with both pads drawn, beside two
+       lighter runs on the machine); earlier 793 s (the tests, the antenna deck, both
+       configurations: DRC, LVS, five corners extracted with the model bench, 20
        mismatch seeds, three planted faults; 241 s before the RF mode: the RF devices' NQS nodes
        on every finger lengthen the transients), of which the models configuration's rows took
        545 s and its faults 168 s. ``make compression`` on the
