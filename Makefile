@@ -31,7 +31,13 @@
 CONFIG := signoff/pohreu.toml
 CORE_CONFIG := signoff/pohreu_core.toml
 PAD_CONFIG := signoff/pohreu_pad.toml
-PYTHON ?= python3
+# the project's Python: a virtual environment under build/ (review R25), made from the machine's
+# python3 with requirements.txt and KLayout's own-version klayout module; its bin folder leads PATH
+# so that signoff's posts and command benches (`python3 -m pohreu...`) run in it too
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_SYS ?= /usr/bin/python3
+export PATH := $(abspath $(VENV)/bin):$(PATH)
 JOBS ?= 8
 GDS := build/gds/pohreu_core.gds
 PAD_GDS := build/gds/pohreu_pad.gds
@@ -41,31 +47,50 @@ DRAWN := $(GDS) $(PAD_GDS) $(PAD_NETLIST)
 OSDI := build/pohreu.osdi
 CROSSINGS = $(shell awk '/^\[\[corner\]\]/{f=1;next} f&&/^name = /{gsub(/name = |"/,"");print;f=0}' signoff/crossings.toml | paste -sd, -)
 
-.PHONY: sim test design gds antenna model compression mismatch-ff-hot crossings crossings-compression \
+.PHONY: venv sim test design gds antenna model compression mismatch-ff-hot crossings crossings-compression \
 	s2p gm-temp sensitivity ygate bracket signoff plots clean esd
+
+# The kit's PCell library writes and removes one fixed file in the temporary folder when it is
+# imported (review R26): each layout script's run gets a temporary folder of its own under this
+# clone's build/, so two builds at once (two clones, make -j, faults rebuilt side by side) never
+# share that file. $(call own_tmp,NAME) prefixes a command with it.
+own_tmp = mkdir -p build/tmp/$(1) && TMPDIR=$(abspath build/tmp/$(1))
+
+# the venv: `python3 -m venv` (Debian's python3-venv where the machine lacks it), then the packages;
+# its stamp is requirements.txt's copy, so an edited list reinstalls
+$(VENV)/stamp: requirements.txt
+	$(PYTHON_SYS) -c "import venv, ensurepip" 2>/dev/null || \
+		{ apt-get update -q && apt-get install -y -q python3-venv; }
+	rm -rf $(VENV)
+	$(PYTHON_SYS) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt \
+		"klayout==$$(klayout -v | awk '{print $$2}')"
+	cp requirements.txt $@
+
+venv: $(VENV)/stamp
 
 sim: $(DRAWN) $(OSDI)
 	signoff sim $(CONFIG) sparam noise supply --corner tt
 
-test: $(DRAWN) $(OSDI)
-	$(PYTHON) -m pytest -q tests
+test: $(DRAWN) $(OSDI) | $(VENV)/stamp
+	$(call own_tmp,test) $(PYTHON) -m pytest -q tests
 
-design:
+design: | $(VENV)/stamp
 	$(PYTHON) -m pohreu.design
 
 gds: $(DRAWN)
 
-$(GDS): layout/*.py circuits/pohreu_core.spice circuits/pohreu_bias.spice
+$(GDS): layout/*.py circuits/pohreu_core.spice circuits/pohreu_bias.spice | $(VENV)/stamp
 	mkdir -p $(dir $@)
-	$(PYTHON) -m layout.pohreu_core $@
+	$(call own_tmp,pohreu_core) $(PYTHON) -m layout.pohreu_core $@
 
-$(PAD_GDS): layout/pohreu_pad.py layout/parts.py circuits/pohreu_pad.spice
+$(PAD_GDS): layout/pohreu_pad.py layout/parts.py circuits/pohreu_pad.spice | $(VENV)/stamp
 	mkdir -p $(dir $@)
-	$(PYTHON) -m layout.pohreu_pad $@
+	$(call own_tmp,pohreu_pad) $(PYTHON) -m layout.pohreu_pad $@
 
 # the kit's KLayout LVS deck and Magic each on the pad's GDS (build/pad_extract), merged
-$(PAD_NETLIST): $(PAD_GDS) layout/pad_extract.py circuits/pohreu_pad.spice
-	$(PYTHON) -m layout.pad_extract $(PAD_GDS) $@ --work build/pad_extract
+$(PAD_NETLIST): $(PAD_GDS) layout/pad_extract.py circuits/pohreu_pad.spice | $(VENV)/stamp
+	$(call own_tmp,pad_extract) $(PYTHON) -m layout.pad_extract $(PAD_GDS) $@ --work build/pad_extract
 
 antenna: $(GDS) $(PAD_GDS)
 	$(PYTHON) -m layout.antenna $(GDS) --cell pohreu_core --run-dir build/antenna
@@ -138,7 +163,7 @@ signoff: $(DRAWN) $(OSDI)
 
 plots: $(DRAWN)
 	$(PYTHON) -m pohreu.plots build/signoff/pohreu
-	$(PYTHON) -m layout.picture $(GDS) doc/layout.png --beside $(PAD_GDS) --png-gds build/gds/picture.gds
+	$(call own_tmp,picture) $(PYTHON) -m layout.picture $(GDS) doc/layout.png --beside $(PAD_GDS) --png-gds build/gds/picture.gds
 	$(PYTHON) -m layout.picture $(PAD_GDS) doc/pad_layout.png
 
 clean:

@@ -1,5 +1,5 @@
 * pohreu_bias: bias of the Pohreu current-reuse LNA.
-* Ports: VDD VSS EN VB1 VB2. EN is a static VDD-level CMOS input: high runs the LNA; low turns
+* Ports: VDD VSS EN VB1 VB2 TR. EN is a static VDD-level CMOS input: high runs the LNA; low turns
 * every branch off, pulls VB1 and VB2 to VSS and disables the start-up (leakage only).
 * VB1 drives M1's gate through RB1 and sets the stack current; VB2 drives M2's gate through RB2
 * and sets the shared node TAP, which splits the supply between M1 and M2. Neither draws DC.
@@ -13,12 +13,12 @@
 *    summed the two at 62 % PTAT by current; hot and fast (ff_hot: low VT, so a small VGS/R
 *    current, and a high rppd) it lost 17 % of gm1 and S21 fell to 7.85 dB. Now 72 % PTAT, with
 *    the stack 0.94 mA at tt and 0.73 mA at ss_cold (extracted core).
-* 3. VB1: a 1/8 replica of the stack. M1R under M2R, each at its stack device's finger, L and
+* 3. VB1: a 1/8 replica of the stack (in the core). M1R under M2R, each at its stack device's finger, L and
 *    current density, fed with 27 units of PA and 20 of PC (119 uA) into M2R's drain, which is
 *    M1R's gate (VB1): M1R then carries the feed with its drain at the replica's TAP, within
 *    40 mV of the stack's TAP (M1's rds makes that matter: about 1 %/10 mV).
 *    This works because TAP is low (about 0.3 V): VB1 - TAP leaves M2R above its Vdsat.
-* 4. VB2: a diode MD at M2's density on an rppd resistor fed with one unit of each rail, so
+* 4. VB2: a diode MD (in the core) at M2's density on an rppd resistor fed with one unit of each rail, so
 *    VB2 = I*R + VGS2 and TAP = I*R + 30 mV (MD's narrow-finger offset): 0.29 V at ss_cold
 *    (M1 needs Vdsat + 0.1 = 0.24 V; VB2 then sits 0.21 V under VDD), 0.37 V at ss_hot.
 * 5. Start-up, in DC: while either rail carries no current, S is high and injects current into
@@ -29,10 +29,13 @@
 * Stack current spread (kit mismatch, 20 seeds at tt, extracted): sigma 3.9 %, 0.87 to 1.01 mA;
 * M1R's 3 mV sigma VT is the main term.
 *
-* If M1 or M2 changes size, M1R, M2R (1/8 of M1, M2) and MD (1/192 of M2) follow it.
+* The stack's replicas, M1R and M2R (1/8 of M1 and M2) and MD (1/192 of M2), are the core's
+* devices (pohreu_core, pohreu5_core), drawn in M1's and M2's rows: they follow the stack devices
+* of each variant, and this block, the same for both, feeds them. The replica pair hangs from VB1
+* (M2R's drain, M1R's gate) and MD from VB2 into TR (the rppd resistor below).
 * Matched groups are separate instances (copies made with m share one mismatch draw in the kit).
 * sigma VT: sg13_lv_nmos 3.9 mV/sqrt(W*L/um2), sg13_lv_pmos 2.2 mV/sqrt(W*L/um2).
-.subckt pohreu_bias VDD VSS EN VB1 VB2
+.subckt pohreu_bias VDD VSS EN VB1 VB2 TR
 
 * --- enable: ENB = not EN (static CMOS, no DC current) -------------------------------------
 * PMOS twice the NMOS's width: a switching threshold near mid-rail.
@@ -108,22 +111,6 @@ XMKC2 KC EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * current floor for compression, doc/design-notes.md).
 XMRA VB1 PA VDD VDD sg13_lv_pmos w=216u l=1u ng=27
 XMRC VB1 PC VDD VDD sg13_lv_pmos w=160u l=1u ng=20
-* M2R: 1/8 of M2 (6 fingers of 4 um), gate at VB2, body at VSS like M2: its source holds M1R's
-* drain at TAP. The replicas and MD are RF devices written one finger an instance like M1 and M2:
-* the RF card moves a single finger's effective length, so a replica in the other mode would not
-* track its stack device in DC.
-XM2R_1 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
-XM2R_2 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
-XM2R_3 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
-XM2R_4 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
-XM2R_5 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
-XM2R_6 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
-* M1R: 1/8 of M1 (3 fingers of 4 um, M1's finger and L), 1.56 um2 (sigma VT 3.1 mV, the main
-* term of the stack current's spread; N = 8 holds the bias to its 150 uA budget, N = 6 would
-* give about 4 % for 40 uA more). Its gate closes the loop: 45 dB, phase margin 94 deg.
-XM1R_1 TAPR VB1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
-XM1R_2 TAPR VB1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
-XM1R_3 TAPR VB1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 * EN low: VB1 at VSS.
 XMEV1 VB1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * 1 pF: the replica loop's unity gain near 200 MHz, far below the band (1.2 GHz without it).
@@ -134,8 +121,6 @@ XCV1 VB1 VSS cap_cmim w=26u l=26u
 * Vdsat does.
 XMBA VB2 PA VDD VDD sg13_lv_pmos w=8u l=1u
 XMBC VB2 PC VDD VDD sg13_lv_pmos w=8u l=1u
-* MD: M2's density (1/192 of its width), one 1 um finger: VGS 30 mV above M2's; TAP sigma 10 mV.
-XMD VB2 VB2 TR VSS sg13_lv_nmos w=1u l=0.13u ng=1 rfmode=1
 * 62 kohm of rppd: TAP 0.29 V at ss_cold, 0.33 V at tt, 0.37 V at ss_hot.
 XRT TR VSS VSS rppd w=0.5u l=120u
 * EN low: VB2 at VSS.

@@ -163,6 +163,30 @@ XCL5 D2 VSS VSS VSS sg13_lv_nmos w=80u l=0.13u ng=20
 XCDEC1 VDD VSS cap_cmim w=57u l=57u
 XCDEC2 VDD VSS cap_cmim w=57u l=57u
 
-* --- bias: constant-gm beta multiplier, start-up, enable, VB1 replica, VB2 ----------------
-XBIAS VDD VSS EN VB1 VB2 pohreu_bias
+* --- the stack's replicas, fed by the bias (drawn in M1's and M2's rows) --------------------
+* VB1 comes from a 1/8 replica of the stack: M1R under M2R, each at its stack device's finger, L
+* and current density, fed by the bias (119 uA at tt) into M2R's drain, which is M1R's gate (VB1).
+* M2R: 1/8 of M2 (6 fingers of 4 um), gate at VB2, body at VSS like M2: its source holds M1R's
+* drain at TAP. The replicas and MD are RF devices written one finger an instance like M1 and M2:
+* the RF card moves a single finger's effective length, so a replica in the other mode would not
+* track its stack device in DC.
+XM2R_1 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2R_2 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2R_3 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2R_4 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2R_5 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2R_6 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+* M1R: 1/8 of M1 (3 fingers of 4 um, M1's finger and L), 1.56 um2 (sigma VT 3.1 mV, the main
+* term of the stack current's spread; N = 8 holds the bias to its 150 uA budget, N = 6 would
+* give about 4 % for 40 uA more). Its gate closes the loop: 45 dB, phase margin 94 deg.
+XM1R_1 TAPR VB1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1R_2 TAPR VB1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM1R_3 TAPR VB1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+* MD: M2's density (1/192 of its width), one 1 um finger, a diode from VB2 into the bias's rppd
+* resistor (TR): VB2 = I*R + VGS2, so TAP = I*R + 30 mV (MD's narrow-finger offset); TAP sigma
+* 10 mV.
+XMD VB2 VB2 TR VSS sg13_lv_nmos w=1u l=0.13u ng=1 rfmode=1
+
+* --- bias: constant-gm beta multiplier, start-up, enable, the replicas' feeds, VB2's resistor -
+XBIAS VDD VSS EN VB1 VB2 TR pohreu_bias
 .ends pohreu_core

@@ -112,10 +112,12 @@ def fingers(found):
     return out
 
 
-def core():
-    """The drawn core's devices by name: pohreu_core's own ('XM1') and its bias's, under the
-    bias's instance name ('XBIAS.XM1R'), each group of fingers as one device (fingers())."""
-    found = fingers(instances(CIRCUITS / "pohreu_core.spice", "pohreu_core"))
+def core(cell="pohreu_core"):
+    """The drawn core's devices by name: the core's own ('XM1', and the stack's replicas 'XM1R',
+    'XM2R', 'XMD') from circuits/CELL.spice, and its bias's under the bias's instance name
+    ('XBIAS.XRBM'), each group of fingers as one device (fingers()). `cell` is pohreu_core (the
+    2.45 GHz LNA) or pohreu5_core (the 5 GHz variant); both hold the same bias block."""
+    found = fingers(instances(CIRCUITS / f"{cell}.spice", cell))
     bias = fingers(instances(CIRCUITS / "pohreu_bias.spice", "pohreu_bias"))
     found.update({f"XBIAS.{k}": v for k, v in bias.items()})
     return found

@@ -183,7 +183,7 @@ XRB2 VB2 G2 VSS rhigh w=0.5u l=7u
 XM2 D2 G2 TAP VSS sg13_lv_nmos w=192u l=0.13u ng=48
 XRM VDD D2 VSS rppd w=4u l=0.55u
 XCOUT D2 RFOUT cap_cmim w=75u l=75u
-XBIAS VDD VSS EN VB1 VB2 pohreu_bias
+XBIAS VDD VSS EN VB1 VB2 TR pohreu_bias
 .ends pohreu_core
 """,
 }
