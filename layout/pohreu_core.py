@@ -395,7 +395,7 @@ def draw(ly, bias_module=None):
     # ---- M1's row: gate bus below (filled up to TopMetal1), source on the inner bus, drain (TANK)
     # on the outer one, filled up to TopMetal2
     m1 = mos("XM1", exits={"g": "left", "s": "left"}, stacks={"g": "TopMetal1", "d": "TopMetal2"})
-    m1r = mos("XBIAS.XM1R", exits={"g": "right", "s": "right", "d": "right"}, to_ring=("s",))
+    m1r = mos("XM1R", exits={"g": "right", "s": "right", "d": "right"}, to_ring=("s",))
     row1 = row(ly, "pohreu_m1_row", [dummy(m1), m1, m1r, dummy(m1)], outer="d", outer_h=4.0,
                gate_h=3.5)
     r1 = place_row(top, *row1, db.DCplxTrans(M1_ROW[0], M1_ROW[1]))
@@ -406,8 +406,8 @@ def draw(ly, bias_module=None):
 
     # ---- M2's row turned upright: gate bus left (to CC), drain inner, source outer (TAP, to CB1);
     # M2R and MD at the top end, M2's drain leaves at the bottom end
-    m2r = mos("XBIAS.XM2R", exits={"g": "left", "d": "left", "s": "left"}, join_gate=True)
-    md = mos("XBIAS.XMD", diode=True, exits={"s": ("left", "Metal4")})
+    m2r = mos("XM2R", exits={"g": "left", "d": "left", "s": "left"}, join_gate=True)
+    md = mos("XMD", diode=True, exits={"s": ("left", "Metal4")})
     m2 = mos("XM2", exits={"d": "right"}, stacks={"g": "TopMetal1", "s": "TopMetal1"})
     row2 = row(ly, "pohreu_m2_row", [dummy(m2), m2r, md, m2, dummy(m2)], outer="s", outer_h=3.0,
                gate_h=2.5)
