@@ -1,6 +1,7 @@
 """The circuit's drawn sizes through the design script's equations (pohreu.design).
 
     python3 -m pohreu.netlist_check [--circuits circuits] [--workdir DIR]
+    python3 -m pohreu.netlist_check --variant 5 [--workdir DIR]
 
 Reads Lg, Ls and L1 from circuits/pohreu.spice and the MIMs, resistors, M1 and M2 from
 circuits/pohreu_core.spice (pohreu.netlist), turns them into element values (cap_cmim by area and
@@ -10,6 +11,11 @@ the equations predict. Nothing is solved: CT is the circuit's, so the tank need 
 2.45 GHz. The equations leave out the MIMs' parasitics, M1's gate resistance and its
 non-reciprocal capacitances; the transistor benches (signoff sim signoff/pohreu.toml sparam noise)
 are the judge.
+
+The 5 GHz variant (--variant 5) puts circuits/pohreu5_core.spice and pohreu5.spice through the
+design script's variant equations instead (design.circuit_variant, design.evaluate5): its
+small-signal circuit at 5.8 GHz at tt and ff_hot, in the schematic view and the extracted one
+(the drawn 2.45 GHz core's wiring), the hand budget, and the budgets the sizes miss.
 """
 import argparse
 import pathlib
@@ -108,13 +114,45 @@ def report(r, circuits):
     print("\n".join(D.report_lines(r, r["d"], r["m1"])))
 
 
+def check5(workdir, cell="pohreu5_core", top="pohreu5"):
+    """The variant's circuit through the variant's equations in both views. Finger counts that
+    design.FINGERS5 does not record are simulated in workdir first (listed in 'measured')."""
+    v, reps = D.circuit_variant(cell, top)
+    measured = D.ensure_fingers(pathlib.Path(workdir) / "fingers5", v.n1, v.n2)
+    return dict(v=v, replicas=reps, measured=measured,
+                views={view: D.evaluate5(v, view) for view in D.VIEWS})
+
+
+def report5(r):
+    v = r["v"]
+    print(f"The 5 GHz variant's sizes (circuits/pohreu5_core.spice, pohreu5.spice): M1 {v.n1} and "
+          f"M2 {v.n2} fingers of 4 um; CM {D.mim_text(v.cm)}, CIN {D.mim_text(v.cin)}, CT {D.mim_text(v.ct)}, "
+          f"CC {D.mim_text(v.cc)}, COUT {D.mim_text(v.cout)}; RT {D.ohm_text(v.rt)}, RM {D.ohm_text(v.rm)}, RB1 "
+          f"{v.rb1 / 1e3:.1f} kohm, RB2 {v.rb2 / 1e3:.1f} kohm; Lg {v.lg * 1e9:.2f} nH, Ls "
+          f"{v.ls * 1e9:.2f} nH, L1 {v.l1 * 1e9:.2f} nH; clamps {v.clamp_g1 * 1e6:g} um at G1, "
+          f"{v.clamp_d2 * 1e6:g} um at D2; replicas "
+          + ", ".join(f"{k} {w * 1e6:g} um" for k, w in r["replicas"].items())
+          + (f" (fingers measured now: {', '.join(r['measured'])})" if r["measured"] else ""))
+    for view, e in r["views"].items():
+        print(f"{view} view: {D.figures_text(e)}")
+        print(f"  {D.tank_line(e['b'])}")
+        print(f"  {D.gain_line(e['b'])}")
+        miss = D.misses5(e)
+        print("  budgets missed: " + ("; ".join(miss) if miss else "none"))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--variant", choices=("2.45", "5"), default="2.45",
+                    help="the 2.45 GHz LNA (the default) or the 5 GHz variant")
     ap.add_argument("--circuits", default=str(netlist.CIRCUITS),
-                    help="folder of pohreu.spice and pohreu_core.spice")
+                    help="folder of pohreu.spice and pohreu_core.spice (2.45 GHz only)")
     ap.add_argument("--workdir", default="/tmp/pohreu-netlist-check")
     a = ap.parse_args(argv)
-    report(check(a.workdir, a.circuits), a.circuits)
+    if a.variant == "5":
+        report5(check5(a.workdir))
+    else:
+        report(check(a.workdir, a.circuits), a.circuits)
 
 
 if __name__ == "__main__":

@@ -262,3 +262,233 @@ def test_review_r5_full_rezin_at_the_netlist_sizes(drawn):
     zin, _ = D.input_impedance(D.F0, drawn["d"], drawn["m1"])   # inductor loss, CIN, Miller inside
     assert zin == drawn["zin"]
     assert 45.0 <= zin.real <= 55.0
+
+
+# --- The 5 GHz variant (review R18) ---
+# The variant's figures come from the kit's fingers recorded in design.FINGERS5 and BIAS5; the
+# first tests re-run their decks. The sizes of the circuit are being tuned, so no test pins them:
+# the known answers below freeze two of its versions by value, each against its transistor run.
+
+def test_solver_on_a_series_resistor():
+    # 50 ohm in series between two 50 ohm ports: S21 = 2 * 50 / 150, S11 = 50 / 150
+    net = ([("rfin", "rfout", "R", 50.0)] + [(n, None, "R", 1e-3) for n in D.NODES5
+                                             if n not in ("rfin", "rfout")], [])
+    s11, s21, s22 = D.sparams5(D.F5, net)
+    assert s21 == pytest.approx(2 / 3, abs=1e-9)
+    assert s11 == pytest.approx(1 / 3, abs=1e-9) and s22 == pytest.approx(1 / 3, abs=1e-9)
+
+
+def test_passive_corner_factors_are_the_kits():
+    assert D.passive_factors("tt") == pytest.approx((1.0, 1.0, 1.0))
+    kc, kp, kh = D.passive_factors("ff_hot")       # cap bcs, res wcs, 125 C
+    assert kc == pytest.approx(0.9)
+    assert kp == pytest.approx(286 / 260 * (1 + 170e-6 * 98))
+    assert kh == pytest.approx(1700 / 1360 * (1 - 2300e-6 * 98))
+    assert D.passive_factors("ss_cold")[0] == pytest.approx(1.1)
+
+
+def test_kit_resistor_figures_by_hand():
+    assert D.rppd_value(4e-6, 0.75e-6) == pytest.approx(260 * 0.75 / 4 + 2 * 35 / 4)   # RM 66.25
+    assert D.rhigh_value(0.5e-6, 7e-6) == pytest.approx(2 * 80 / 0.5 + 1360 * 7 / 0.42)
+    # a length on the 10 nm grid: within 1.3 ohm at 1 um wide
+    assert D.rppd_value(1e-6, D.rppd_length(2000.0, 1e-6)) == pytest.approx(2000.0, abs=1.3)
+
+
+@pytest.mark.parametrize("n1, n2, m1r, m2r, md_um, ok", [
+    (24, 48, 3, 6, 1.0, True),          # the 2.45 GHz core's
+    (16, 24, 2, 3, 0.5, True),
+    (8, 16, 1, 2, 0.33, False),         # M1R one finger, 0.52 um2
+    (12, 24, 1.5, 3, 0.5, False),       # M1R no whole count of fingers
+])
+def test_replicas_follow_m1_and_m2(n1, n2, m1r, m2r, md_um, ok):
+    r = D.replicas5(n1, n2)
+    assert (r["m1r"], r["m2r"], r["ok"]) == (m1r, m2r, ok)
+    assert r["md"] == pytest.approx(md_um * 1e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+@pytest.mark.parametrize("view", list(D.VIEWS))
+def test_recorded_fingers_are_the_kits(tmp_path, view, corner):
+    # the decks that made FINGERS5, run again (ngspice is deterministic: 0.2 % allows for a
+    # printed figure's last digit)
+    for name, x in D.measure_fingers(tmp_path, view, corner).items():
+        rec = D.FINGERS5[(view, corner, name)]
+        for k in D.Finger.__dataclass_fields__:
+            assert getattr(x, k) == pytest.approx(getattr(rec, k), rel=2e-3), (name, k)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_recorded_bias_is_the_circuits(tmp_path, corner):
+    # TAP and D2 of the variant's core with its bias (the fingers' bias and M2's headroom); TAP is
+    # the bias's, so it moves little as the sizes are tuned
+    b = D.measure_bias(tmp_path, corner)
+    _, vtap, vd2 = D.BIAS5[corner]
+    assert b["vtap"] == pytest.approx(vtap, abs=0.015)
+    assert b["vd2"] == pytest.approx(vd2, abs=0.015)
+    assert b["istack"] > 0.3e-3
+
+
+def test_finger_figures_near_the_kits_rf_device():
+    # one 4 um finger at 1/24 of 0.95 mA: gm about 0.52 mS, its gate's overlap about 2 fF to each
+    # side, the RF card's gate resistance about 100 ohm a finger
+    f = D.FINGERS5[("schematic", "tt", "m1x24")]
+    assert f.gm == pytest.approx(0.52e-3, rel=0.02)
+    assert 1.9e-15 < f.cgd < 2.2e-15 and 4.0e-15 < f.cgs < 4.5e-15
+    assert 80 < f.rg < 130
+    # the extraction's fingers (pre_layout=0) hold less gate capacitance than the schematic's
+    e = D.FINGERS5[("extracted", "tt", "m1x24")]
+    assert e.cgd < 0.7 * f.cgd and e.cgs < 0.75 * f.cgs
+    assert e.gm == pytest.approx(f.gm, rel=0.01)
+
+
+# Two versions of the variant's circuit, by value, against the transistor run of each:
+# `signoff sim signoff/pohreu5_core.toml sparam --corner C --samples 0 --schematic` (the first
+# cut at 4b077e7: build/design5/sch5 and sch5_ffhot, S-parameters read from the raw files at
+# 5.8 GHz; 22591d8: build/design5/sch22591d8_tt and _ff_hot, the bench's post).
+RB = D.rhigh_value(0.5e-6, 7e-6)
+FIRST_CUT = D.Variant(n1=24, n2=24, lg=3.9e-9, ls=0.7e-9, l1=3.9e-9, cin=(28e-6, 28e-6),
+                      cm=(5e-6, 5e-6), ct=(4e-6, 4e-6), cc=(20e-6, 20e-6), cout=(45e-6, 45e-6),
+                      rt=D.rppd_value(1e-6, 7.5e-6), rm=D.rppd_value(4e-6, 0.75e-6), rb1=RB, rb2=RB,
+                      clamp_g1=20e-6, clamp_d2=40e-6)
+SECOND_CUT = D.Variant(n1=8, n2=16, lg=5.5e-9, ls=1.2e-9, l1=4e-9, cin=(28e-6, 28e-6),
+                       cm=(3e-6, 3e-6), ct=(4e-6, 4e-6), cc=(30e-6, 30e-6), cout=(75e-6, 75e-6),
+                       rt=D.rppd_value(1e-6, 15e-6), rm=D.rppd_value(4e-6, 0.75e-6), rb1=RB, rb2=RB,
+                       clamp_g1=20e-6, clamp_d2=40e-6)
+
+
+@pytest.mark.parametrize("v, corner, s21_db, s11_db, peak_ghz, tol_db", [
+    (FIRST_CUT, "tt", 2.24, -5.90, 4.51, 0.5),
+    (FIRST_CUT, "ff_hot", 1.49, -6.52, 4.65, 0.5),
+    (SECOND_CUT, "tt", 11.71, -15.72, 5.597, 1.0),
+    (SECOND_CUT, "ff_hot", 10.66, -13.28, 5.723, 1.0),
+])
+def test_variant_equations_against_the_transistors(v, corner, s21_db, s11_db, peak_ghz, tol_db):
+    # the small-signal circuit of the schematic's fingers, pads, clamps, CB and wire loads: S21 at
+    # 5.8 GHz and its peak as the transistors give them (0.2 to 0.7 dB high on the second cut)
+    f = D.figures5(v, corner, "schematic")
+    s11, s21, _ = f["s"]
+    assert D.db20(s21) == pytest.approx(s21_db, abs=tol_db)
+    assert f["s21_peak_f"] / 1e9 == pytest.approx(peak_ghz, abs=0.1)
+    assert D.db20(s11) == pytest.approx(s11_db, abs=2.5)
+
+
+@pytest.fixture(scope="module")
+def variant():
+    return D.variant_case()
+
+
+def test_r18_tank_with_the_245_ghz_m2(variant):
+    # R18: "at 5.8 GHz the tank holds about 0.25 pF with CT = 0 (wC 9.1 mS); a loaded Q of 3 caps
+    # Req near 330 ohm". The extraction's devices alone (M1's drain, CC with Cg2) give that.
+    r = variant["r18"]
+    da = r["devices_alone"]
+    alone = da["tank"]["M1's drain"] + da["tank"]["CC with Cg2"]
+    assert alone == pytest.approx(0.25e-12, rel=0.05)
+    w = D.omega(D.F5)
+    assert w * alone == pytest.approx(9.1e-3, rel=0.05)
+    assert 3.0 / (w * alone) == pytest.approx(330.0, rel=0.05)
+    # with G2's and TANK's wiring and CC's plate: 0.35 pF, wC 12.6 mS, Req 237 ohm at Q 3
+    b = r["b"]
+    assert b["c_tank"] == pytest.approx(347e-15, rel=0.03)
+    assert b["qload"] == pytest.approx(3.0, abs=0.01)
+    assert b["req"] == pytest.approx(237.0, rel=0.03)
+
+
+def test_r18_s21_with_the_245_ghz_m2(variant):
+    # R18 estimated S21 about 6 to 8 dB at tt, under 8 dB at ff_hot. By hand with Cgd1's Miller
+    # part 5.3 dB; the small-signal circuit (the pads, the gate resistance, the wiring) 3.4 dB at
+    # tt and 2.4 dB at ff_hot: under the row's 8 dB, as R18 says, and further under it than R18
+    # put it. Without the Miller part the published Gm would promise 10.4 dB.
+    r = variant["r18"]
+    assert D.db20(r["b"]["s21_miller"]) == pytest.approx(5.27, abs=0.3)
+    assert D.db20(r["b"]["s21_hand"]) == pytest.approx(10.41, abs=0.3)
+    assert D.db20(r["tt"]["s"][1]) == pytest.approx(3.42, abs=0.3)
+    assert D.db20(r["ff_hot"]["s"][1]) == pytest.approx(2.39, abs=0.3)
+    assert D.db20(r["tt"]["s"][1]) < 8.0 and D.db20(r["ff_hot"]["s"][1]) < 8.0
+
+
+def test_first_cut_m2_tank(variant):
+    # the first cut's M2 (24 fingers) beside M1 of 24: CC with Cg2 falls from 202 to 114 fF, but
+    # S21 stays under 8 dB: M1's Cgd1 caps Gm Req, not the tank
+    e = variant["first_m2"]
+    assert e["b"]["tank"]["CC with Cg2"] == pytest.approx(114e-15, rel=0.05)
+    assert e["b"]["c_tank"] == pytest.approx(255e-15, rel=0.05)
+    assert D.db20(e["tt"]["s"][1]) == pytest.approx(4.18, abs=0.3)
+
+
+def test_variant_picks(variant):
+    e = variant["pick"]
+    v, b = e["v"], e["b"]
+    assert (v.n1, v.n2) == (16, 24)
+    assert v.cm is None and v.ct is None                  # no CM; the devices hold the tank
+    assert v.cc == (29e-6, 29e-6) and v.cin == (18e-6, 18e-6)
+    assert v.l1 == pytest.approx(3.40e-9, abs=1e-12)
+    assert v.lg == pytest.approx(5.20e-9, abs=0.051e-9)
+    assert v.ls == pytest.approx(1.20e-9, abs=0.051e-9)
+    assert v.rt == pytest.approx(995.0, rel=0.03)
+    assert b["qload"] == pytest.approx(3.0, abs=0.01)
+    assert b["c_tank"] == pytest.approx(219e-15, rel=0.03)
+    assert D.acceptable5(e)                               # replicas and headroom in budget
+    # the budgets: matched at 5.8 GHz after the inductors' rounding, NF under 4 dB at tt ...
+    assert D.db20(e["tt"]["s"][0]) < -20.0 and D.db20(e["tt"]["s11_band"]) < -15.0
+    assert e["b"]["nf_db"] == pytest.approx(3.91, abs=0.2) and e["b"]["nf_db"] < 4.0
+    # ... and S21 short of the row: 7.8 dB at tt and 6.8 dB at ff_hot at these budgets
+    assert D.db20(e["tt"]["s"][1]) == pytest.approx(7.78, abs=0.3)
+    assert D.db20(e["ff_hot"]["s"][1]) == pytest.approx(6.82, abs=0.3)
+    assert D.db20(e["ff_hot"]["s"][1]) < 8.0
+
+
+def test_every_m1_and_m2_obeys_the_miller_cap(variant):
+    # with Cgd1's Miller part Gm Req never passes 1 / (2 Rs w Cgd1), and fewer M1 fingers, less
+    # Cgd1, more S21: at every M2 the S21 at tt rises as M1 shrinks
+    for e in variant["grid"].values():
+        assert e["b"]["s21_miller"] < e["b"]["s21_bound"]
+    for n2 in D.M2_FINGERS:
+        s21 = [D.db20(variant["grid"][(n1, n2)]["tt"]["s"][1]) for n1 in D.M1_FINGERS]
+        assert s21 == sorted(s21, reverse=True)
+
+
+def test_m2_headroom_at_ss_cold():
+    # VDS2 is far above Vdsat2 + 0.1 V for every M2; VB2 = TAP + VGS2 is what M2's density moves:
+    # 24 fingers leave 14 mV under VDD - 0.15 V; 16 fingers, at 1.5 times the density, pass it
+    # by 14 mV
+    for n2 in D.M2_FINGERS:
+        h = D.headroom5(16, n2, 66.25)
+        assert h["vds2"] - h["need2"] > 0.45
+    h24, h16 = D.headroom5(16, 24, 66.25), D.headroom5(16, 16, 66.25)
+    assert h24["vb2"] == pytest.approx(0.916, abs=0.005) and h24["vb2"] < h24["vb2_max"]
+    assert h16["vb2"] == pytest.approx(0.944, abs=0.005) and h16["vb2"] > h16["vb2_max"]
+    assert h24["vds1"] >= h24["need1"]
+
+
+def test_cm_weighs_little_at_5g8(variant):
+    # no CM gives the most S21; 3 x 3 um takes 0.45 nH off Lg for 0.4 dB of S21
+    none, small = variant["sweep"][0], variant["sweep"][1]
+    assert none["v"].cm is None and small["v"].cm == (3e-6, 3e-6)
+    assert none["v"].lg - small["v"].lg == pytest.approx(0.45e-9, abs=0.11e-9)
+    assert D.db20(none["tt"]["s"][1]) - D.db20(small["tt"]["s"][1]) == pytest.approx(0.40, abs=0.15)
+    s21 = [D.db20(e["tt"]["s"][1]) for e in variant["sweep"]]
+    assert s21 == sorted(s21, reverse=True)
+
+
+def test_levers_the_budgets_hold_back(variant):
+    lv, pick = variant["levers"], variant["pick"]
+    base = D.db20(pick["ff_hot"]["s"][1])
+    # M1 of 8 fingers reaches the row at ff_hot but its replica is one finger, 0.52 um2
+    m1 = lv["M1 8 fingers"]
+    assert D.db20(m1["ff_hot"]["s"][1]) > 10.0 and not m1["rep"]["ok"]
+    # a loaded Q of 4 buys about 1.2 dB; RT left out (Q 4.75) about 1.6 dB
+    assert D.db20(lv["loaded Q 4"]["ff_hot"]["s"][1]) - base == pytest.approx(1.2, abs=0.3)
+    assert D.db20(lv["loaded Q 5"]["ff_hot"]["s"][1]) - base == pytest.approx(1.6, abs=0.3)
+    assert math.isinf(lv["loaded Q 5"]["v"].rt)
+
+
+def test_the_variant_circuits_sizes_through_the_equations(tmp_path):
+    # the circuit as it stands (no size pinned): read, evaluated in both views, figures finite
+    r = NC.check5(tmp_path)
+    v = r["v"]
+    assert v.n1 > 0 and v.n2 > 0 and v.cc is not None and v.l1 > 0
+    assert set(r["replicas"]) == {"XM1R", "XM2R", "XMD"}
+    for e in r["views"].values():
+        assert all(math.isfinite(abs(x)) for x in e["tt"]["s"] + e["ff_hot"]["s"])
+        assert 1e-15 < e["b"]["c_tank"] < 1e-12

@@ -84,3 +84,14 @@ def test_the_drawn_core_with_its_bias():
     assert {"XM1", "XM2", "XCT", "XRT", "XRM"} <= set(found)
     assert any(k.startswith("XBIAS.") for k in found)
     assert found["XM1"].model == "sg13_lv_nmos" and found["XM1"].params["w"] > 0
+
+
+def test_the_variants_core_with_its_bias():
+    # the 5 GHz variant's core reads the same way: its fingers as devices, its own replicas, the
+    # shared bias under XBIAS. (no size pinned: they are being tuned)
+    found = netlist.core("pohreu5_core")
+    assert {"XM1", "XM2", "XM1R", "XM2R", "XMD", "XCC", "XCT", "XCL1", "XCL4"} <= set(found)
+    assert any(k.startswith("XBIAS.") for k in found)
+    for x in ("XM1", "XM2"):
+        assert found[x].model == "sg13_lv_nmos" and found[x].params["rfmode"] == 1.0
+        assert found[x].params["w"] == pytest.approx(4e-6 * found[x].params["ng"], rel=1e-9)
