@@ -5,12 +5,12 @@
 .subckt pohreu5 RFIN RFOUT VDD VSS EN
 * Lg: with Ls, resonates the input loop (Ct = Cgs1 + CM + the clamp, in series with CIN) at
 * 5.8 GHz; its Q-10 loss is part of the 50 ohm input resistance.
-XLG RFIN IN ind_q10 l=5.5n fq=5.8e9
+XLG RFIN IN ind_q10 l=5.25n fq=5.8e9
 * Ls: source degeneration; with M1's Cgd feedback it sets Re Zin near 50 ohm (0.6 to 0.8 nH
 * gave more gain but Rollett K under 1 near 5 GHz on the schematic).
 XLS SRC VSS ind_q10 l=1.2n fq=5.8e9
 * L1: the tank inductor between TANK and TAP.
-XL1 TANK TAP ind_q10 l=4n fq=5.8e9
+XL1 TANK TAP ind_q10 l=3.35n fq=5.8e9
 XCORE IN SRC TANK TAP RFOUT VDD VSS EN pohreu5_core
 XPADIN RFIN VDD VSS pohreu_pad
 XPADOUT RFOUT VDD VSS pohreu_pad

@@ -6,8 +6,8 @@
 * this file gives the variant's own sizes and why. The three inductors are lumped ind_q10 models
 * with Q 10 at 5.8 GHz outside this cell (circuits/pohreu5.spice).
 * At 5.8 GHz each femtofarad weighs 2.4 times what it does at 2.45 GHz, and the RF card's fingers
-* carry about 2 fF of gate overlap each to source and to drain: M1 and M2 are a third of the
-* 2.45 GHz core's, so that M1's wT/w and the tank's capacitance (M1's drain and Cgd, CC in series
+* carry about 2 fF of gate overlap each to source and to drain: M1 is a third of the 2.45 GHz
+* core's and M2 half, so that M1's wT/w and the tank's capacitance (M1's drain and Cgd, CC in series
 * with M2's gate) leave room for the gain (review R18; python3 -m pohreu.design, its variant
 * case). The replicas M1R, M2R (1/8) and MD (1/192 of M2) follow M1 and M2.
 * MIMs: the first pin is the top plate (TopMetal1), the second the bottom plate (Metal5).
@@ -57,9 +57,10 @@ XRT TANK TAP VSS rppd w=1u l=15u
 * Bottom plate on TANK.
 XCC G2 TANK cap_cmim w=30u l=30u
 XRB2 VB2 G2 VSS rhigh w=0.5u l=7u
-* M2: 64 um in 16 fingers of 4 um (review R18): its gate, about 75 fF with Cgd's Miller part,
-* instead of the 2.45 GHz core's 0.2 pF; gm2 about 11 mS. Its VGS rises with the density, and TAP
-* follows MD at the same density. 32 um (8 fingers) lost the input match with the same tank.
+* M2: 96 um in 24 fingers of 4 um, half the 2.45 GHz core's (review R18): its gate, about 0.15 pF
+* with Cgd's Miller part, instead of the 2.45 GHz core's 0.3 pF; gm2 about 12 mS. 64 um gave
+* 0.2 dB more S21 at tt but left VB2 0.136 V under VDD at ss_cold (budget 0.15 V; 0.164 V here):
+* its VGS rises with the density, and TAP follows MD at the same density.
 XM2_1 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 XM2_2 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 XM2_3 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
@@ -76,6 +77,14 @@ XM2_13 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 XM2_14 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 XM2_15 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 XM2_16 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_17 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_18 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_19 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_20 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_21 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_22 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_23 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2_24 D2 G2 TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 * CB: TAP at AC ground, 9.8 pF as in the 2.45 GHz core (-j2.8 ohm at 5.8 GHz).
 XCB1 TAP VSS cap_cmim w=57u l=57u
 XCB2 TAP VSS cap_cmim w=57u l=57u
@@ -95,15 +104,16 @@ XCDEC1 VDD VSS cap_cmim w=57u l=57u
 XCDEC2 VDD VSS cap_cmim w=57u l=57u
 
 * --- the stack's replicas, fed by the bias (drawn in M1's and M2's rows) --------------------
-* M2R: 1/8 of M2 (2 fingers of 4 um), gate at VB2, its source holding M1R's drain at TAP.
+* M2R: 1/8 of M2 (3 fingers of 4 um), gate at VB2, its source holding M1R's drain at TAP.
 XM2R_1 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 XM2R_2 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+XM2R_3 VB1 VB2 TAPR VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 * M1R: 1/8 of M1, one finger of 4 um (0.52 um2, sigma VT 5.4 mV: the stack current's spread is
 * wider than the 2.45 GHz core's, 3.1 mV there; s21_mismatch judges it).
 XM1R_1 TAPR VB1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
-* MD: M2's density (1/192 of its width), one 0.33 um finger, a diode from VB2 into the bias's
+* MD: M2's density (1/192 of its width), one 0.5 um finger, a diode from VB2 into the bias's
 * rppd resistor (TR).
-XMD VB2 VB2 TR VSS sg13_lv_nmos w=0.33u l=0.13u ng=1 rfmode=1
+XMD VB2 VB2 TR VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 rfmode=1
 
 * --- bias: the same block as the 2.45 GHz core's --------------------------------------------
 XBIAS VDD VSS EN VB1 VB2 TR pohreu_bias
