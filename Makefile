@@ -10,14 +10,21 @@
 # make antenna      the kit's antenna deck on the drawn core and pad (KLayout, one thread); signoff
 #                   runs none
 # make model        the Verilog-A model compiled by OpenVAF, build/pohreu.osdi (model/pohreu.va)
-# make compression  transient compression at the five corners (review R2)
+# make sim5         the 5 GHz variant's benches at the typical corner (signoff/pohreu5.toml: the
+#                   same decks, band file benches/band_5g8.spice), on its extracted core
+#                   build/gds/pohreu5_core.gds
+# make compression  transient compression at the five corners (review R2); compression5 the
+#                   variant's
 # make esd          the human-body model, 2 kV into RFIN and RFOUT, both polarities, to VSS and to
-#                   VDD, at tt on the schematic (benches/esd.sp); fails on any peak over 1.6 V
-#                   across M1's and M2's terminals (pohreu.post_esd check; review R17)
-# make mismatch-ff-hot   20 mismatch seeds at ff_hot, S21 (recorded in doc/design-notes.md)
+#                   VDD, at tt on the schematic (benches/esd.sp), for both variants (pohreu:
+#                   build/esd, pohreu5: build/esd5); fails on any peak over 1.6 V across M1's and
+#                   M2's terminals in either (pohreu.post_esd check; review R17)
+# make mismatch-ff-hot   20 mismatch seeds at ff_hot, S21 (recorded in doc/design-notes.md);
+#                   mismatch-ff-hot5 the variant's
 # make crossings    the crossings of the specification's ranges, extracted (design notes)
 # make crossings-compression   the transistors' IP1dB at the crossings with the least current
-# make s2p          Touchstone files of the LNA on the extracted core and pads, build/s2p/pohreu_CORNER.s2p
+# make s2p          Touchstone files of the LNA on the extracted core and pads, build/s2p/pohreu_CORNER.s2p;
+#                   s2p5 the variant's, build/s2p5/pohreu5_CORNER.s2p
 # make gm-temp      gm1, gm2 (schematic) and S21 (extracted) from -40 to 125 C at ss and ff: doc/gm_temp.png
 # make sensitivity  S21 and the band's S11 with Lg, Ls, L1 each 5 % low and high: build/sensitivity/table.md
 # make ygate        Y11 of M1's and M2's gates at tt, ss_hot, ff_hot, extracted and schematic, and what
@@ -26,11 +33,17 @@
 #                   and ff_hot: build/bracket/table.md (review R15)
 # make signoff      the whole sign-off run: the three configurations (the core alone, the pad with the
 #                   core, the whole LNA), every corner, the mismatch seeds
+# make signoff5     the 5 GHz variant's sign-off runs: its drawn core alone, then the whole variant
 # make plots        doc/sparam.png, doc/nf.png, doc/compression.png from the last sign-off run;
 #                   doc/layout.png and doc/pad_layout.png from the GDS
+# make plots5       doc/sparam5.png, doc/nf5.png, doc/compression5.png from the variant's last
+#                   sign-off run (build/signoff/pohreu5)
 CONFIG := signoff/pohreu.toml
 CORE_CONFIG := signoff/pohreu_core.toml
 PAD_CONFIG := signoff/pohreu_pad.toml
+# the 5 GHz variant: the same benches with its band file (benches/band_5g8.spice)
+CONFIG5 := signoff/pohreu5.toml
+CORE5_CONFIG := signoff/pohreu5_core.toml
 # the project's Python: a virtual environment under build/ (review R25), made from the machine's
 # python3 with requirements.txt and KLayout's own-version klayout module; its bin folder leads PATH
 # so that signoff's posts and command benches (`python3 -m pohreu...`) run in it too
@@ -44,11 +57,15 @@ PAD_GDS := build/gds/pohreu_pad.gds
 PAD_NETLIST := build/extracted_own/pohreu_pad.spice
 # the drawn blocks that every sign-off row simulates: the core, the pad and its own netlist
 DRAWN := $(GDS) $(PAD_GDS) $(PAD_NETLIST)
+# the variant's: its own core (drawn by the same layout script) and the same pad
+GDS5 := build/gds/pohreu5_core.gds
+DRAWN5 := $(GDS5) $(PAD_GDS) $(PAD_NETLIST)
 OSDI := build/pohreu.osdi
 CROSSINGS = $(shell awk '/^\[\[corner\]\]/{f=1;next} f&&/^name = /{gsub(/name = |"/,"");print;f=0}' signoff/crossings.toml | paste -sd, -)
 
 .PHONY: venv sim test design gds antenna model compression mismatch-ff-hot crossings crossings-compression \
-	s2p gm-temp sensitivity ygate bracket signoff plots clean esd
+	s2p gm-temp sensitivity ygate bracket signoff plots clean esd \
+	sim5 compression5 mismatch-ff-hot5 s2p5 signoff5 plots5
 
 # The kit's PCell library writes and removes one fixed file in the temporary folder when it is
 # imported (review R26): each layout script's run gets a temporary folder of its own under this
@@ -71,6 +88,9 @@ venv: $(VENV)/stamp
 
 sim: $(DRAWN) $(OSDI)
 	signoff sim $(CONFIG) sparam noise supply --corner tt
+
+sim5: $(DRAWN5) $(OSDI)
+	signoff sim $(CONFIG5) sparam noise supply --corner tt --out build/sim5
 
 test: $(DRAWN) $(OSDI) | $(VENV)/stamp
 	$(call own_tmp,test) $(PYTHON) -m pytest -q tests
@@ -105,16 +125,28 @@ $(OSDI): model/pohreu.va
 compression: $(DRAWN)
 	signoff sim $(CONFIG) compression -j $(JOBS) --out build/compression
 
-# eight runs, one a strike; the schematic's device names carry the diodes' currents, and the
-# extraction adds only wiring capacitance (fF beside the tester's 100 pF and 1.5 kohm)
+compression5: $(DRAWN5)
+	signoff sim $(CONFIG5) compression -j $(JOBS) --out build/compression5
+
+# eight runs a variant, one a strike; the schematic's device names carry the diodes' currents, and
+# the extraction adds only wiring capacitance (fF beside the tester's 100 pF and 1.5 kohm). Both
+# output folders are emptied first, and the check runs whatever each simulation left: a case not
+# run is its ERROR, so a failed run never reads as a pass; the check's verdict is make's
 esd: $(DRAWN)
-	signoff sim $(CONFIG) esd --corner tt --schematic --samples 0 --at case=1,2,3,4,5,6,7,8 -j $(JOBS) \
+	rm -rf build/esd build/esd5
+	-signoff sim $(CONFIG) esd --corner tt --schematic --samples 0 --at case=1,2,3,4,5,6,7,8 -j $(JOBS) \
 		--out build/esd
-	$(PYTHON) -m pohreu.post_esd check build/esd
+	-signoff sim $(CONFIG5) esd --corner tt --schematic --samples 0 --at case=1,2,3,4,5,6,7,8 -j $(JOBS) \
+		--out build/esd5
+	$(PYTHON) -m pohreu.post_esd check build/esd build/esd5
 
 mismatch-ff-hot: $(DRAWN)
 	signoff sim $(CONFIG) sparam --corner ff_hot --samples 20 -j $(JOBS) --out build/mismatch-ff-hot
 	$(PYTHON) -m pohreu.table build/mismatch-ff-hot s21_mismatch
+
+mismatch-ff-hot5: $(DRAWN5)
+	signoff sim $(CONFIG5) sparam --corner ff_hot --samples 20 -j $(JOBS) --out build/mismatch-ff-hot5
+	$(PYTHON) -m pohreu.table build/mismatch-ff-hot5 s21_mismatch
 
 crossings: $(DRAWN)
 	signoff sim signoff/crossings.toml sparam noise supply --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
@@ -127,6 +159,11 @@ s2p: $(DRAWN)
 	rm -f build/s2p/*.s2p
 	signoff sim $(CONFIG) sparam --samples 0 -j $(JOBS) --out build/s2p/run
 	$(PYTHON) -m pohreu.sweeps s2p build/s2p/run build/s2p
+
+s2p5: $(DRAWN5)
+	rm -f build/s2p5/*.s2p
+	signoff sim $(CONFIG5) sparam --samples 0 -j $(JOBS) --out build/s2p5/run
+	$(PYTHON) -m pohreu.sweeps s2p build/s2p5/run build/s2p5
 
 gm-temp: $(DRAWN)
 	$(PYTHON) -m pohreu.sweeps gm-temp --config $(CONFIG) --runs build/gm-temp --png doc/gm_temp.png -j $(JOBS)
@@ -161,10 +198,17 @@ signoff: $(DRAWN) $(OSDI)
 	signoff run $(PAD_CONFIG)
 	signoff run $(CONFIG)
 
+signoff5: $(DRAWN5) $(OSDI)
+	signoff run $(CORE5_CONFIG)
+	signoff run $(CONFIG5)
+
 plots: $(DRAWN)
 	$(PYTHON) -m pohreu.plots build/signoff/pohreu
 	$(call own_tmp,picture) $(PYTHON) -m layout.picture $(GDS) doc/layout.png --beside $(PAD_GDS) --png-gds build/gds/picture.gds
 	$(PYTHON) -m layout.picture $(PAD_GDS) doc/pad_layout.png
+
+plots5:
+	$(PYTHON) -m pohreu.plots build/signoff/pohreu5
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,4 +1,5 @@
 * esd: the human-body model (HBM) into one of Pohreu's RF pins, unpowered (review R17)
+* The LNA is the configuration's band file's (benches/band_2g45.spice: pohreu; band_5g8: pohreu5).
 * The tester (ANSI/ESDA/JEDEC JS-001): 100 pF charged to 2 kV, discharged through 1.5 kohm; its
 * series inductance sets the rise into a short, 2.2 L / R = 2 ns, the fastest that the standard
 * allows (2 to 10 ns), where CIN and COUT couple the most into M1's gate and M2's drain.
@@ -14,7 +15,10 @@
 * (VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX of the kit's sg13_lv card).
 .include ../circuits/ind_q10.spice
 .include ../circuits/pohreu_pad.spice
+* both LNAs' top circuits; the band file's variant picks the one that is instantiated (the other's
+* core is not in the netlist, and ngspice leaves a subcircuit that nothing instantiates alone)
 .include ../circuits/pohreu.spice
+.include ../circuits/pohreu5.spice
 
 .param case=1
 .param inpin={case==1 || case==2 || case==5 || case==6}
@@ -37,7 +41,11 @@ RZOUT zap rfout {inpin ? 1g : 1m}
 RGVSS vss 0 {tovss ? 1m : 1g}
 RGVDD vdd 0 {tovss ? 1g : 1m}
 
+.if (variant == 5)
+XDUT rfin rfout vdd vss en pohreu5
+.else
 XDUT rfin rfout vdd vss en pohreu
+.endif
 REN en vss 10k
 RIDIN rfin vss 1g
 RIDOUT rfout vss 1g

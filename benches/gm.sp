@@ -1,17 +1,26 @@
 * Pohreu operating-point bench: M1's and M2's transconductance and the stack current
-* The LNA as in the S-parameter bench (VDD and EN at {vdd}, 50 ohm ports, no drive); one
-* operating point. The deck writes the figures' vectors to op.raw and prints no figure:
-* pohreu.post_gm prints istack_ma, gm1_ms and gm2_ms from it, and no gm when the bias has not
-* started. The device probes name the schematic's instances (M1 and M2 are one finger an
-* instance, XM1_1..XM1_24 and XM2_1..XM2_48; gm is their sum), which the extracted core
-* renumbers: run it with --schematic.
+* The LNA as in the S-parameter bench (VDD and EN at {vdd}, 50 ohm ports, no drive; the LNA from
+* the configuration's band file); one operating point. The deck writes the figures' vectors to
+* op.raw and prints no figure: pohreu.post_gm prints istack_ma, gm1_ms and gm2_ms from it, and no
+* gm when the bias has not started. The device probes name the schematic's instances (M1 and M2
+* are one finger an instance, XM1_1..XM1_nm1 and XM2_1..XM2_nm2, the band file's counts: 24 and
+* 48 in pohreu_core; gm is their sum), which the extracted core renumbers: run it with
+* --schematic. op.raw also holds the counts summed, which pohreu.post_gm checks against the
+* fingers of the core that was simulated.
 .include ../circuits/ind_q10.spice
 .include ../circuits/pohreu_pad.spice
+* both LNAs' top circuits; the band file's variant picks the one that is instantiated (the other's
+* core is not in the netlist, and ngspice leaves a subcircuit that nothing instantiates alone)
 .include ../circuits/pohreu.spice
+.include ../circuits/pohreu5.spice
 
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
+.if (variant == 5)
+XDUT rfin rfout vdd 0 en pohreu5
+.else
 XDUT rfin rfout vdd 0 en pohreu
+.endif
 
 * ports (DC-blocked inside the LNA; the sources carry no DC)
 V1 p1 0 dc 0
@@ -22,15 +31,24 @@ R2 p2 rfout 50
 .control
 op
 * the stack current (DC branch current of Ls's ideal inductor) and the PSP devices' gm, in S,
-* summed over the fingers
+* summed over the fingers; n1 and n2 count the fingers summed (a finger that the core lacks is
+* an ngspice error, one that the count leaves out is caught by pohreu.post_gm)
 let gm1 = 0
 let gm2 = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
-  let gm1 = gm1 + @n.xdut.xcore.xm1_{$k}.nsg13_lv_nmos[gm]
-  let gm2 = gm2 + @n.xdut.xcore.xm2_{$k}.nsg13_lv_nmos[gm]
-  let j = $k + 24
-  let gm2 = gm2 + @n.xdut.xcore.xm2_{$&j}.nsg13_lv_nmos[gm]
+let n1 = 0
+let n2 = 0
+let k = 1
+while k <= $&nm1
+  let gm1 = gm1 + @n.xdut.xcore.xm1_{$&k}.nsg13_lv_nmos[gm]
+  let n1 = n1 + 1
+  let k = k + 1
 end
-write op.raw l.xdut.xls.l1#branch gm1 gm2
+let k = 1
+while k <= $&nm2
+  let gm2 = gm2 + @n.xdut.xcore.xm2_{$&k}.nsg13_lv_nmos[gm]
+  let n2 = n2 + 1
+  let k = k + 1
+end
+write op.raw l.xdut.xls.l1#branch gm1 gm2 n1 n2
 .endc
 .end

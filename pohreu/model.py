@@ -17,6 +17,10 @@ first step; as Aref goes to 0 this is the 0.145 of R9. A source of EMF amplitude
 has the available power P_av = Vs^2 / (8 * 50), and A = |v / Vs| Vs.
 
 Noise: one white voltage 4 k T0 rn in series with the input port, so F = 1 + rn / 50.
+
+Every function here takes its frequency, f0 (the band centre) included, from its caller: the
+model bench fits and judges the model at the run's f0 (pohreu.band: 2.45 GHz for pohreu, 5.8 GHz
+for pohreu5).
 """
 import dataclasses
 
@@ -24,7 +28,6 @@ import numpy as np
 from scipy.optimize import least_squares
 
 Z0 = 50.0
-F0 = 2.45e9
 K_1DB = 10 ** (-1 / 20)   # 1 dB less gain, as a voltage ratio
 ROUNDS = 100              # most rounds of the fit before it is said not to settle
 SETTLED = 1e-9            # a round that moves no parameter by more than this (relative) ends it
@@ -92,9 +95,9 @@ def s_matrix(p, f):
     return s_from_y(y_matrix(p, f))
 
 
-def gate_gain(p, f=F0):
-    """v / Vs: the gate voltage per source EMF, the source behind 50 ohm at rfin and 50 ohm at
-    rfout (the two-port's nodal equations with both terminations)."""
+def gate_gain(p, f):
+    """v / Vs at f (Hz): the gate voltage per source EMF, the source behind 50 ohm at rfin and
+    50 ohm at rfout (the two-port's nodal equations with both terminations)."""
     y = y_matrix(p, f)[0]
     a = y + np.eye(2) / Z0
     v1, _ = np.linalg.solve(a, np.array([1 / Z0, 0.0]))
@@ -154,11 +157,12 @@ def db(x):
     return 20 * np.log10(np.abs(x))
 
 
-def _fit_series(f, z):
+def _fit_series(f, z, f0):
     """rin, lin, cin of rin + j w lin + 1/(j w cin) closest to z over f (least squares: rin the
-    mean of Re z, lin and 1/cin from Im z; the columns scaled by w0 for conditioning)."""
+    mean of Re z, lin and 1/cin from Im z; the columns scaled by w0 = 2 pi f0 for
+    conditioning)."""
     w = 2 * np.pi * f
-    w0 = 2 * np.pi * F0
+    w0 = 2 * np.pi * f0
     a, b = np.linalg.lstsq(np.column_stack([w / w0, -w0 / w]), z.imag, rcond=None)[0]
     return float(np.mean(z.real)), float(a / w0), float(1 / (b * w0))
 
@@ -174,8 +178,9 @@ def _fit_scale(residual, start):
     return float(np.exp(least_squares(lambda q: residual(np.exp(q[0])), [np.log(start)]).x[0]))
 
 
-def fit(f, s):
-    """Small-signal parameters (gm, rin, lin, cin, gout, cout, cf) from the transistors' S over f.
+def fit(f, s, f0):
+    """Small-signal parameters (gm, rin, lin, cin, gout, cout, cf) from the transistors' S over f,
+    the band around f0 (Hz, the series network's conditioning).
 
     Each group from its own figure, with the model's other parameters held:
       cf             least squares of |S12| in dB;
@@ -194,7 +199,7 @@ def fit(f, s):
     zout = Z0 * (1 + s[:, 1, 1]) / (1 - s[:, 1, 1])
     # start: the short-circuit admittances, with cf from |Y12| and no feedback
     cf = float(np.sum(np.abs(y[:, 0, 1]) * w) / np.sum(w * w))
-    rin, lin, cin = _fit_series(f, 1 / (y[:, 0, 0] - 1j * w * cf))
+    rin, lin, cin = _fit_series(f, 1 / (y[:, 0, 0] - 1j * w * cf), f0)
     gout, cout = _fit_shunt(f, y[:, 1, 1] - 1j * w * cf)
     p = Params(gm=float(np.mean(np.abs(y[:, 1, 0]))), rin=rin, lin=lin, cin=cin, gout=gout,
                cout=cout, cf=cf)
@@ -207,7 +212,7 @@ def fit(f, s):
         ym = y_matrix(p, f)
         feedback_in = ym[:, 0, 1] * ym[:, 1, 0] / (ym[:, 1, 1] + 1 / Z0)
         feedback_out = ym[:, 0, 1] * ym[:, 1, 0] / (ym[:, 0, 0] + 1 / Z0)
-        p.rin, p.lin, p.cin = _fit_series(f, 1 / (1 / zin + feedback_in - 1j * w * p.cf))
+        p.rin, p.lin, p.cin = _fit_series(f, 1 / (1 / zin + feedback_in - 1j * w * p.cf), f0)
         p.gout, p.cout = _fit_shunt(f, 1 / zout + feedback_out - 1j * w * p.cf)
         p.check()
         moved = max(abs(a / b - 1) for a, b in zip(dataclasses.astuple(p), old) if b)

@@ -1,9 +1,11 @@
 """Post-processing of benches/compression.sp: input 1 dB compression by transient.
 
 Reads compression.raw from the run folder. The deck steps the available source power by PSTEP dB
-every TSTEP from PMIN; for each step the fundamental at RFOUT is taken by a DFT over the last
-TWIN of the step (a whole number of periods), resampled evenly from the simulator's points; the
-source's EMF is taken the same way and checked against the staircase.
+every TSTEP from PMIN at the run's f0 (the band file's that the run's deck includes: 2.45 GHz for
+pohreu, 5.8 GHz for pohreu5; pohreu.band); for each step the fundamental at RFOUT is taken by a
+DFT over the last TWIN of the step (a whole number of periods of f0, else the run fails),
+resampled evenly from the simulator's points, 100 a period; the source's EMF is taken the same
+way and checked against the staircase.
 Gain is Pout (into the 50 ohm load) over the available input power; its first step is the
 small-signal reference. IP1dB is where the gain falls 1 dB below it (linear interpolation in dB
 between steps). Prints gain_ss_db, ip1db_tr_dbm, op1db_dbm, and comp_max_db (the largest
@@ -15,24 +17,36 @@ import sys
 
 import numpy as np
 
+from pohreu import band as bands
 from pohreu import picks, rawfile
 from pohreu.post_sparam import BiasNotStarted, check_started, run_folder
 
-F0 = 2.45e9
 TSTEP = 50e-9
-TWIN = 20e-9          # 49 periods of 2.45 GHz
+TWIN = 20e-9          # 49 periods of 2.45 GHz, 116 of 5.8 GHz
 PMIN = -42.0
 PSTEP = 1.0
 NSTEP = 26
 RLOAD = 50.0
 RSOURCE = 50.0
-SAMPLES = 4900        # 100 points a period in the window
+SAMPLES_A_PERIOD = 100
+WHOLE = 1e-6          # how near a whole number of periods the window must be
 
 
-def fundamental(t, v, t0, t1, f0=F0, n=SAMPLES):
-    """Complex amplitude of the f0 component of v over [t0, t1)."""
+def periods(f0, t0, t1):
+    """The whole number of periods of f0 in [t0, t1); ValueError when it is not whole."""
+    n = f0 * (t1 - t0)
+    if abs(n - round(n)) > WHOLE or round(n) < 1:
+        raise ValueError(f"the window {t0:.4g} to {t1:.4g} s holds {n:.6g} periods of "
+                         f"{bands.ghz(f0)} GHz, not a whole number")
+    return int(round(n))
+
+
+def fundamental(t, v, t0, t1, f0, n=None):
+    """Complex amplitude of the f0 component of v over [t0, t1), a whole number of periods,
+    from n points (100 a period unless given)."""
     if t[0] > t0 or t[-1] < t1:
         raise ValueError(f"window {t0:.4g} to {t1:.4g} s is outside the run")
+    n = SAMPLES_A_PERIOD * periods(f0, t0, t1) if n is None else n
     tt = t0 + (t1 - t0) * np.arange(n) / n
     vv = np.interp(tt, t, v)
     return 2.0 * np.mean(vv * np.exp(-2j * np.pi * f0 * tt))
@@ -42,8 +56,8 @@ def dbm(watts):
     return 10 * np.log10(watts / 1e-3)
 
 
-def compression_curve(t, vsrc, vout):
-    """Available input power and output power of each step, in dBm.
+def compression_curve(t, vsrc, vout, f0):
+    """Available input power and output power of each step, in dBm, of a tone at f0 (Hz).
 
     The available power is measured from the source's own EMF (|V|^2 / (8 R)) and must agree
     with the deck's staircase (PMIN, PSTEP) to 0.05 dB: a deck and post that disagree fail.
@@ -53,8 +67,8 @@ def compression_curve(t, vsrc, vout):
     pout = np.empty(NSTEP)
     for k in range(NSTEP):
         t1 = (k + 1) * TSTEP
-        pav[k] = dbm(abs(fundamental(t, vsrc, t1 - TWIN, t1)) ** 2 / (8 * RSOURCE))
-        pout[k] = dbm(abs(fundamental(t, vout, t1 - TWIN, t1)) ** 2 / (2 * RLOAD))
+        pav[k] = dbm(abs(fundamental(t, vsrc, t1 - TWIN, t1, f0)) ** 2 / (8 * RSOURCE))
+        pout[k] = dbm(abs(fundamental(t, vout, t1 - TWIN, t1, f0)) ** 2 / (2 * RLOAD))
     if np.max(np.abs(pav - pin)) > 0.05:
         raise ValueError(f"source power {pav.round(2)} dBm is not the staircase {pin} dBm: "
                          "the deck and the post disagree on the sweep")
@@ -71,11 +85,15 @@ def crossing(pin, gain, drop):
     return float(pin[k - 1] + (target - gain[k - 1]) / (gain[k] - gain[k - 1]) * (pin[k] - pin[k - 1]))
 
 
-def figures(folder):
+def figures(folder, band=None):
+    """(figures, why) of a run folder; band (a pohreu.band.Band) defaults to the one that the
+    folder's run.sp includes."""
+    band = bands.of_run(folder) if band is None else band
     check_started(folder)      # op.raw: an unstarted bias is a failed run, never a figure
     plot = rawfile.read_plot(pathlib.Path(folder) / "compression.raw", plotname="transient")
     t = np.real(plot.scale)
-    pin, pout = compression_curve(t, np.real(plot["v(src)"]), np.real(plot["v(rfout)"]))
+    pin, pout = compression_curve(t, np.real(plot["v(src)"]), np.real(plot["v(rfout)"]),
+                                  band.f0)
     gain = pout - pin
     np.savetxt(pathlib.Path(folder) / "compression.csv", np.column_stack([pin, pout, gain]),
                delimiter=",", header="pin_dbm,pout_dbm,gain_db", comments="")

@@ -1,10 +1,13 @@
 """Post-processing of benches/esd.sp (review R17), and the check that make esd runs.
 
     python3 -m pohreu.post_esd [RUN_FOLDER]     one case: reads esd.raw, prints the figures
-    python3 -m pohreu.post_esd check OUT        every case of `signoff sim ... esd --at case=1,...,8
-                                                --out OUT`: a table; exit 1 on any peak over 1.6 V,
-                                                exit 2 when a case or a figure is missing (a check
-                                                that could not run, never a pass)
+    python3 -m pohreu.post_esd check OUT [OUT ...]
+        every case of each `signoff sim ... esd --at case=1,...,8 --out OUT` (make esd: one OUT
+        a variant, pohreu and pohreu5): for each, the LNA struck (the band file that its runs'
+        decks include, pohreu.band), a table and its own verdict line ('esd pohreu: ...'); then
+        one verdict line for all, 'esd: PASS', 'esd: OVER' or 'esd: ERROR' (.ci/run reads it);
+        exit 1 on any peak over 1.6 V in any OUT, exit 2 when a case, a figure or the LNA of a
+        run is missing in any OUT (a check that could not run, never a pass)
 
 Figures of one run (a strike of 2 kV into one pin, benches/esd.sp), each the extreme over the
 whole transient, signed (the larger of the two excursions in magnitude):
@@ -25,6 +28,7 @@ import sys
 
 import numpy as np
 
+from pohreu import band as bands
 from pohreu import rawfile
 from pohreu.post_sparam import run_folder
 
@@ -134,22 +138,56 @@ def check(out):
     return head + "\n" + "\n".join(rows), fails, missing_runs
 
 
+def struck_lna(out):
+    """(the LNA that the cases of an output folder struck, None) from the band file that their
+    run.sp includes, or (None, why) when a case's band can't be read or the cases differ."""
+    lnas = set()
+    for case, folder in case_folders(out).items():
+        try:
+            lnas.add(bands.of_run(folder).lna)
+        except bands.BandError as e:
+            return None, f"case {case}: {e}"
+    if len(lnas) != 1:
+        return None, f"the cases struck {', '.join(sorted(lnas)) or 'no LNA'}, not one LNA"
+    return lnas.pop(), None
+
+
+def check_all(outs):
+    """Print each output folder's table and verdict, then the verdict for all; the exit status
+    (0 pass, 1 a peak over the limit, 2 a case, figure or LNA missing)."""
+    over, errors = {}, {}
+    for out in outs:
+        lna, why = struck_lna(out)
+        table, fails, missing = check(out)
+        if why:
+            missing.append(f"the LNA struck is not known: {why}")
+        label = lna or f"(unknown LNA, {out})"
+        print(f"{label}: {out}")
+        print(table)
+        for line in missing:
+            print("ERROR", label, line)
+        for line in fails:
+            print("OVER", label, line)
+        verdict = "ERROR" if missing else "OVER" if fails else "PASS"
+        print(f"esd {label}: {verdict} ({len(fails)} peaks over {LIMIT_V} V, {len(missing)} "
+              "cases or figures missing)")
+        over[label], errors[label] = len(fails), len(missing)
+    each = ", ".join(f"{k} {over[k]}" for k in over)
+    if any(errors.values()):
+        print(f"esd: ERROR ({sum(errors.values())} cases not run or not read: "
+              + ", ".join(f"{k} {errors[k]}" for k in errors) + ")")
+        return 2
+    fails = sum(over.values())
+    print(f"esd: {'OVER' if fails else 'PASS'} ({fails} peaks over {LIMIT_V} V: {each})")
+    return 1 if fails else 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["check"]:
-        if len(argv) != 2:
-            raise SystemExit("usage: python3 -m pohreu.post_esd check OUT")
-        table, fails, missing = check(argv[1])
-        print(table)
-        for line in missing:
-            print("ERROR", line)
-        for line in fails:
-            print("OVER", line)
-        if missing:
-            print(f"esd: ERROR ({len(missing)} cases not run or not read)")
-            return 2
-        print(f"esd: {'OVER' if fails else 'PASS'} ({len(fails)} peaks over {LIMIT_V} V)")
-        return 1 if fails else 0
+        if len(argv) < 2:
+            raise SystemExit("usage: python3 -m pohreu.post_esd check OUT [OUT ...]")
+        return check_all(argv[1:])
     for name, value in figures(run_folder(argv)).items():
         print(f"{name} = {value:.6g}")
     return 0

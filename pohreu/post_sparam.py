@@ -1,12 +1,14 @@
 """Post-processing of benches/sparam.sp: S-parameters, stability and the tank's peak.
 
 Run in the project root after the deck (signoff sets SIGNOFF_DIR to the run folder; a folder
-may also be given as the one argument). Reads op.raw, sp_drive1.raw and sp_drive2.raw, prints
-'name = number' lines and writes sparam.s2p (Touchstone) in the run folder:
+may also be given as the one argument). The band is the run's: f0 and the band of S11's row from
+the band file that the run's deck includes (pohreu.band; 2.45 GHz and 2.40 to 2.4835 GHz for
+pohreu, 5.8 GHz and 5.725 to 5.875 GHz for pohreu5). Reads op.raw, sp_drive1.raw and
+sp_drive2.raw, prints 'name = number' lines and writes sparam.s2p (Touchstone) in the run folder:
 
   istack_ma    stack current of the operating point (DC current of Ls's ideal inductor)
-  s21_db ...   S21, S11, S12, S22 at 2.45 GHz
-  s11_band_db  greatest S11 from 2.40 to 2.4835 GHz
+  s21_db ...   S21, S11, S12, S22 at f0
+  s11_band_db  greatest S11 over the band
   k_min        least Rollett K from 0.1 to 20 GHz (every simulated point)
   delta_max    greatest |delta| from 0.1 to 20 GHz
   f_peak_ghz   frequency of the S21 peak (the tank's resonance, review R1)
@@ -23,10 +25,9 @@ import sys
 
 import numpy as np
 
+from pohreu import band as bands
 from pohreu import picks, rawfile, rf
 
-F0 = 2.45e9
-BAND = (2.40e9, 2.4835e9)
 SPAN = (0.1e9, 20e9)
 BAND_POINTS_MIN = 18
 ISTACK_MIN_MA = 0.3
@@ -86,8 +87,8 @@ def _port_voltages(path):
     return out
 
 
-def s_parameters(folder):
-    """Sorted frequencies, S (n, 2, 2), and the index of 2.45 GHz, from both drive files."""
+def s_parameters(folder, f0):
+    """Sorted frequencies, S (n, 2, 2), and the index of f0 (Hz), from both drive files."""
     folder = pathlib.Path(folder)
     d1 = _port_voltages(folder / "sp_drive1.raw")
     d2 = _port_voltages(folder / "sp_drive2.raw")
@@ -103,12 +104,12 @@ def s_parameters(folder):
         raise ValueError("S-parameters hold a non-finite value")
     order = np.argsort(f, kind="stable")
     f, s = f[order], s[order]
-    # the sweeps overlap (2.45 GHz in several): keep one point a frequency
+    # the sweeps overlap (f0 in several): keep one point a frequency
     keep = np.concatenate([[True], np.diff(f) > 1e-9 * f[1:]])
     f, s = f[keep], s[keep]
-    i0 = np.flatnonzero(np.abs(f - F0) <= 1.0)
+    i0 = np.flatnonzero(np.abs(f - f0) <= 1.0)
     if i0.size != 1:
-        raise ValueError(f"2.45 GHz is not simulated exactly once ({i0.size} points)")
+        raise ValueError(f"{bands.ghz(f0)} GHz is not simulated exactly once ({i0.size} points)")
     return f, s, int(i0[0])
 
 
@@ -124,28 +125,36 @@ def peak_frequency(f, y):
     return float(min(max(fp, f[k - 1]), f[k + 1]))
 
 
-def worst_over_frequency(f, s):
-    """The worst S11 in the band and the worst K and |delta| over the span, each a picks.Found
-    with its frequency in Hz: s11_band_db (greatest), k_min (least), delta_max (greatest)."""
-    in_band = (f >= BAND[0] * (1 - 1e-9)) & (f <= BAND[1] * (1 + 1e-9))
-    if in_band.sum() < BAND_POINTS_MIN:
-        raise ValueError(f"{in_band.sum()} points in the band, {BAND_POINTS_MIN} needed")
+def in_band(f, band):
+    """The points of f (Hz) in band = (low, high), ends included."""
+    return (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+
+
+def worst_over_frequency(f, s, band):
+    """The worst S11 in the band (low, high in Hz) and the worst K and |delta| over the span,
+    each a picks.Found with its frequency in Hz: s11_band_db (greatest), k_min (least),
+    delta_max (greatest)."""
+    inb = in_band(f, band)
+    if inb.sum() < BAND_POINTS_MIN:
+        raise ValueError(f"{inb.sum()} points in the band, {BAND_POINTS_MIN} needed")
     in_span = (f >= SPAN[0] * (1 - 1e-9)) & (f <= SPAN[1] * (1 + 1e-9))
     if f[0] > SPAN[0] * (1 + 1e-6) or f[-1] < SPAN[1] * (1 - 1e-6):
         raise ValueError(f"sweep {f[0]:.4g} to {f[-1]:.4g} Hz does not cover 0.1 to 20 GHz")
     return {
-        "s11_band_db": picks.extreme(rf.db(s[in_band, 0, 0]), f[in_band], "greatest"),
+        "s11_band_db": picks.extreme(rf.db(s[inb, 0, 0]), f[inb], "greatest"),
         "k_min": picks.extreme(rf.rollett_k(s[in_span]), f[in_span], "least"),
         "delta_max": picks.extreme(np.abs(rf.delta(s[in_span])), f[in_span], "greatest"),
     }
 
 
-def figures(folder):
-    """All figures of a run folder, in print order; raises BiasNotStarted under the gate."""
+def figures(folder, band=None):
+    """All figures of a run folder, in print order; raises BiasNotStarted under the gate. band
+    (a pohreu.band.Band) defaults to the one that the folder's run.sp includes."""
     folder = pathlib.Path(folder)
+    band = bands.of_run(folder) if band is None else band
     istack = check_started(folder)
-    f, s, i0 = s_parameters(folder)
-    worst = worst_over_frequency(f, s)
+    f, s, i0 = s_parameters(folder, band.f0)
+    worst = worst_over_frequency(f, s, band.band)
     s21 = rf.db(s[:, 1, 0])
     figs = {
         "istack_ma": istack,
@@ -156,7 +165,7 @@ def figures(folder):
         **{name: found.value for name, found in worst.items()},
         "f_peak_ghz": peak_frequency(f, s21) / 1e9,
     }
-    net = rf.network(f, s, name="pohreu")
+    net = rf.network(f, s, name=band.lna)
     net.write_touchstone(str(folder / "sparam"), skrf_comment=False)
     return figs
 

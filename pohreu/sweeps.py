@@ -3,18 +3,20 @@ sensitivity to the lumped inductors. Every simulation is a `signoff sim` run; th
 them, reads the figures their posts printed (post.log) and writes tables, files and a plot.
 
     python3 -m pohreu.sweeps s2p RUN DEST
-        copies RUN/spec/sparam/CORNER/sparam.s2p to DEST/pohreu_CORNER.s2p and reads each back
-        with scikit-rf (2 ports, 0.1 to 20 GHz)
+        copies RUN/spec/sparam/CORNER/sparam.s2p to DEST/LNA_CORNER.s2p (pohreu_tt.s2p,
+        pohreu5_tt.s2p) and reads each back with scikit-rf (2 ports, 0.1 to 20 GHz)
     python3 -m pohreu.sweeps gm-temp [--config C] [--runs DIR] [--png doc/gm_temp.png]
-        gm1, gm2 and the stack current (gm bench, schematic core) and S21 at 2.45 GHz (sparam,
+        gm1, gm2 and the stack current (gm bench, schematic core) and S21 at f0 (sparam,
         extracted core) at ss_hot's and ff_hot's settings from -40 to 125 C; DIR/gm_temp.csv,
         the plot, and the table on stdout
-    python3 -m pohreu.sweeps sensitivity [--root build/sensitivity] [--with BUILT_FILE]
-        S21 at 2.45 GHz and the band's worst S11 with Lg, Ls or L1 5 % low and 5 % high, one at a
+    python3 -m pohreu.sweeps sensitivity [--config C] [--root build/sensitivity] [--with FILE]
+        S21 at f0 and the band's worst S11 with Lg, Ls or L1 5 % low and 5 % high, one at a
         time, at tt and ff_hot on the extracted core, each case in its own copy of the project;
         ROOT/table.md and stdout
 
-Run from the project's root.
+The LNA, f0 and the band are the run's (the band file that a run's deck includes, pohreu.band),
+or, for sensitivity, the configuration's (its [spice] include): pohreu at 2.45 GHz, pohreu5 at
+5.8 GHz. Run from the project's root.
 """
 import argparse
 import csv
@@ -24,8 +26,11 @@ import shutil
 import subprocess
 import sys
 
-# built files a copy of the project needs besides git's: the drawn core and pad, the pad's netlist
-BUILT = ["build/gds/pohreu_core.gds", "build/gds/pohreu_pad.gds",
+from pohreu import band as bands
+
+# built files a copy of the project needs besides git's: the drawn core (the band's: pohreu_core
+# or pohreu5_core) and pad, the pad's netlist
+BUILT = ["build/gds/{core}.gds", "build/gds/pohreu_pad.gds",
          "build/extracted_own/pohreu_pad.spice"]
 TEMPS = [-40, 0, 27, 85, 125]
 # the two process corners of the temperature sweep: the locked corner whose process, supply and
@@ -34,7 +39,6 @@ TEMP_CORNERS = {"ss": "ss_hot", "ff": "ff_hot"}
 INDUCTORS = {"XLG": "Lg", "XLS": "Ls", "XL1": "L1"}
 CHANGES = [-0.05, 0.05]
 SENS_CORNERS = ["tt", "ff_hot"]
-LNA = "circuits/pohreu.spice"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -132,27 +136,32 @@ def check_touchstone(path, f_lo=0.1e9, f_hi=20e9):
     return net
 
 
-def s2p_comment(deck, corner, netlist, name):
-    """Touchstone comment lines naming what a run simulated: the corner's settings from the first
-    line of signoff's deck ('* run at tt, 1.2 V, 27 C, ...'), the netlist and the sources."""
+def s2p_comment(deck, corner, netlist, name, band):
+    """Touchstone comment lines naming what a run simulated: the LNA and its f0, the corner's
+    settings from the first line of signoff's deck ('* run at tt, 1.2 V, 27 C, ...'), the
+    netlist and the sources."""
     first = deck.splitlines()[0] if deck else ""
     settings = first[len("* run at "):] if first.startswith("* run at ") else "settings unknown"
-    return (f"! Pohreu 2.45 GHz LNA, {netlist}, corner {corner}: {settings}\n"
+    return (f"! Pohreu {band.f0_label} LNA ({band.lna}), {netlist}, corner {corner}: "
+            f"{settings}\n"
             f"! signoff sim sparam, benches/sparam.sp and pohreu.post_sparam; sources {name}\n")
 
 
 def copy_s2p(run, dest, name=None):
-    """Copy each corner's sparam.s2p of a sparam run to dest/pohreu_<corner>.s2p, with comment
-    lines naming the corner and the run, and check it. Returns {corner: path}."""
+    """Copy each corner's sparam.s2p of a sparam run to dest/<LNA>_<corner>.s2p (the LNA of the
+    band file that the corner's deck includes), with comment lines naming the LNA, the corner and
+    the run, and check it. Returns {corner: path}."""
     dest = pathlib.Path(dest)
     dest.mkdir(parents=True, exist_ok=True)
     name = run_name() if name is None else name
     copied = {}
     for folder in bench_runs(run, "sparam"):
         figs = run_figures(folder)
+        band = bands.of_run(folder)
         netlist = "extracted core" if figs["extracted"] else "schematic core"
-        target = dest / f"pohreu_{folder.name}.s2p"
-        target.write_text(s2p_comment((folder / "run.sp").read_text(), folder.name, netlist, name)
+        target = dest / f"{band.lna}_{folder.name}.s2p"
+        target.write_text(s2p_comment((folder / "run.sp").read_text(), folder.name, netlist, name,
+                                      band)
                           + (folder / "sparam.s2p").read_text())
         check_touchstone(target)
         copied[folder.name] = target
@@ -221,8 +230,9 @@ def gm_temp_table(rows):
                       f"{r['istack_ma']:.3f}", f"{r['s21_db']:.2f}"] for r in rows])
 
 
-def plot_gm_temp(rows, png, title):
-    """gm1 and S21 against temperature, one line a corner; about 700 x 300 px."""
+def plot_gm_temp(rows, png, title, at):
+    """gm1 and S21 (at `at`, '2.45 GHz') against temperature, one line a corner; about
+    700 x 300 px."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -238,7 +248,7 @@ def plot_gm_temp(rows, png, title):
     ax[0].set_ylim(0.85 * min(gm), 1.15 * max(gm))
     ax[0].set_ylabel("gm1 (mS), schematic")
     ax[1].set_ylim(7, 15)
-    ax[1].set_ylabel("S21 at 2.45 GHz (dB), extracted", fontsize=9)
+    ax[1].set_ylabel(f"S21 at {at} (dB), extracted", fontsize=9)
     for lim in (8, 14):
         ax[1].axhline(lim, color="k", lw=0.6, ls="--")
     for a in ax:
@@ -263,8 +273,9 @@ def gm_temp(config, runs, png, jobs=2, temps=TEMPS):
     sim(config, "sparam", corners, runs / "sparam", at=at, jobs=jobs)
     rows = gm_temp_rows(runs / "gm", runs / "sparam")
     write_csv(rows, runs / "gm_temp.csv")
-    plot_gm_temp(rows, png, "Pohreu gm1 (schematic core) and S21 (extracted core) against "
-                 f"temperature: signoff sim gm, sparam; {run_name()}")
+    band = bands.of_run(bench_runs(runs / "sparam", "sparam")[0])
+    plot_gm_temp(rows, png, f"Pohreu ({band.lna}) gm1 (schematic core) and S21 (extracted core) "
+                 f"against temperature: signoff sim gm, sparam; {run_name()}", band.f0_label)
     return rows
 
 
@@ -296,7 +307,7 @@ def scale_inductor(netlist, inst, factor):
     return out
 
 
-def project_copy(root, dest, built=BUILT):
+def project_copy(root, dest, built):
     """Copy the project's tracked files (as they are in the working tree) and the built files
     into dest, emptied first."""
     root, dest = pathlib.Path(root), pathlib.Path(dest)
@@ -340,30 +351,42 @@ def sensitivity_rows(results, netlist, corners=SENS_CORNERS):
     return rows
 
 
+def built_files(band, extra=()):
+    """The built files that a copy of the project needs for the band's LNA, and extra."""
+    return [b.format(core=band.core) for b in BUILT] + list(extra)
+
+
 def sensitivity(root, out_root, config="signoff/pohreu.toml", corners=SENS_CORNERS, jobs=2,
-                built=BUILT):
+                extra_built=()):
     """Each case in its own copy of the project (tracked files and built files) under out_root:
-    the one inductor's l changed in the copy's circuits/pohreu.spice, then signoff sim sparam
-    there (config is relative to the copy). Writes out_root/table.md and returns its text."""
+    the one inductor's l changed in the copy's top circuit of the configuration's LNA
+    (circuits/pohreu.spice or circuits/pohreu5.spice, from the band file that the configuration
+    includes), then signoff sim sparam there (config is relative to the copy). Writes
+    out_root/table.md and returns its text."""
     root, out_root = pathlib.Path(root).resolve(), pathlib.Path(out_root).resolve()
-    netlist = (root / LNA).read_text()
+    band = bands.of_config(root / config)
+    lna = band.top_file.relative_to(bands.ROOT)
+    built = built_files(band, extra_built)
+    netlist = (root / lna).read_text()
     results = {}
     for case, inst, ch in sensitivity_cases():
         copy = out_root / case
         project_copy(root, copy, built)
         if inst:
-            (copy / LNA).write_text(scale_inductor(netlist, inst, 1 + ch))
+            (copy / lna).write_text(scale_inductor(netlist, inst, 1 + ch))
         sim(config, "sparam", corners, "run", jobs=jobs, cwd=copy)
         for folder in bench_runs(copy / "run", "sparam"):
             figs = run_figures(folder, ("s21_db", "s11_band_db"))
             if not figs["extracted"]:
                 raise ValueError(f"{folder}: not the extracted core")
+            if bands.of_run(folder).lna != band.lna:
+                raise ValueError(f"{folder}: not {band.lna}, the LNA of {config}")
             results[(case, inst, ch, corner_of(folder.name, corners))] = figs
     table = markdown(["inductor", "change", "corner", "S21 dB", "delta S21 dB", "S11 band dB"],
                      sensitivity_rows(results, netlist, corners))
-    text = (f"S21 at 2.45 GHz and the worst S11 from 2.40 to 2.4835 GHz, extracted core, one "
-            f"inductor changed at a time (its Q-10 loss scales with it); {run_name(root)}\n\n"
-            f"{table}\n")
+    text = (f"{band.lna}: S21 at {band.f0_label} and the worst S11 from {band.band_label}, "
+            f"extracted core, one inductor changed at a time (its Q-10 loss scales with it); "
+            f"{run_name(root)}\n\n{table}\n")
     (out_root / "table.md").write_text(text)
     return text
 
@@ -386,16 +409,20 @@ def main(argv=None):
     a.add_argument("--config", default="signoff/pohreu.toml")
     a.add_argument("--root", default="build/sensitivity")
     a.add_argument("--with", dest="built", action="append", default=[], metavar="PATH",
-                   help=f"a built file the copies need besides {', '.join(BUILT)}")
+                   help=f"a built file the copies need besides {', '.join(BUILT)} (core: the "
+                   "configuration's)")
     a.add_argument("-j", "--jobs", type=int, default=2)
     args = ap.parse_args(argv)
 
     if args.what == "s2p":
         for corner, path in copy_s2p(args.run, args.dest).items():
             net = check_touchstone(path)
-            i = abs(net.f - 2.45e9).argmin()
+            band = bands.of_run(pathlib.Path(args.run) / "spec" / "sparam" / corner)
+            i = abs(net.f - band.f0).argmin()
+            if abs(net.f[i] - band.f0) > 1.0:
+                raise ValueError(f"{path}: no point at {band.f0_label}")
             print(f"{path}: 2 ports, {net.f[0] / 1e9:g} to {net.f[-1] / 1e9:g} GHz, "
-                  f"{len(net.f)} points, S21 at 2.45 GHz {net.s_db[i, 1, 0]:.2f} dB")
+                  f"{len(net.f)} points, S21 at {band.f0_label} {net.s_db[i, 1, 0]:.2f} dB")
     elif args.what == "gm-temp":
         rows = gm_temp(args.config, args.runs, args.png, jobs=args.jobs)
         print(gm_temp_table(rows))
@@ -405,7 +432,7 @@ def main(argv=None):
         print(f"wrote {pathlib.Path(args.runs) / 'gm_temp.csv'} and {args.png}")
     else:
         print(sensitivity(".", args.root, config=args.config, jobs=args.jobs,
-                          built=BUILT + args.built))
+                          extra_built=args.built))
     return 0
 
 

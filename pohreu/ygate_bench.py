@@ -1,26 +1,28 @@
 """Gate bench (signoff command bench `ygate`): the input admittance of M1's and M2's gates at
-2.45 GHz, on the netlist that signoff judges.
+f0, on the netlist that signoff judges.
 
 The kit's RF card (rfmode=1) gives each instance its own gate resistance offset and substrate
 network, and pre_layout=0 drops the outer fringe capacitance, so the gate's resistance and
 capacitance follow how the netlist splits the device. This bench measures them on the fingers
 as the netlist writes them. signoff runs `python3 -m pohreu.ygate_bench` once a corner, with
-SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (the extracted pohreu_core and pohreu_pad, or
-their schematics with --schematic). Two simulations, one after the other, each in its own folder:
+SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (the extracted core and pohreu_pad, or their
+schematics with --schematic). The LNA, its core and f0 are the band file's that the header
+includes (pohreu.band: pohreu and pohreu_core at 2.45 GHz, pohreu5 and pohreu5_core at 5.8 GHz).
+Two simulations, one after the other, each in its own folder:
 
-1. op: the LNA's operating point (the header, the netlist, circuits/ind_q10.spice and
-   circuits/pohreu.spice; VDD and EN at vdd, 50 ohm ports as in benches/sparam.sp). op.raw
+1. op: the LNA's operating point (the header, the netlist, circuits/ind_q10.spice and the LNA's
+   top circuit; VDD and EN at vdd, 50 ohm ports as in benches/sparam.sp). op.raw
    holds the stack current and every terminal voltage of M1's and M2's fingers.
 2. y: M1's and M2's finger lines copied from the netlist as they are; each group's gate driven
    by a 1 V AC source at its DC voltage, with nothing in between; its drain, source and bulk
    held at their DC voltages by ideal sources (AC ground). Beside them, in the same deck, the
    schematic's device at rfmode=0 (one sg13_lv_nmos of the group's whole w and ng,
-   pre_layout=1) at the same terminal voltages. One AC point at 2.45 GHz gives Y11 = -I/V of
+   pre_layout=1) at the same terminal voltages. One AC point at f0 gives Y11 = -I/V of
    each gate source; the fingers' operating-point rg and gm go to opdev.raw.
 
 M1's fingers are the netlist's sg13_lv_nmos with gate g1 and drain and source TANK and SRC in
 either order; M2's have gate g2 and D2, TAP. Their widths and finger counts must add up to the
-schematic's (circuits/pohreu_core.spice). Prints, for k = 1 (M1) and 2 (M2):
+schematic's (circuits/<core>.spice). Prints, for k = 1 (M1) and 2 (M2):
 
   istack_ma          stack current of the operating point
   re_zgk_ohm         Re(1/Y11) of the group's fingers
@@ -47,14 +49,13 @@ import sys
 
 import numpy as np
 
+from pohreu import band as bands
 from pohreu import netlist, post_sparam, rawfile, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
-F0 = 2.45e9
-CORE = "pohreu_core"
 MODEL = "sg13_lv_nmos"
-TOP_LNA = ("rfin", "rfout", "vdd", "0", "en")   # the op deck's XDUT connections, pohreu's order
+TOP_LNA = ("rfin", "rfout", "vdd", "0", "en")   # the op deck's XDUT connections, the LNA's order
 GROUND = ("0", "gnd")
 SAME_VOLTS = 1e-6   # the fingers of a group share their nets: their terminal voltages agree
 
@@ -66,7 +67,7 @@ class BenchError(RuntimeError):
 @dataclasses.dataclass(frozen=True)
 class Group:
     """One transistor written as fingers: its number in the figures' names, its gate, drain and
-    source nets in pohreu_core, and its name in the schematic."""
+    source nets in the core, and its name in the schematic."""
     k: int
     gate: str
     drain: str
@@ -103,7 +104,7 @@ def say(text):
 
 # --- reading the netlist ---------------------------------------------------------------------
 
-def subckt_lines(text, name=CORE):
+def subckt_lines(text, name):
     """(ports, [Line]) of subcircuit `name` in a netlist's text: '+' lines joined to the line
     before, '*' lines and ';' comments dropped. Nested definitions are not expected; no such
     subcircuit, or a second one, raises BenchError."""
@@ -192,9 +193,10 @@ def wiring_caps(lines, node):
     return out
 
 
-def schematic_devices(path=CIRCUITS / "pohreu_core.spice"):
-    """{'XM1': (w, l, ng), 'XM2': ...}: the schematic's devices, fingers read back as one."""
-    found = netlist.fingers(netlist.instances(path, CORE))
+def schematic_devices(path, core):
+    """{'XM1': (w, l, ng), 'XM2': ...}: the schematic's devices (subcircuit `core` of the file
+    `path`), fingers read back as one."""
+    found = netlist.fingers(netlist.instances(path, core))
     out = {}
     for g in GROUPS:
         inst = found[g.schematic]
@@ -217,28 +219,29 @@ def check_sizes(group, fingers, whole):
 
 # --- the operating point ---------------------------------------------------------------------
 
-def lna_ports(path=CIRCUITS / "pohreu.spice"):
-    """(pohreu's ports, XCORE's connections), lower case, from the LNA's top circuit."""
+def lna_ports(band):
+    """(the LNA's ports, XCORE's connections), lower case, from the band's LNA's top circuit."""
+    path, lna = band.top_file, band.lna
     ports = None
     for raw in path.read_text().splitlines():
         words = raw.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == "pohreu":
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == lna:
             ports = [w.lower() for w in words[2:] if "=" not in w]
     if ports is None:
-        raise BenchError(f"{path}: no subcircuit pohreu")
-    xcore = netlist.instances(path, "pohreu").get("XCORE")
-    if xcore is None or xcore.model != CORE:
-        raise BenchError(f"{path}: no instance XCORE of {CORE}")
+        raise BenchError(f"{path}: no subcircuit {lna}")
+    xcore = netlist.instances(path, lna).get("XCORE")
+    if xcore is None or xcore.model != band.core:
+        raise BenchError(f"{path}: no instance XCORE of {band.core}")
     return ports, [n.lower() for n in xcore.nodes]
 
 
-def top_node(node, core_ports, lna=None):
-    """The op deck's name of a pohreu_core node: a port through XCORE, then through XDUT (an
-    inner net of pohreu is xdut.NET); an inner net of the core is xdut.xcore.NET."""
-    lna_p, xcore = lna if lna is not None else lna_ports()
+def top_node(node, core_ports, lna):
+    """The op deck's name of a core node: a port through XCORE, then through XDUT (an inner net
+    of the LNA is xdut.NET); an inner net of the core is xdut.xcore.NET. lna: lna_ports' pair."""
+    lna_p, xcore = lna
     node = node.lower()
     if len(xcore) != len(core_ports):
-        raise BenchError(f"XCORE has {len(xcore)} connections, {CORE} {len(core_ports)} ports")
+        raise BenchError(f"XCORE has {len(xcore)} connections, the core {len(core_ports)} ports")
     if node in core_ports:
         outer = xcore[core_ports.index(node)]
         if outer in lna_p:
@@ -247,19 +250,19 @@ def top_node(node, core_ports, lna=None):
     return f"xdut.xcore.{node}"
 
 
-def op_deck(header, netlist_path, nodes):
-    """The LNA's operating point, as benches/sparam.sp sets it; op.raw holds the stack current
-    and the voltage of each of `nodes` (op deck names)."""
+def op_deck(header, netlist_path, nodes, band):
+    """The band's LNA's operating point, as benches/sparam.sp sets it; op.raw holds the stack
+    current and the voltage of each of `nodes` (op deck names)."""
     saved = " ".join(f"v({n})" for n in nodes if n not in GROUND)
     return f"""\
 * ygate bench: the LNA's operating point (VDD and EN at vdd, 50 ohm ports, no drive)
 .include {header}
 .include {netlist_path}
 .include {CIRCUITS / 'ind_q10.spice'}
-.include {CIRCUITS / 'pohreu.spice'}
+.include {band.top_file}
 VDD vdd 0 {{vdd}}
 VEN en 0 {{vdd}}
-XDUT {' '.join(TOP_LNA)} pohreu
+XDUT {' '.join(TOP_LNA)} {band.lna}
 V1 p1 0 dc 0
 R1 p1 rfin 50
 V2 p2 0 dc 0
@@ -314,15 +317,15 @@ def ref_gate(group):
     return f"ygate_ref_g{group.k}"
 
 
-def y_deck(header, picked, volts, wholes, probes=True):
-    """The gate deck. picked: {Group: [Finger]}; volts: {netlist node (lower): DC volts} for
-    every terminal of every finger; wholes: {schematic name: (w, l, ng)}. The fingers' lines go
-    in as written; each gate is driven by VG<k> (AC 1), the schematic's device at rfmode=0 by
-    VR<k>; every other node is held by its own source. probes: write the fingers' rg and gm
-    (kit devices only)."""
+def y_deck(header, picked, volts, wholes, f0, probes=True):
+    """The gate deck at f0 (Hz). picked: {Group: [Finger]}; volts: {netlist node (lower): DC
+    volts} for every terminal of every finger; wholes: {schematic name: (w, l, ng)}. The
+    fingers' lines go in as written; each gate is driven by VG<k> (AC 1), the schematic's device
+    at rfmode=0 by VR<k>; every other node is held by its own source. probes: write the fingers'
+    rg and gm (kit devices only)."""
     names = {f.name.lower() for fs in picked.values() for f in fs}
-    lines = ["* ygate bench: Y11 of M1's and M2's fingers at 2.45 GHz, and of the schematic's "
-             "devices at rfmode=0", f".include {header}"]
+    lines = [f"* ygate bench: Y11 of M1's and M2's fingers at {bands.ghz(f0)} GHz, and of the "
+             "schematic's devices at rfmode=0", f".include {header}"]
     held = sorted({n.lower() for fs in picked.values() for f in fs for n in f.nodes}
                   - {g.gate for g in picked} - set(GROUND))
     for n in held:
@@ -351,16 +354,16 @@ def y_deck(header, picked, volts, wholes, probes=True):
     if probes:
         lines += lets
         lines.append("write opdev.raw " + " ".join(x.split()[1] for x in lets))
-    lines += [f"ac lin 1 {F0:g} {F0:g}", f"write y.raw {' '.join(currents)}", ".endc", ".end"]
+    lines += [f"ac lin 1 {f0:g} {f0:g}", f"write y.raw {' '.join(currents)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def admittances(folder, groups):
-    """{k: (Y11 of the fingers, Y11 of the schematic's device)} at 2.45 GHz, from y.raw."""
+def admittances(folder, groups, f0):
+    """{k: (Y11 of the fingers, Y11 of the schematic's device)} at f0, from y.raw."""
     plot = rawfile.read_plot(pathlib.Path(folder) / "y.raw", plotname="ac")
     f = plot.scale
-    if f.size != 1 or abs(f[0] - F0) > 1.0:
-        raise rawfile.RawFileError(f"{folder}/y.raw: not one point at 2.45 GHz: {f}")
+    if f.size != 1 or abs(f[0] - f0) > 1.0:
+        raise rawfile.RawFileError(f"{folder}/y.raw: not one point at {bands.ghz(f0)} GHz: {f}")
     out = {}
     for g in groups:
         y = [-complex(np.asarray(plot[f"i({v}{g.k})"]).ravel()[0]) for v in ("vg", "vr")]
@@ -384,10 +387,10 @@ def card_values(folder, picked):
     return out
 
 
-def figures(y, caps, cards=None):
-    """The printed figures of each group, in order. y: {k: (Y11 fingers, Y11 reference)};
-    caps: {k: [(name, farads)]}; cards: {k: (rg, gm)} or None."""
-    w = 2 * math.pi * F0
+def figures(y, caps, f0, cards=None):
+    """The printed figures of each group, in order. y: {k: (Y11 fingers, Y11 reference)} at f0
+    (Hz); caps: {k: [(name, farads)]}; cards: {k: (rg, gm)} or None."""
+    w = 2 * math.pi * f0
     figs = {}
     for k in sorted(y):
         yf, yr = y[k]
@@ -424,15 +427,16 @@ class OperatingPoint:
     wholes: dict     # {schematic name: (w, l, ng)}
 
 
-def operating_point(folder, header, netlist_path, schematic=CIRCUITS / "pohreu_core.spice"):
-    """Read the netlist, run the LNA's operating point in folder/op and return what the gate
-    deck needs. Raises BiasNotStarted under the stack-current gate."""
+def operating_point(folder, header, netlist_path, band, schematic=None):
+    """Read the netlist, run the band's LNA's operating point in folder/op and return what the
+    gate deck needs; schematic defaults to the band's core file. Raises BiasNotStarted under the
+    stack-current gate."""
     folder, header = pathlib.Path(folder), pathlib.Path(header).resolve()
     netlist_path = pathlib.Path(netlist_path)
     if not netlist_path.is_file():
         raise BenchError(f"{netlist_path}: no such netlist")
-    core_ports, lines = subckt_lines(netlist_path.read_text())
-    wholes = schematic_devices(schematic)
+    core_ports, lines = subckt_lines(netlist_path.read_text(), band.core)
+    wholes = schematic_devices(band.core_file if schematic is None else schematic, band.core)
     picked, caps = {}, {}
     for g in GROUPS:
         picked[g] = pick_fingers(lines, g)
@@ -443,11 +447,11 @@ def operating_point(folder, header, netlist_path, schematic=CIRCUITS / "pohreu_c
             "cw_g2_ff are 0")
     elif not all(caps.values()):
         raise BenchError("the netlist has wiring capacitors but none on g1 or g2")
-    lna = lna_ports()
+    lna = lna_ports(band)
     nodes = sorted({n.lower() for fs in picked.values() for f in fs for n in f.nodes})
     where = {n: top_node(n, core_ports, lna) for n in nodes}
-    run(op_deck(header, netlist_path.resolve(), sorted(set(where.values()))), folder / "op",
-        "op.sp")
+    run(op_deck(header, netlist_path.resolve(), sorted(set(where.values())), band),
+        folder / "op", "op.sp")
     istack = post_sparam.check_started(folder / "op")
     top = op_voltages(folder / "op", sorted(set(where.values())))
     volts = {n: top[where[n]] for n in nodes}
@@ -456,15 +460,17 @@ def operating_point(folder, header, netlist_path, schematic=CIRCUITS / "pohreu_c
     return OperatingPoint(istack, picked, caps, volts, wholes)
 
 
-def bench(folder, header, netlist_path, probes=True, schematic=CIRCUITS / "pohreu_core.spice"):
-    """Both simulations in folder/op and folder/y; returns the figures (istack_ma first).
-    Raises BiasNotStarted under the stack-current gate."""
+def bench(folder, header, netlist_path, probes=True, schematic=None, band=None):
+    """Both simulations in folder/op and folder/y; returns the figures (istack_ma first). band
+    defaults to the one that the header includes. Raises BiasNotStarted under the
+    stack-current gate."""
     folder, header = pathlib.Path(folder), pathlib.Path(header).resolve()
-    op = operating_point(folder, header, netlist_path, schematic)
-    run(y_deck(header, op.picked, op.volts, op.wholes, probes), folder / "y", "y.sp")
-    y = admittances(folder / "y", GROUPS)
+    band = bands.of_header(header) if band is None else band
+    op = operating_point(folder, header, netlist_path, band, schematic)
+    run(y_deck(header, op.picked, op.volts, op.wholes, band.f0, probes), folder / "y", "y.sp")
+    y = admittances(folder / "y", GROUPS, band.f0)
     cards = card_values(folder / "y", op.picked) if probes else None
-    return {"istack_ma": op.istack_ma, **figures(y, op.caps, cards)}
+    return {"istack_ma": op.istack_ma, **figures(y, op.caps, band.f0, cards)}
 
 
 def main(argv=None):
@@ -474,7 +480,9 @@ def main(argv=None):
         if not header or not netlist_path:
             raise BenchError("SIGNOFF_HEADER or SIGNOFF_NETLIST not set: signoff runs this "
                              "bench (signoff sim signoff/pohreu.toml ygate --corner tt)")
-        figs = bench(folder, header, netlist_path)
+        band = bands.of_header(header)
+        say(f"{band.lna} ({band.core}) at {band.f0_label}")
+        figs = bench(folder, header, netlist_path, band=band)
     except post_sparam.BiasNotStarted as e:
         print(f"istack_ma = {e.istack_ma:.6g}")
         say(str(e))

@@ -4,8 +4,9 @@ switched off, and M1 and M2 split in the ways the netlists write them.
     python3 -m pohreu.ygate_parts RUN DEST
 
 RUN is a run folder of the gate bench (build/ygate/spec/ygate/tt): its header.spice and
-cells.spice, which signoff left there, give the corner and the judged netlist. The LNA's
-operating point is run again in DEST/op (pohreu.ygate_bench.operating_point). DEST/kit is a copy
+cells.spice, which signoff left there, give the corner, the band (the band file that the header
+includes: the LNA, its core and f0, pohreu.band) and the judged netlist. The LNA's operating
+point is run again in DEST/op (pohreu.ygate_bench.operating_point). DEST/kit is a copy
 of the kit's ngspice models in which the RF card of sg13_lv_nmos (sg13g2_lv_nmos_psp_rf) has
 three switches, global parameters that multiply its terms:
 
@@ -13,7 +14,7 @@ three switches, global parameters that multiply its terms:
   ygate_nqs   swnqs (the non-quasi-static channel)
   ygate_sub   rbulko, rwello, rjunso, rjundo (the substrate network)
 
-Each of five cases (all on, each off alone, all off) is one deck at 2.45 GHz in which every
+Each of five cases (all on, each off alone, all off) is one deck at f0 in which every
 split of M1 and of M2 sits at the same terminal voltages, each with its own gate source:
 
   judged       the netlist's fingers as written (the gate bench's devices)
@@ -37,6 +38,7 @@ import sys
 
 import numpy as np
 
+from pohreu import band as bands
 from pohreu import post_sparam, rawfile, spice, sweeps
 from pohreu import ygate_bench as yb
 
@@ -137,8 +139,9 @@ def splits(group, fingers, whole):
     return out
 
 
-def deck(header_path, op, case, probes):
-    """One case's deck: every split of both groups at the operating point's voltages."""
+def deck(header_path, op, case, probes, f0):
+    """One case's deck at f0 (Hz): every split of both groups at the operating point's
+    voltages."""
     held = sorted({n.lower() for fs in op.picked.values() for f in fs for n in f.nodes}
                   - {g.gate for g in op.picked} - set(yb.GROUND))
     out = [f"* ygate parts: case {case}", f".include {header_path}",
@@ -160,16 +163,15 @@ def deck(header_path, op, case, probes):
     if probes:
         out += lets
         out.append("write opdev.raw " + " ".join(x.split()[1] for x in lets))
-    out += [f"ac lin 1 {yb.F0:g} {yb.F0:g}", f"write y.raw {' '.join(currents)}", ".endc",
-            ".end"]
+    out += [f"ac lin 1 {f0:g} {f0:g}", f"write y.raw {' '.join(currents)}", ".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
-def read_y(folder, op):
-    """{(k, split): Y11} of one case's run."""
+def read_y(folder, op, f0):
+    """{(k, split): Y11} of one case's run at f0."""
     plot = rawfile.read_plot(pathlib.Path(folder) / "y.raw", plotname="ac")
-    if plot.scale.size != 1 or abs(plot.scale[0] - yb.F0) > 1.0:
-        raise rawfile.RawFileError(f"{folder}/y.raw: not one point at 2.45 GHz")
+    if plot.scale.size != 1 or abs(plot.scale[0] - f0) > 1.0:
+        raise rawfile.RawFileError(f"{folder}/y.raw: not one point at {bands.ghz(f0)} GHz")
     out = {}
     for g in op.picked:
         for name in SPLITS:
@@ -194,37 +196,39 @@ def read_cards(folder, op):
     return out
 
 
-def bench_y(run):
+def bench_y(run, f0):
     """{k: Y11 of the judged fingers} of the gate bench's own run."""
-    y = yb.admittances(pathlib.Path(run) / "y", yb.GROUPS)
+    y = yb.admittances(pathlib.Path(run) / "y", yb.GROUPS, f0)
     return {k: v[0] for k, v in y.items()}
 
 
 def parts(run, dest):
+    """(operating point, {case: Y11s}, cards, band) of the gate bench's run folder."""
     run, dest = pathlib.Path(run), pathlib.Path(dest).resolve()
     header, net = run / "header.spice", run / "cells.spice"
     for f in (header, net, run / "y" / "y.raw"):
         if not f.is_file():
             raise PartsError(f"{f}: missing (run the gate bench first: make ygate)")
-    op = yb.operating_point(dest, header, net)
+    band = bands.of_header(header)
+    op = yb.operating_point(dest, header, net, band)
     kit = patched_kit(dest / "kit")
     hp = dest / "header.spice"
     hp.write_text(patched_header(header.read_text(), kit))
     ys = {}
     for i, case in enumerate(CASES):
         folder = dest / f"case{i}"
-        yb.run(deck(hp, op, case, probes=(case == "all on")), folder, "parts.sp")
-        ys[case] = read_y(folder, op)
+        yb.run(deck(hp, op, case, probes=(case == "all on"), f0=band.f0), folder, "parts.sp")
+        ys[case] = read_y(folder, op, band.f0)
     cards = read_cards(dest / "case0", op)
-    for k, y in bench_y(run).items():
+    for k, y in bench_y(run, band.f0).items():
         if abs(ys["all on"][k, "judged"] - y) > AGREE * abs(y):
             raise PartsError(f"the patched card's all-on case gives Y11 {ys['all on'][k, 'judged']}"
                              f" for group {k}, the gate bench {y}")
-    return op, ys, cards
+    return op, ys, cards, band
 
 
-def table(op, ys, cards):
-    w = 2 * math.pi * yb.F0
+def table(op, ys, cards, f0):
+    w = 2 * math.pi * f0
     header = (["device", "split"] + [f"Re(1/Y11) {c} (ohm)" for c in CASES]
               + ["Cgg fF", "card rg ohm", "gm mS", "1/(5 gm) ohm"])
     rows = []
@@ -245,13 +249,13 @@ def main(argv=None):
         return 2
     run, dest = argv
     try:
-        op, ys, cards = parts(run, dest)
+        op, ys, cards, band = parts(run, dest)
     except post_sparam.BiasNotStarted as e:
         print(f"ygate_parts: {e}", file=sys.stderr)
         return 1
-    text = (f"Gate parts (pohreu.ygate_parts, sources {sweeps.run_name(yb.ROOT)}) at the "
-            f"operating point of {run} (stack {op.istack_ma:.3f} mA), 2.45 GHz\n\n"
-            f"{table(op, ys, cards)}\n")
+    text = (f"Gate parts (pohreu.ygate_parts, sources {sweeps.run_name(yb.ROOT)}) of {band.lna} "
+            f"at the operating point of {run} (stack {op.istack_ma:.3f} mA), {band.f0_label}"
+            f"\n\n{table(op, ys, cards, band.f0)}\n")
     (pathlib.Path(dest) / "table.md").write_text(text)
     print(text, end="")
     return 0

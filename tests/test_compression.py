@@ -6,17 +6,29 @@ from scipy.optimize import brentq
 from pohreu import post_compression as pc
 
 
-def test_fundamental_of_a_known_tone():
+@pytest.mark.parametrize("f0,periods", [(2.45e9, 49), (5.8e9, 116)])
+def test_fundamental_of_a_known_tone(f0, periods):
+    # both bands' f0 (benches/band_2g45.spice, band_5g8.spice): the window holds whole periods
     t = np.linspace(0, 200e-9, 200001)
-    v = 0.3 * np.cos(2 * np.pi * pc.F0 * t + 0.4) + 0.05 * np.cos(2 * np.pi * 3 * pc.F0 * t) + 0.1
-    a = pc.fundamental(t, v, 150e-9, 150e-9 + pc.TWIN)
+    v = 0.3 * np.cos(2 * np.pi * f0 * t + 0.4) + 0.05 * np.cos(2 * np.pi * 3 * f0 * t) + 0.1
+    assert pc.periods(f0, 150e-9, 150e-9 + pc.TWIN) == periods
+    a = pc.fundamental(t, v, 150e-9, 150e-9 + pc.TWIN, f0)
     assert abs(a) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(a) == pytest.approx(0.4, abs=2e-3)
+
+
+def test_window_of_no_whole_number_of_periods_fails():
+    # 20 ns of 2.4 GHz is 48 periods; of 2.42 GHz, 48.4: its DFT would leak, so no figure
+    t = np.linspace(0, 200e-9, 200001)
+    assert pc.periods(2.4e9, 0, pc.TWIN) == 48
+    with pytest.raises(ValueError, match="not a whole number"):
+        pc.fundamental(t, np.zeros_like(t), 150e-9, 150e-9 + pc.TWIN, 2.42e9)
 
 
 def test_window_outside_the_run_fails():
     t = np.linspace(0, 100e-9, 1001)
     with pytest.raises(ValueError):
-        pc.fundamental(t, np.zeros_like(t), 90e-9, 110e-9)
+        pc.fundamental(t, np.zeros_like(t), 90e-9, 110e-9, 2.45e9)
 
 
 def test_cubic_compression_gives_its_1db_point():

@@ -1,13 +1,14 @@
 """The ESD bench's figures and check (pohreu.post_esd, review R17) on known answers: signed
 extremes of made-up waveforms, the cases of benches/esd.sp as ngspice evaluates its parameters,
-and the check's three verdicts (pass, a peak over 1.6 V, a case not run)."""
+and the check's three verdicts (pass, a peak over 1.6 V, a case not run), for one LNA and for
+both (make esd strikes pohreu and pohreu5: one verdict line for all, which .ci/run reads)."""
 import re
 
 import numpy as np
 import pytest
 
 from pohreu import post_esd, spice
-from tests.conftest import ROOT
+from tests.conftest import BANDS, ROOT
 
 T = np.linspace(0, 600e-9, 601)
 
@@ -97,12 +98,15 @@ def test_the_decks_cases_are_the_checks(tmp_path):
         assert v0 == (2000 if sign == "+2" else -2000), what
 
 
-def write_case(out, case, **figs):
+def write_case(out, case, lna="pohreu", **figs):
+    """A case's run folder as signoff leaves it: post.log, and run.sp with lna's band file."""
     d = out / "spec" / "esd" / f"tt_case_{case}.0"
     d.mkdir(parents=True)
     names = ["pin_v", "rail_v"] + [n for n, _, _ in post_esd.OXIDES]
     values = {n: 0.5 for n in names} | figs
     (d / "post.log").write_text("".join(f"{n} = {v}\n" for n, v in values.items()))
+    if lna:
+        (d / "run.sp").write_text(f'* run at tt\n.include "{BANDS[lna]}"\n')
 
 
 def test_check_passes_over_and_missing(tmp_path):
@@ -130,3 +134,52 @@ def test_check_passes_over_and_missing(tmp_path):
     (out2 / "spec" / "esd" / "tt_case_5.0" / "post.log").write_text("pin_v = 1\n")
     _, _, missing = post_esd.check(out2)
     assert any("case 5" in m and "ox_g1_src_v" in m for m in missing)
+
+
+def verdicts(out):
+    """The verdict lines that check printed: each LNA's, and the last, for all."""
+    return [ln for ln in out.splitlines() if ln.startswith("esd")]
+
+
+def test_check_of_both_variants(tmp_path, capsys):
+    # make esd: one output folder a variant; each is printed with the LNA that its runs' decks
+    # struck, and the one verdict line for all ('esd: ...', the last) fails on either
+    two, five = tmp_path / "esd", tmp_path / "esd5"
+    for case in post_esd.CASES:
+        write_case(two, case)
+        write_case(five, case, lna="pohreu5")
+    assert post_esd.main(["check", str(two), str(five)]) == 0
+    lines = verdicts(capsys.readouterr().out)
+    assert lines[0].startswith("esd pohreu: PASS") and lines[1].startswith("esd pohreu5: PASS")
+    assert re.fullmatch(r"esd: PASS \(0 peaks over 1.6 V: pohreu 0, pohreu5 0\)", lines[-1])
+
+    (five / "spec" / "esd" / "tt_case_7.0" / "post.log").write_text(
+        (five / "spec" / "esd" / "tt_case_7.0" / "post.log").read_text()
+        .replace("ox_d2_vss_v = 0.5", "ox_d2_vss_v = 2.1"))
+    assert post_esd.main(["check", str(two), str(five)]) == 1
+    lines = verdicts(capsys.readouterr().out)
+    assert lines[0].startswith("esd pohreu: PASS") and lines[1].startswith("esd pohreu5: OVER")
+    assert lines[-1] == "esd: OVER (1 peaks over 1.6 V: pohreu 0, pohreu5 1)"
+
+    # a case of the 2.45 GHz LNA not run: ERROR for all, whatever the variant's peaks
+    import shutil
+    shutil.rmtree(two / "spec" / "esd" / "tt_case_2.0")
+    assert post_esd.main(["check", str(two), str(five)]) == 2
+    assert verdicts(capsys.readouterr().out)[-1].startswith("esd: ERROR")
+
+
+def test_check_needs_the_lna_struck(tmp_path, capsys):
+    # a run whose deck includes no band file, or cases that struck different LNAs: the check
+    # can't say what was struck, an ERROR, never a pass
+    out = tmp_path / "run"
+    for case in post_esd.CASES:
+        write_case(out, case, lna=None if case == 4 else "pohreu")
+    assert post_esd.main(["check", str(out)]) == 2
+    text = capsys.readouterr().out
+    assert "case 4" in text and "no such file" in text
+    assert verdicts(text)[-1].startswith("esd: ERROR")
+    mixed = tmp_path / "mixed"
+    for case in post_esd.CASES:
+        write_case(mixed, case, lna="pohreu5" if case == 8 else "pohreu")
+    assert post_esd.main(["check", str(mixed)]) == 2
+    assert "pohreu, pohreu5, not one LNA" in capsys.readouterr().out

@@ -1,7 +1,8 @@
 """Known answers for the Verilog-A model (model/pohreu.va, compiled by `make model`), run through
 the model bench's own deck and Python (pohreu.model_bench), kit-free: no transistors.
 
-The known-answer model is matched and resonant at 2.45 GHz with no reactance elsewhere:
+The known-answer model is matched and resonant at f0 with no reactance elsewhere (2.45 GHz, and
+the 5 GHz variant's 5.8 GHz, each band file's f0 as the bench reads it):
 rin = 50 ohm with lin and cin resonating at f0 (loop Q = 1 / (w0 cin rin) = 2), cf = cout = 0. A
 source of EMF Vs behind 50 ohm puts Vs / 2 across the matched input and Q Vs / 2 across cin, so
 the gate gain is |v / Vs| = Q / 2; the output current gm v flows into gout || 50 ohm, so the
@@ -15,9 +16,12 @@ import os
 import numpy as np
 import pytest
 
+from pohreu import band as bands
 from pohreu import model, model_bench as mb, rf
 
-F0 = 2.45e9
+BAND2 = bands.read(mb.ROOT / "benches" / "band_2g45.spice")     # pohreu, 2.45 GHz
+BAND5 = bands.read(mb.ROOT / "benches" / "band_5g8.spice")      # pohreu5, 5.8 GHz
+F0 = BAND2.f0
 W0 = 2 * np.pi * F0
 Q = 2.0
 RIN = 50.0
@@ -28,8 +32,16 @@ RN = 50.0                           # F = 2: NF 3.01 dB
 # a3 puts the textbook 1 dB point (0.145 gm / a3 = A^2, no reference step) at -30 dBm
 VS_30DBM = np.sqrt(8 * 50 * 1e-6)   # EMF amplitude of -30 dBm available: 20 mV
 A3 = 0.145 * GM / (Q / 2 * VS_30DBM) ** 2
-KNOWN = model.Params(gm=GM, rin=RIN, lin=Q * RIN / W0, cin=1 / (W0 * Q * RIN), gout=GOUT,
-                     cout=0.0, cf=0.0, a3=A3, rn=RN, idd=1e-3)
+
+
+def known_params(f0):
+    """The known-answer model, resonant at f0."""
+    w0 = 2 * np.pi * f0
+    return model.Params(gm=GM, rin=RIN, lin=Q * RIN / w0, cin=1 / (w0 * Q * RIN), gout=GOUT,
+                        cout=0.0, cf=0.0, a3=A3, rn=RN, idd=1e-3)
+
+
+KNOWN = known_params(F0)
 TOL_DB = 0.1
 
 
@@ -44,13 +56,15 @@ def closed_form(gm, a3, gate=Q / 2, rout=ROUT, ref_dbm=mb.MODEL_STEPS_DBM[0]):
     return g, g + 20 * np.log10(1 - x * aref ** 2), p1
 
 
-def simulate(tmp_path, params, **deck):
-    """The bench's model deck and Python: (S at 2.45 GHz, NF, pin, pout, IP1dB or None, why)."""
+def simulate(tmp_path, params, band=BAND2, **deck):
+    """The bench's model deck and Python at the band's f0: (S at f0, NF, pin, pout, IP1dB or
+    None, why)."""
     mb.check_osdi()
     folder = tmp_path / "model"
-    mb.run(mb.model_deck(params, 1.2, **deck), folder, "model.sp")
-    s, nf = mb.model_small_signal(folder)
-    pin, pout = mb.compression_curve(folder, "p1", deck.get("steps_dbm", mb.MODEL_STEPS_DBM))
+    mb.run(mb.model_deck(params, 1.2, band, **deck), folder, "model.sp")
+    s, nf = mb.model_small_signal(folder, band.f0)
+    pin, pout = mb.compression_curve(folder, "p1", deck.get("steps_dbm", mb.MODEL_STEPS_DBM),
+                                     band.f0)
     ip1, _, why = mb.ip1db_of(pin, pout)
     return s, nf, pin, pout, ip1, why
 
@@ -79,7 +93,7 @@ def test_closed_form_by_hand():
     assert g - g_ref == pytest.approx(0.06, abs=0.005)
     assert p1 == pytest.approx(-29.76, abs=0.01)
     # the module's closed forms agree with the hand's
-    gate = model.gate_gain(KNOWN)
+    gate = model.gate_gain(KNOWN, F0)
     assert abs(gate) == pytest.approx(Q / 2, rel=1e-9)
     assert rf.db(model.s_matrix(KNOWN, F0)[0, 1, 0]) == pytest.approx(g, abs=1e-9)
     assert model.ip1db_dbm(GM, A3, gate, mb.MODEL_STEPS_DBM[0]) == pytest.approx(p1, abs=1e-9)
@@ -97,6 +111,20 @@ def test_gain_and_ip1db_match_the_closed_form(known):
     # matched input: S11 about 0; the noise voltage in series: F = 1 + rn / 50
     assert abs(s[0, 0]) < 1e-3
     assert nf == pytest.approx(10 * np.log10(1 + RN / 50), abs=0.01)
+
+
+def test_the_variants_known_model_at_its_f0(tmp_path):
+    # the same known answer resonant at 5.8 GHz, in the deck that the bench writes for the
+    # variant's band (the AC points, the tone and the steps at 5.8 GHz): the same gain and 1 dB
+    # point, and at 2.45 GHz instead the deck would find a mismatched input
+    known5 = known_params(BAND5.f0)
+    assert abs(model.gate_gain(known5, BAND5.f0)) == pytest.approx(Q / 2, rel=1e-9)
+    deck = mb.model_deck(known5, 1.2, BAND5)
+    assert "ac lin 1 5.8e+09 5.8e+09" in deck and "tran 8.5e-13 " in deck
+    sim = simulate(tmp_path, known5, band=BAND5)
+    assert sim[5] is None and matches(sim, GM, A3)
+    assert abs(sim[0][0, 0]) < 1e-3
+    assert abs(model.s_matrix(known5, F0)[0, 0, 0]) > 0.5
 
 
 def test_wrong_a3_fails_the_comparison(known):
@@ -123,7 +151,7 @@ def test_a3_zero_gives_no_ip1db(tmp_path, capsys):
     assert np.ptp(pout - pin) < 0.02          # flat within the integration's error
     tr = {"istack_ma": 1.0, "s0": model.s_matrix(p, F0)[0], "nf_db": nf, "ip1db": -29.76,
           "pin": pin, "pout": pout}
-    mb.report(tmp_path, tr, p, sim)
+    mb.report(tmp_path, tr, p, sim, BAND2)
     out, err = capsys.readouterr()
     printed = {ln.split(" = ")[0] for ln in out.splitlines()}
     assert "ip1db_dbm" not in printed and "a3" not in printed and "iip3_dbm" not in printed
@@ -132,37 +160,47 @@ def test_a3_zero_gives_no_ip1db(tmp_path, capsys):
     assert (tmp_path / "compression_model.csv").read_text().startswith("pin_dbm,pout_dbm,gain_db")
 
 
-def test_fit_recovers_a_model():
-    # S of a model with feedback and output capacitance, over the band: the fit returns it
-    p = model.Params(gm=27e-3, rin=37.0, lin=13e-9, cin=0.33e-12, gout=16e-3, cout=0.6e-12,
-                     cf=50e-15)
-    f = np.linspace(2.40e9, 2.4835e9, 19)
-    got = model.fit(f, model.s_matrix(p, f))
+# a model with feedback and output capacitance, its input resonant near each band's f0
+FITTED = {"2g45": (BAND2, model.Params(gm=27e-3, rin=37.0, lin=13e-9, cin=0.33e-12, gout=16e-3,
+                                       cout=0.6e-12, cf=50e-15)),
+          "5g8": (BAND5, model.Params(gm=27e-3, rin=37.0, lin=4.6e-9, cin=0.165e-12,
+                                      gout=16e-3, cout=0.25e-12, cf=20e-15))}
+
+
+@pytest.mark.parametrize("which", FITTED)
+def test_fit_recovers_a_model(which):
+    # S of the model over the band's 19 points, as the S-parameter bench sweeps it: the fit
+    # returns it
+    band, p = FITTED[which]
+    f = np.linspace(band.fband_lo, band.fband_hi, band.nband)
+    got = model.fit(f, model.s_matrix(p, f), band.f0)
     for name in ("gm", "rin", "lin", "cin", "gout", "cout", "cf"):
         assert getattr(got, name) == pytest.approx(getattr(p, name), rel=1e-6), name
 
 
-def test_verilog_a_is_the_closed_form(tmp_path):
-    # the fit's equations are the Verilog-A's: every S-parameter at 2.45 GHz, with feedback and
-    # output capacitance, from ngspice's AC run and from pohreu.model
-    p = model.Params(gm=27e-3, rin=37.0, lin=13e-9, cin=0.33e-12, gout=16e-3, cout=0.6e-12,
-                     cf=50e-15, a3=1.6, rn=40.0, idd=1.2e-3)
-    s, nf, *_ = simulate(tmp_path, p, steps_dbm=(-42.0,))
-    want = model.s_matrix(p, F0)[0]
+@pytest.mark.parametrize("which", FITTED)
+def test_verilog_a_is_the_closed_form(tmp_path, which):
+    # the fit's equations are the Verilog-A's: every S-parameter at the band's f0, with feedback
+    # and output capacitance, from ngspice's AC run and from pohreu.model
+    band, p = FITTED[which]
+    p = dataclasses.replace(p, a3=1.6, rn=40.0, idd=1.2e-3)
+    s, nf, *_ = simulate(tmp_path, p, band=band, steps_dbm=(-42.0,))
+    want = model.s_matrix(p, band.f0)[0]
     np.testing.assert_allclose(s, want, rtol=1e-4, atol=1e-6)
     assert nf == pytest.approx(10 * np.log10(1 + 40.0 / 50), abs=0.01)
 
 
 def test_enable_turns_the_model_off(tmp_path):
     # EN at VSS: gm and a3 scaled by (1 + tanh((0 - VDD/2) / ven)) / 2, about 6e-11, and idd alike
-    deck = mb.model_deck(KNOWN, 1.2, steps_dbm=(-42.0,)).replace("VEN en 0 {vdd}", "VEN en 0 0")
+    deck = mb.model_deck(KNOWN, 1.2, BAND2, steps_dbm=(-42.0,)).replace("VEN en 0 {vdd}",
+                                                                        "VEN en 0 0")
     assert "VEN en 0 0" in deck
     mb.check_osdi()
     mb.run(deck, tmp_path, "model.sp")
-    s, _ = mb.model_small_signal(tmp_path)
+    s, _ = mb.model_small_signal(tmp_path, F0)
     assert rf.db(s[1, 0]) < -150
     assert abs(mb.op_value(tmp_path, "i(vdd)")) < 1e-12
-    on = mb.model_deck(KNOWN, 1.2, steps_dbm=(-42.0,))
+    on = mb.model_deck(KNOWN, 1.2, BAND2, steps_dbm=(-42.0,))
     mb.run(on, tmp_path / "on", "model.sp")
     assert mb.op_value(tmp_path / "on", "i(vdd)") == pytest.approx(-1e-3, rel=1e-6)
 
@@ -182,14 +220,21 @@ def test_missing_or_stale_osdi_fails(tmp_path):
     mb.check_osdi(osdi, va)
 
 
-def test_transistor_decks_take_the_corner_and_the_extracted_core():
-    # the header and the netlist first, then the LNA's levels by absolute path
+@pytest.mark.parametrize("band", [BAND2, BAND5], ids=["pohreu", "pohreu5"])
+def test_transistor_decks_take_the_corner_and_the_extracted_core(band):
+    # the header (which includes the band file) and the netlist first, then the LNAs' levels by
+    # absolute path: the deck as it is, both LNAs (the band file's variant picks one)
     deck = mb.transistor_deck("sparam", "/run/header.spice", "/run/cells.spice")
     lines = deck.splitlines()
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert "../circuits" not in deck and "pohreu_pad.spice" not in deck   # the netlist's pad
     assert f".include {mb.ROOT / 'circuits' / 'pohreu.spice'}" in lines[3:]
-    sweep = mb.transistor_sweep_deck("/run/header.spice", "/run/cells.spice").splitlines()
+    assert f".include {mb.ROOT / 'circuits' / 'pohreu5.spice'}" in lines[3:]
+    # the compression sweep is written for the band's LNA at its f0 and transient step
+    sweep = mb.transistor_sweep_deck("/run/header.spice", "/run/cells.spice", band).splitlines()
     assert sweep[1:5] == [".include /run/header.spice", ".include /run/cells.spice",
                           f".include {mb.ROOT / 'circuits' / 'ind_q10.spice'}",
-                          f".include {mb.ROOT / 'circuits' / 'pohreu.spice'}"]
+                          f".include {band.top_file}"]
+    assert f"XDUT rfin rfout vdd 0 en {band.lna}" in sweep
+    assert f"sin({2 * np.pi * band.f0:.12g}*time)" in "\n".join(sweep)
+    assert f"tran {band.tstep_tran:g} " in "\n".join(sweep)

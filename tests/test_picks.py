@@ -111,7 +111,7 @@ def _made_up_sweep(order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_sparam_worst_figures_go_through_the_picks(order):
     f, s = _made_up_sweep(order)
-    w = post_sparam.worst_over_frequency(f, s)
+    w = post_sparam.worst_over_frequency(f, s, (2.40e9, 2.4835e9))
     band = (f >= 2.40e9 - 1) & (f <= 2.4835e9 + 1)
     # S11 rises or falls with frequency: its greatest in the band is at the band's top or bottom
     assert w["s11_band_db"] == Found(float(np.max(rf.db(s[band, 0, 0]))),
@@ -122,7 +122,7 @@ def test_sparam_worst_figures_go_through_the_picks(order):
     # a point with no figure fails the pick where a bare numpy max would print nan
     s[band.nonzero()[0][3], 0, 0] = np.nan
     with pytest.raises(ValueError, match="not a finite number"):
-        post_sparam.worst_over_frequency(f, s)
+        post_sparam.worst_over_frequency(f, s, (2.40e9, 2.4835e9))
 
 
 def _made_up_supply(iq_a, iq_b):

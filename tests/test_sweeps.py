@@ -1,10 +1,13 @@
 """The datasheet's sweeps (pohreu.sweeps) on made-up run folders, and the gm bench's post
 (pohreu.post_gm) on a made-up raw file and on the deck itself around a stand-in core."""
+import re
+
 import numpy as np
 import pytest
 import skrf
 
-from conftest import standin
+from conftest import BANDS, standin
+from pohreu import band as bands
 from pohreu import post_gm, sweeps
 
 LNA = """\
@@ -15,13 +18,15 @@ XCORE IN SRC TANK TAP RFOUT VDD VSS EN pohreu_core
 """
 
 
-def make_run(folder, figures, temp=27.0, vdd=1.08, extracted=True, corner_line=None):
-    """A run folder as signoff sim leaves it: post.log, run.sp, cells.spice."""
+def make_run(folder, figures, temp=27.0, vdd=1.08, extracted=True, corner_line=None,
+             lna="pohreu"):
+    """A run folder as signoff sim leaves it: post.log, run.sp (with the band file of lna's
+    configuration), cells.spice."""
     folder.mkdir(parents=True)
     (folder / "post.log").write_text("".join(f"{k} = {v}\n" for k, v in figures.items()))
     first = corner_line or f"* run at ss, {vdd} V, {temp} C, res wcs, cap wcs, hbt wcs"
     (folder / "run.sp").write_text(f"{first}\n.temp {temp}\n.param vdd={vdd}\n"
-                                   ".include cells.spice\n")
+                                   f'.include "{BANDS[lna]}"\n.include cells.spice\n')
     (folder / "cells.spice").write_text("* The cells of bench x\n* pohreu_core"
                                         + (", extracted by Magic\n" if extracted else "\n"))
     return folder
@@ -96,19 +101,20 @@ def test_check_touchstone(tmp_path):
         sweeps.check_touchstone(write_s2p(one, two_port(f, nports=1)))
 
 
-def test_copy_s2p_names_each_corner_and_keeps_the_data(tmp_path):
+@pytest.mark.parametrize("lna,f0", [("pohreu", "2.45"), ("pohreu5", "5.8")])
+def test_copy_s2p_names_each_corner_and_keeps_the_data(tmp_path, lna, f0):
     f = np.geomspace(0.1e9, 20e9, 61)
     runs = tmp_path / "run" / "spec" / "sparam"
     for corner, temp in (("tt", 27.0), ("ff_hot", 125.0)):
         folder = make_run(runs / corner, {"s21_db": 9.5}, temp=temp,
-                          corner_line=f"* run at {corner[:2]}, 1.08 V, {temp} C")
+                          corner_line=f"* run at {corner[:2]}, 1.08 V, {temp} C", lna=lna)
         write_s2p(folder, two_port(f))
     copied = sweeps.copy_s2p(tmp_path / "run", tmp_path / "s2p", name="abc1234")
     assert sorted(copied) == ["ff_hot", "tt"]
     text = copied["ff_hot"].read_text()
-    assert copied["ff_hot"].name == "pohreu_ff_hot.s2p"
-    assert text.startswith("! Pohreu 2.45 GHz LNA, extracted core, corner ff_hot: ff, 1.08 V, "
-                           "125.0 C\n")
+    assert copied["ff_hot"].name == f"{lna}_ff_hot.s2p"
+    assert text.startswith(f"! Pohreu {f0} GHz LNA ({lna}), extracted core, corner ff_hot: ff, "
+                           "1.08 V, 125.0 C\n")
     assert "abc1234" in text.splitlines()[1]
     back = skrf.Network(str(copied["tt"]))
     assert np.allclose(back.s, two_port(f).s) and np.allclose(back.f, f)
@@ -169,7 +175,7 @@ def test_gm_temp_plot_is_small(tmp_path):
     from PIL import Image
     rows = sweeps.gm_temp_rows(*gm_runs(tmp_path))
     png = tmp_path / "gm_temp.png"
-    sweeps.plot_gm_temp(rows, png, "title")
+    sweeps.plot_gm_temp(rows, png, "title", "2.45 GHz")
     assert Image.open(png).size == (700, 300)
 
 
@@ -226,15 +232,22 @@ def test_sensitivity_rows_are_deltas_from_the_nominal_case(order):
 
 # --- the gm bench's post ------------------------------------------------------------------------
 
-def write_op_raw(folder, istack_a, gm1_s, gm2_s):
+def write_op_raw(folder, istack_a, gm1_s, gm2_s, n1=24, n2=48, fingers=(24, 48)):
+    """op.raw as the gm deck writes it (the deck summed n1 and n2 fingers), and a netlist whose
+    core holds `fingers` of M1 and M2 (cells.spice, as signoff writes the schematic core)."""
     folder.mkdir(parents=True, exist_ok=True)
-    names = ["l.xdut.xls.l1#branch", "gm1", "gm2"]
+    names = ["l.xdut.xls.l1#branch", "gm1", "gm2", "n1", "n2"]
     head = ["Title: gm", "Date: x", "Plotname: Operating Point", "Flags: real",
             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
     head += [f"\t{i}\t{n}\t{'current' if i == 0 else 'notype'}" for i, n in enumerate(names)]
-    vals = [istack_a, gm1_s, gm2_s]
+    vals = [istack_a, gm1_s, gm2_s, n1, n2]
     body = "Values:\n 0\t" + "\n\t".join(f"{v:.12e}" for v in vals) + "\n\n"
     (folder / "op.raw").write_text("\n".join(head) + "\n" + body)
+    lines = [".subckt pohreu_core IN SRC TANK TAP RFOUT VDD VSS EN"]
+    lines += [f"XM1_{k} TANK G1 SRC VSS sg13_lv_nmos w=4u" for k in range(1, fingers[0] + 1)]
+    lines += [f"XM2_{k} D2 G2 TAP VSS sg13_lv_nmos w=4u" for k in range(1, fingers[1] + 1)]
+    lines += ["XM1R_1 TAPR VB1 VSS VSS sg13_lv_nmos w=4u", ".ends pohreu_core"]
+    (folder / "cells.spice").write_text("\n".join(lines) + "\n")
 
 
 def test_post_gm_prints_ms(tmp_path, capsys):
@@ -242,6 +255,21 @@ def test_post_gm_prints_ms(tmp_path, capsys):
     assert post_gm.main([str(tmp_path)]) == 0
     figs = sweeps.parse_figures(capsys.readouterr().out)
     assert figs == pytest.approx({"istack_ma": 1.05, "gm1_ms": 12.5, "gm2_ms": 15.25})
+
+
+@pytest.mark.parametrize("n1,n2,fingers,fails", [
+    (24, 48, (24, 48), None), (24, 24, (24, 24), None),
+    (24, 24, (24, 48), "summed 24 fingers of XM2, the netlist holds 48"),
+    (23, 48, (24, 48), "summed 23 fingers of XM1"),
+    (24, 48, (0, 0), "no finger XM1_k")])
+def test_post_gm_checks_the_fingers_summed(tmp_path, n1, n2, fingers, fails):
+    # a band file whose count leaves fingers out would print too small a gm: no figure
+    write_op_raw(tmp_path, 1.05e-3, 12.5e-3, 15.25e-3, n1, n2, fingers)
+    if fails is None:
+        assert post_gm.figures(tmp_path)["gm2_ms"] == pytest.approx(15.25)
+    else:
+        with pytest.raises(ValueError, match=fails):
+            post_gm.figures(tmp_path)
 
 
 def test_post_gm_prints_no_gm_when_the_bias_has_not_started(tmp_path, capsys):
@@ -268,3 +296,21 @@ def test_gm_bench_probes_m1_and_m2(run_bench):
     figs = post_gm.figures(folder)
     assert figs["istack_ma"] == pytest.approx(1.0, rel=0.02)
     assert figs["gm1_ms"] > 2 * figs["gm2_ms"] > 0
+    # the variant's band sums its own core's fingers (benches/band_5g8.spice's nm1, nm2, fewer
+    # than the 2.45 GHz core's), which the 2.45 GHz stand-in outnumbers: the post refuses the
+    # run rather than print part of gm
+    band5 = bands.read(BANDS["pohreu5"])
+    assert (band5.nm1, band5.nm2) < (24, 48)
+    folder5 = run_bench("gm", CORE + standin("XCORE VDD VSS standin_core", "pohreu5"),
+                        lna="pohreu5")
+    with pytest.raises(ValueError, match="the netlist holds (24|48)"):
+        post_gm.figures(folder5)
+    # a stand-in with the variant's counts: gm of the same fingers, in proportion
+    core5 = "\n".join(ln for ln in CORE.splitlines()
+                      if not (m := re.match(r"XM(\d)_(\d+) ", ln))
+                      or int(m.group(2)) <= (band5.nm1, band5.nm2)[int(m.group(1)) - 1]) + "\n"
+    folder5 = run_bench("gm", core5 + standin("XCORE VDD VSS standin_core", "pohreu5"),
+                        lna="pohreu5")
+    figs5 = post_gm.figures(folder5)
+    assert figs5["gm1_ms"] == pytest.approx(figs["gm1_ms"] * band5.nm1 / 24, rel=1e-9)
+    assert figs5["gm2_ms"] == pytest.approx(figs["gm2_ms"] * band5.nm2 / 48, rel=1e-9)

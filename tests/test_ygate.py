@@ -1,13 +1,18 @@
 """The gate bench (pohreu.ygate_bench) on made-up netlists: it picks exactly M1's and M2's fingers
 (in either orientation, not the devices beside them) and the wiring capacitors on g1 and g2; and,
 kit-free, with a stand-in sg13_lv_nmos that is an ideal series R-C gate, its Re(1/Y11) and Cgg
-are the closed form's."""
+are the closed form's, at each band's f0 (the band file that the header includes: pohreu at
+2.45 GHz, pohreu5 at 5.8 GHz)."""
 import math
 import re
 
 import pytest
 
+from conftest import BANDS
+from pohreu import band as bands
 from pohreu import post_sparam, rawfile, ygate_bench as yb
+
+BAND2 = bands.read(BANDS["pohreu"])
 
 # M1: 24 fingers, half of them turned (source first); one written over a continuation line.
 # Beside them: a device on g1 that is not M1 (drain VSS), a PMOS on g1 between TANK and SRC, an
@@ -16,12 +21,12 @@ from pohreu import post_sparam, rawfile, ygate_bench as yb
 FINGER = "sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u pre_layout=0 rfmode=1"
 
 
-def made_up(m1=24, m2=48, current=True, caps=True):
-    lines = ["* a made-up extraction of pohreu_core",
+def made_up(m1=24, m2=48, current=True, caps=True, core="pohreu_core"):
+    lines = [f"* a made-up extraction of {core}",
              ".subckt other A B",
              "X0 TANK g1 SRC VSS " + FINGER,
              ".ends other",
-             ".subckt pohreu_core IN SRC TANK TAP RFOUT VDD VSS EN"]
+             f".subckt {core} IN SRC TANK TAP RFOUT VDD VSS EN"]
     for k in range(m1):
         d, s = ("TANK", "SRC") if k % 2 else ("SRC", "TANK")
         if k == 5:
@@ -44,7 +49,7 @@ def made_up(m1=24, m2=48, current=True, caps=True):
               "RB2 VDD g2 10k", "RB2B g2 VSS 20k"]
     if current:
         lines.append("R1 TANK SRC 300")
-    lines.append(".ends pohreu_core")
+    lines.append(f".ends {core}")
     # signoff's netlist holds the drawn pad too (a bench cell): a stand-in, no DC path
     lines += [".subckt pohreu_pad PAD VDD VSS", "Cpad PAD VSS 60f", ".ends pohreu_pad"]
     return "\n".join(lines) + "\n"
@@ -69,8 +74,16 @@ C1 a b {1.5m*w*l}
 """
 
 
+def header_of(tmp_path, lna="pohreu"):
+    """The stand-in header, with lna's band file included as signoff includes the
+    configuration's."""
+    header = tmp_path / "header.spice"
+    header.write_text(STANDIN + f'.include "{BANDS[lna]}"\n')
+    return header
+
+
 def lines_of(text):
-    return yb.subckt_lines(text)[1]
+    return yb.subckt_lines(text, "pohreu_core")[1]
 
 
 def test_picks_exactly_the_fingers_in_either_orientation():
@@ -105,30 +118,32 @@ def test_sizes_must_add_up():
 
 def test_unparsed_lines_fail():
     with pytest.raises(yb.BenchError, match="not one"):
-        yb.subckt_lines("* nothing here\n")
+        yb.subckt_lines("* nothing here\n", "pohreu_core")
     bad = lines_of(".subckt pohreu_core A\nCw1 g1 VSS {cval}\n.ends\n")
     with pytest.raises(yb.BenchError, match="no number"):
         yb.wiring_caps(bad, "g1")
 
 
-def test_core_nodes_reach_the_top_deck():
+@pytest.mark.parametrize("lna", ["pohreu", "pohreu5"])
+def test_core_nodes_reach_the_top_deck(lna):
+    # both LNAs' top circuits (circuits/pohreu.spice, pohreu5.spice) join their cores alike
     ports = ["in", "src", "tank", "tap", "rfout", "vdd", "vss", "en"]
-    assert yb.top_node("TANK", ports) == "xdut.tank"
-    assert yb.top_node("VSS", ports) == "0"
-    assert yb.top_node("VDD", ports) == "vdd"
-    assert yb.top_node("g1", ports) == "xdut.xcore.g1"
+    top = yb.lna_ports(bands.read(BANDS[lna]))
+    assert yb.top_node("TANK", ports, top) == "xdut.tank"
+    assert yb.top_node("VSS", ports, top) == "0"
+    assert yb.top_node("VDD", ports, top) == "vdd"
+    assert yb.top_node("g1", ports, top) == "xdut.xcore.g1"
 
 
-def closed_form(n, r, c):
-    """Re(1/Y) and Im(Y)/w of n series R-C gates in parallel."""
-    w = 2 * math.pi * yb.F0
+def closed_form(n, r, c, f0=BAND2.f0):
+    """Re(1/Y) and Im(Y)/w of n series R-C gates in parallel, at f0."""
+    w = 2 * math.pi * f0
     y = n / (r + 1 / (1j * w * c))
     return (1 / y).real, y.imag / w
 
 
 def test_ideal_rc_gate_known_answer(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(STANDIN)
+    header = header_of(tmp_path)
     net = tmp_path / "cells.spice"
     net.write_text(made_up())
     figs = yb.bench(tmp_path / "run", header, net, probes=False)
@@ -158,8 +173,7 @@ def test_ideal_rc_gate_known_answer(tmp_path):
 
 
 def test_unstarted_bias_prints_the_current_only(tmp_path, monkeypatch, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text(STANDIN)
+    header = header_of(tmp_path)
     net = tmp_path / "cells.spice"
     net.write_text(made_up(current=False))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
@@ -171,11 +185,41 @@ def test_unstarted_bias_prints_the_current_only(tmp_path, monkeypatch, capsys):
 
 
 def test_a_missing_finger_fails_with_no_figure(tmp_path, monkeypatch, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text(STANDIN)
+    header = header_of(tmp_path)
     net = tmp_path / "cells.spice"
     net.write_text(made_up(m2=47))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
     assert yb.main([str(tmp_path / "run")]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_the_variants_gates_at_its_f0(tmp_path, monkeypatch, capsys):
+    # the variant's band: the bench finds pohreu5_core in the netlist, runs pohreu5's operating
+    # point and the gates at 5.8 GHz (the closed form at 5.8 GHz), checked against a made-up
+    # schematic of the variant's core (24 and 24 fingers of 4 um)
+    band = bands.read(BANDS["pohreu5"])
+    header = header_of(tmp_path, "pohreu5")
+    net = tmp_path / "cells.spice"
+    net.write_text(made_up(m2=24, core="pohreu5_core"))
+    schematic = tmp_path / "pohreu5_core.spice"
+    schematic.write_text(".subckt pohreu5_core IN SRC TANK TAP RFOUT VDD VSS EN\n" + "".join(
+        f"XM{m}_{k} D G S VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1\n"
+        for m in (1, 2) for k in range(1, 25)) + ".ends pohreu5_core\n")
+    figs = yb.bench(tmp_path / "run", header, net, probes=False, schematic=schematic)
+    r1 = R_FINGER + 0.001
+    for k in (1, 2):
+        re_z, cgg = closed_form(24, r1, C_UNIT, band.f0)
+        assert figs[f"re_zg{k}_ohm"] == pytest.approx(re_z, rel=1e-6)
+        assert figs[f"cgg{k}_ff"] == pytest.approx(cgg * 1e15, rel=1e-6)
+    deck = (tmp_path / "run" / "y" / "y.sp").read_text()
+    assert "ac lin 1 5.8e+09 5.8e+09" in deck
+    op = (tmp_path / "run" / "op" / "op.sp").read_text()
+    assert "XDUT rfin rfout vdd 0 en pohreu5" in op and str(band.top_file) in op
+    # the 2.45 GHz band's header with the variant's netlist finds no pohreu_core: no figure
+    (tmp_path / "h2").mkdir()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header_of(tmp_path / "h2", "pohreu")))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
+    assert yb.main([str(tmp_path / "run2")]) == 1
+    out = capsys.readouterr()
+    assert out.out == "" and "0 subcircuits pohreu_core" in out.err
