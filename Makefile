@@ -4,11 +4,13 @@
 # make design       the design script: sizes and predicted figures
 # make gds          the drawn core, build/gds/pohreu_core.gds (layout/pohreu_core.py), and the
 #                   current paths whose via cuts are counted, build/gds/pohreu_core.paths.json;
+#                   the 5 GHz variant's core by the same script, build/gds/pohreu5_core.gds and
+#                   build/gds/pohreu5_core.paths.json (layout/pohreu_core.py --cell pohreu5_core);
 #                   the RF pad, build/gds/pohreu_pad.gds (layout/pohreu_pad.py, which checks its
 #                   ESD current budget), and its own extracted netlist (the kit's LVS deck's
 #                   diodes and Magic's wiring capacitance), build/extracted_own/pohreu_pad.spice
-# make antenna      the kit's antenna deck on the drawn core and pad (KLayout, one thread); signoff
-#                   runs none
+# make antenna      the kit's antenna deck on both drawn cores and the pad (KLayout, one thread);
+#                   signoff runs none
 # make model        the Verilog-A model compiled by OpenVAF, build/pohreu.osdi (model/pohreu.va)
 # make sim5         the 5 GHz variant's benches at the typical corner (signoff/pohreu5.toml: the
 #                   same decks, band file benches/band_5g8.spice), on its extracted core
@@ -35,7 +37,8 @@
 #                   core, the whole LNA), every corner, the mismatch seeds
 # make signoff5     the 5 GHz variant's sign-off runs: its drawn core alone, then the whole variant
 # make plots        doc/sparam.png, doc/nf.png, doc/compression.png from the last sign-off run;
-#                   doc/layout.png and doc/pad_layout.png from the GDS
+#                   doc/layout.png, doc/layout5.png (the variant's core) and doc/pad_layout.png
+#                   from the GDS
 # make plots5       doc/sparam5.png, doc/nf5.png, doc/compression5.png from the variant's last
 #                   sign-off run (build/signoff/pohreu5)
 CONFIG := signoff/pohreu.toml
@@ -98,11 +101,16 @@ test: $(DRAWN) $(OSDI) | $(VENV)/stamp
 design: | $(VENV)/stamp
 	$(PYTHON) -m pohreu.design
 
-gds: $(DRAWN)
+gds: $(DRAWN) $(GDS5)
 
 $(GDS): layout/*.py circuits/pohreu_core.spice circuits/pohreu_bias.spice | $(VENV)/stamp
 	mkdir -p $(dir $@)
 	$(call own_tmp,pohreu_core) $(PYTHON) -m layout.pohreu_core $@
+
+# the 5 GHz variant's core: the same layout script on circuits/pohreu5_core.spice
+$(GDS5): layout/*.py circuits/pohreu5_core.spice circuits/pohreu_bias.spice | $(VENV)/stamp
+	mkdir -p $(dir $@)
+	$(call own_tmp,pohreu5_core) $(PYTHON) -m layout.pohreu_core $@ --cell pohreu5_core
 
 $(PAD_GDS): layout/pohreu_pad.py layout/parts.py circuits/pohreu_pad.spice | $(VENV)/stamp
 	mkdir -p $(dir $@)
@@ -112,8 +120,9 @@ $(PAD_GDS): layout/pohreu_pad.py layout/parts.py circuits/pohreu_pad.spice | $(V
 $(PAD_NETLIST): $(PAD_GDS) layout/pad_extract.py circuits/pohreu_pad.spice | $(VENV)/stamp
 	$(call own_tmp,pad_extract) $(PYTHON) -m layout.pad_extract $(PAD_GDS) $@ --work build/pad_extract
 
-antenna: $(GDS) $(PAD_GDS)
+antenna: $(GDS) $(GDS5) $(PAD_GDS)
 	$(PYTHON) -m layout.antenna $(GDS) --cell pohreu_core --run-dir build/antenna
+	$(PYTHON) -m layout.antenna $(GDS5) --cell pohreu5_core --run-dir build/antenna5
 	$(PYTHON) -m layout.antenna $(PAD_GDS) --cell pohreu_pad --run-dir build/antenna-pad
 
 model: $(OSDI)
@@ -202,9 +211,10 @@ signoff5: $(DRAWN5) $(OSDI)
 	signoff run $(CORE5_CONFIG)
 	signoff run $(CONFIG5)
 
-plots: $(DRAWN)
+plots: $(DRAWN) $(GDS5)
 	$(PYTHON) -m pohreu.plots build/signoff/pohreu
 	$(call own_tmp,picture) $(PYTHON) -m layout.picture $(GDS) doc/layout.png --beside $(PAD_GDS) --png-gds build/gds/picture.gds
+	$(call own_tmp,picture) $(PYTHON) -m layout.picture $(GDS5) doc/layout5.png --beside $(PAD_GDS) --png-gds build/gds/picture5.gds
 	$(PYTHON) -m layout.picture $(PAD_GDS) doc/pad_layout.png
 
 plots5:

@@ -97,11 +97,10 @@ def fit(size, cut, space, enc):
     return 0 if room < -1e-9 else int((room + 1e-9) // (cut + space)) + 1
 
 
-def fill(cell, ly, box, bottom, top):
-    """The kit's via stack from metal `bottom` up to `top` with as many cuts on each level as fit
-    in `box` (um), and every metal from `bottom` to `top` drawn over the whole box. The stack is
-    turned so that its denser direction runs along the box's longer side. Returns
-    {cut layer: cuts}; raises if a level gets no cut or a metal's least width exceeds the box."""
+def fill_counts(box, bottom, top):
+    """The cut arrays that fill() draws in `box` from metal `bottom` up to `top`, without drawing
+    them: ({cut layer: cuts}, the via_stack's parameters, turned). The stack is turned so that its
+    denser direction runs along the box's longer side. Raises if a level gets no cut."""
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     turn = box.height() > box.width()
     along, across = (box.height(), box.width()) if turn else (box.width(), box.height())
@@ -119,6 +118,16 @@ def fill(cell, ly, box, bottom, top):
         counts[cut] = nx * ny
         key = {"TopVia1": "vt1", "TopVia2": "vt2"}.get(cut, "vn")
         params[f"{key}_columns"], params[f"{key}_rows"] = nx, ny
+    return counts, params, turn
+
+
+def fill(cell, ly, box, bottom, top):
+    """The kit's via stack from metal `bottom` up to `top` with as many cuts on each level as fit
+    in `box` (um), and every metal from `bottom` to `top` drawn over the whole box
+    (fill_counts()). Returns {cut layer: cuts}; raises if a level gets no cut or a metal's least
+    width exceeds the box."""
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    counts, params, turn = fill_counts(box, bottom, top)
     for metal in levels:
         if min(box.width(), box.height()) < LEAST.get(metal, 0.0) - 1e-9:
             raise ValueError(f"{metal} is at least {LEAST[metal]} um wide: {box}")

@@ -1,12 +1,21 @@
-"""Draw pohreu_core (circuits/pohreu_core.spice) with klayout.db: the kit's PCells, wired by hand.
+"""Draw Pohreu's core with klayout.db: the kit's PCells, wired by hand. One script draws either
+core from its circuit file: pohreu_core (the 2.45 GHz LNA, circuits/pohreu_core.spice) or
+pohreu5_core (the 5 GHz variant, circuits/pohreu5_core.spice), both with circuits/pohreu_bias.spice.
 
     python3 -m layout.pohreu_core build/gds/pohreu_core.gds
+    python3 -m layout.pohreu_core build/gds/pohreu5_core.gds --cell pohreu5_core
 
-Also writes OUT.paths.json beside the GDS: the current paths whose via cuts are counted (each end
-a set of probe points [metal, x, y] in um inside that end's shape; "dc" on the stack's paths).
+The top cell is named after the core. Also writes OUT.paths.json beside the GDS: the current paths
+whose via cuts are counted (each end a set of probe points [metal, x, y] in um inside that end's
+shape; "dc" on the stack's paths).
 
-Sizes come from the circuit files (pohreu.netlist.core()); the placement is this script's.
-Floorplan, 300 x 240 um (x right, y up):
+Sizes come from the circuit files (pohreu.netlist.core(cell)); the placement is this script's and
+follows the sizes: the top band is placed left to right, each part from the one before it (CIN,
+CM, M1's row, CC, M2's row, CB1, CB2); MIMs hang from fixed edges and their straps and ports
+follow their plates; the bus heights grow until their cut arrays meet their budgets by count;
+M2's row drops where it is short, so that D2's strap passes under CB; a tall CT lifts the top
+edge. Where a part cannot fit (the top band past 300 um) the script stops with the reason.
+Floorplan of the 2.45 GHz core, 300 x 240 um (x right, y up):
   bottom   VSS rail (Metal5) and VDD rail (TopMetal2) along the edge, the VDD, VSS and EN ports;
            the bias block (layout/pohreu_bias.py) above them on the left; CDEC1, CDEC2 on the
            right, their bottom plates on the VSS rail, their top plates under VDD (TopMetal2)
@@ -28,8 +37,9 @@ their Metal1 bars joined by straps beside the device). Source and drain strips c
 column their whole length; the inner bus is on Metal2, the outer on Metal3. M1's and M2's current
 paths and gate buses are via arrays filling their buses and pads (parts.fill), at most 1 ohm a
 path by the kit's per-cut resistance. The bias nets run across on Metal3 and up on Metal4. The
-ESD clamps' wiring is counted against their strike's current (ESD_MA) and printed.
+ESD clamps' wiring is counted against their strike's current (esd_ma) and printed.
 """
+import argparse
 import json
 import pathlib
 import sys
@@ -38,9 +48,11 @@ import klayout.db as db
 
 from layout import parts as P
 from layout.pohreu_pad import budget
+from layout.rules import LEF as LEF_PATH, read_lef
 from pohreu import netlist
 
-WIDTH, TOP = 300.0, 240.0   # the core, um: x from 0, y from 0 to TOP
+WIDTH, TOP = 300.0, 240.0   # the core, um: x from 0, y from 0 to TOP (a tall CT or CM lifts it)
+CORE_MAX = 300.0           # the core's side, um, at the most (the architecture's 300 x 300)
 GAP = 1.3                  # Activ gap between neighbours in a row: room for a gate strap each
 STRAP_W, STRAP_S = 0.3, 0.22   # the gate frame's Metal1 straps: width, space to the strips (M1.e)
 RING_W, RING_GAP = 0.8, 0.6   # ptap ring bars, and their clearance inside the ring
@@ -48,8 +60,17 @@ RAIL_VSS = (0.0, 6.0)      # Metal5, y
 RAIL_VDD = (7.0, 11.0)     # TopMetal2, y
 BIAS_ORIGIN = (0.0, 13.0)  # the bias block's lower-left corner
 BIAS_MAX = (150.0, 120.0)
-M1_ROW = (72.0, TOP - 34.0)   # M1's row cell's origin
+M1_ROW_Y = TOP - 34.0      # M1's row cell's origin, y
+RT_FLOOR = TOP - 18.0      # RT's centre line, y, at the lowest
+RISER_GAP = 1.2            # a corridor's Metal4 from a bias pin's riser, x, at the least
+D2_PAD = (5.5, 0.5)        # D2's pad below and above the end of M2's drain bus, y
+D2_UNDER_CB = 4.67         # D2's pad top under CB1's bottom plate, at the least (M2's row's drop)
+SWAP_OHM = 0.8             # M1's drain path on the outer bus by count, at most (else inner)
+PAD_OHM = 0.3              # the TANK pad's cut arrays (M1's drain on the inner bus), at most
+GATE_OHM = 0.5             # a gate bus's cut arrays by count, at most (half of the 1 ohm path)
+LEF = read_lef(LEF_PATH)   # {cut: (ohm, mA)} a cut, the kit's tech LEF
 STACK_MA = 1.2             # the stack's highest corner current with margin, for the paths' cut count
+CELLS = ("pohreu_core", "pohreu5_core")   # the cores drawn: the 2.45 GHz LNA's, the 5 GHz variant's
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 
@@ -135,12 +156,29 @@ class Device:
         self.boxes, self.strips, self.cuts = {}, {}, {}
 
 
-def row(ly, name, devices, outer, outer_h=1.0, gate_h=1.0):
+def fill_ohm(box, bottom, top):
+    """The series resistance of the cut arrays that parts.fill draws in `box`, by count at the
+    tech LEF's figure a cut (layout.rules reads them; metal taken as ideal)."""
+    counts, _, _ = P.fill_counts(box, bottom, top)
+    return sum(LEF[cut][0] / n for cut, n in counts.items())
+
+
+def bus_width(ly, *devices):
+    """The width of the last device's buses (its gate frame's), from its PCell's strips; the
+    devices' PCells are made in the order given (the order in which their row makes them)."""
+    for d in devices:
+        m = P.pcell(ly, "nmos", w=s(d.wf * d.ng), l=s(d.l), ng=str(d.ng))
+    st = boxes(m, ly, "Metal1")
+    return st[-1].center().x - st[0].center().x + 2 * (0.105 + STRAP_S + STRAP_W)
+
+
+def row(ly, name, devices, outer, outer_h=1.0, gate_h=1.0, gate_ohm=None):
     """A cell with `devices` side by side, left to right, in one ptap ring; `outer` ('s' or 'd')
     is the terminal on the outer bus. Every finger's gate is contacted at both ends: a poly bar
     with contacts below the fingers and one above, their Metal1 bars joined by a Metal1 strap at
     each end of the device (the RF model's ngcon = 2). The bar below is the gate bus: Metal1 and
-    Metal2, or, for a device with stacks['g'], gate_h tall and filled with vias up to that metal.
+    Metal2, or, for a device with stacks['g'], gate_h tall and filled with vias up to that metal:
+    with gate_ohm, taller where needed (0.5 um steps) so that its cuts count gate_ohm or less.
     Every source and drain strip carries a full column of Via1 (and Via2 to Metal3 for the outer
     terminal) to a 0.2 um strip up to its bus: the inner bus on Metal2, the outer bus on Metal3
     (outer_h tall, filled up to stacks[outer] where given).
@@ -150,6 +188,11 @@ def row(ly, name, devices, outer, outer_h=1.0, gate_h=1.0):
     cell = ly.create_cell(name)
     add = lambda metal, box: cell.shapes(P.layer(ly, metal)).insert(box)
     wf_row = max(d.wf for d in devices)
+    for d in devices:   # the PCells in the row's order; a gate bus's height
+        width = bus_width(ly, d)
+        if gate_ohm is not None and "g" in d.stacks:
+            while fill_ohm(db.DBox(0.0, 0.0, width, gate_h), "Metal1", d.stacks["g"]) > gate_ohm:
+                gate_h += 0.5
     gate_y = (-0.25 - gate_h, -0.25)
     inner_y = (wf_row + 1.0, wf_row + 2.0)
     outer_y = (inner_y[1] + 0.45, inner_y[1] + 0.45 + outer_h)
@@ -210,8 +253,13 @@ def row(ly, name, devices, outer, outer_h=1.0, gate_h=1.0):
                 cx = st.center().x
                 stack(cell, ly, cx, vy, "Metal1", metal, 1, rows_v)
                 P.box(cell, ly, metal, cx - 0.1, vy, cx + 0.1, by[1])
-                if metal == "Metal3":  # its Metal2 landing pad at least 0.75 um long (M2.d)
-                    P.box(cell, ly, "Metal2", cx - 0.1, pad_top - 0.75, cx + 0.1, pad_top)
+                if metal == "Metal3":  # its Metal2 landing pad at least 0.75 um long (M2.d),
+                    # clear of the gate bus's Metal2 on a short finger
+                    y0 = max(pad_top - 0.75, gate_y[1] + 0.25)
+                    P.box(cell, ly, "Metal2", cx - 0.1, y0, cx + 0.1, y0 + 0.75)
+                if st.width() * st.height() < 0.12:   # a short finger's strip: Metal1 to M1.d's
+                    # least area, 0.18 um from the gate bars either side (M1.b)
+                    P.box(cell, ly, "Metal1", st.left, gate_y[1] + 0.18, st.right, d.wf + 0.07)
             d.strips[term] = picked
             d.cuts.setdefault(term, {})["Via1"] = rows_v * len(picked)
             if metal == "Metal3":
@@ -261,6 +309,9 @@ def row(ly, name, devices, outer, outer_h=1.0, gate_h=1.0):
             metal, b = d.boxes[term]
             side = bars[3] if b.right > bars[3].left else bars[2]
             stack(cell, ly, side.center().x, b.center().y, "Metal1", metal, 1, 2)
+            if METALS.index(metal) > METALS.index("Metal2"):   # the stack's Metal2 to M2.d's area
+                c = db.DPoint(side.center().x, b.center().y)
+                add("Metal2", db.DBox(c.x - 0.1, c.y - 0.4, c.x + 0.1, c.y + 0.4))
         if d.join_gate:
             a, b = d.boxes["g"][1], devices[i + 1].boxes["g"][1]
             add("Metal2", db.DBox(a.right, a.bottom, b.left, a.top))
@@ -279,26 +330,36 @@ def place_row(top, cell, terms, trans):
 
 # --- ESD clamps ---------------------------------------------------------------------------------
 # The secondary clamps XCL1 to XCL5 pass the edge of a strike that CIN or COUT hands on: about
-# 40 mA at G1 and 130 mA at D2 for the HBM's 2 ns rise (circuits/pohreu_core.spice). The tech LEF
-# gives average-current (electromigration) figures only (layout.pohreu_pad: 0.4 mA a Via1 to Via4
-# cut, 1.4 mA a TopVia1, 10 mA a TopVia2; 1 mA/um of Metal1, 2 of Metal2 to Metal5). A pulse heats
-# a conductor instead: the kit's own 2 kV diode takes its 1.33 A HBM peak (150 ns) through cuts
-# that the LEF rates at 28.8 mA, 46 times over; for 2 ns the same heating allows sqrt(150 / 2),
-# 8.7 times, more current again. The clamps' wiring is counted at ESD_TIMES_LEF times the LEF's
-# figures, under a quarter of the kit cell's own ratio before that credit: 10 cuts a Via level and
-# 2 um of Metal2 to Metal5 for G1's 40 mA; 33 cuts, 10 TopVia1 and 6.5 um for D2's 130 mA. The
-# script fails when a level falls short (pohreu_pad.budget). Inside a clamp each strip's share
-# (8 mA at G1, 13 mA at D2) runs in the finger itself: the kit's 0.16 um Metal1 strip over half
-# its length, then a 0.2 um Metal2 column, 25 and 20 times the LEF at G1, 41 and 33 at D2: within
-# the kit cell's own ratio, not the wiring's 10.
-ESD_MA = {"G1": 40.0, "D2": 130.0}
+# 40 mA at G1 and 130 mA at D2 for the HBM's 2 ns rise in the 2.45 GHz core (circuits/
+# pohreu_core.spice, benches/esd.sp). That current is the pad's voltage edge through the coupling
+# MIM, so a core's strike is taken as its MIM's area times the 2.45 GHz core's current a um2
+# (ESD_MA_UM2: 40 mA through CIN's 1600 um2, 130 mA through COUT's 5625 um2), a scaling, not a
+# run of that core's own. The tech LEF gives average-current (electromigration) figures only
+# (layout.pohreu_pad: 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1, 10 mA a TopVia2; 1 mA/um of
+# Metal1, 2 of Metal2 to Metal5). A pulse heats a conductor instead: the kit's own 2 kV diode takes
+# its 1.33 A HBM peak (150 ns) through cuts that the LEF rates at 28.8 mA, 46 times over; for 2 ns
+# the same heating allows sqrt(150 / 2), 8.7 times, more current again. The clamps' wiring is
+# counted at ESD_TIMES_LEF times the LEF's figures, under a quarter of the kit cell's own ratio
+# before that credit: 10 cuts a Via level and 2 um of Metal2 to Metal5 for G1's 40 mA; 33 cuts,
+# 10 TopVia1 and 6.5 um for D2's 130 mA. The script fails when a level falls short
+# (pohreu_pad.budget). Inside a clamp each strip's share (8 mA at G1, 13 mA at D2 in the 2.45 GHz
+# core) runs in the finger itself: the kit's 0.16 um Metal1 strip over half its length, then a
+# 0.2 um Metal2 column, 25 and 20 times the LEF at G1, 41 and 33 at D2: within the kit cell's own
+# ratio, not the wiring's 10.
+ESD_MA_UM2 = {"G1": ("XCIN", 40.0 / 1600.0), "D2": ("XCOUT", 130.0 / 5625.0)}
 ESD_TIMES_LEF = 10.0
 
 
-def esd_need(net):
-    """A level's least current by the LEF's figures (mA) on the path of `net`'s strike."""
-    ma = ESD_MA[net] / ESD_TIMES_LEF
-    return {"cut": ma, "metal": ma}
+def esd_ma(nl):
+    """{net: the strike's current into its clamps (mA)}: the coupling MIM's area times
+    ESD_MA_UM2."""
+    return {net: um(nl[name].params["w"]) * um(nl[name].params["l"]) * ma
+            for net, (name, ma) in ESD_MA_UM2.items()}
+
+
+def esd_need(ma):
+    """A level's least current by the LEF's figures (mA) on the path of a strike of `ma` mA."""
+    return {"cut": ma / ESD_TIMES_LEF, "metal": ma / ESD_TIMES_LEF}
 
 
 def clamp(cell, ly, inst, x, y, up, gate, y_up, y_down):
@@ -368,15 +429,17 @@ def tie(cell, ly, kind, box):
 
 # --- the core -----------------------------------------------------------------------------------
 
-def draw(ly, bias_module=None):
-    """Draw pohreu_core into `ly`; returns its cell and the current paths ({name: (a, b, dc)},
+def draw(ly, bias_module=None, cell="pohreu_core"):
+    """Draw `cell` (pohreu_core or pohreu5_core, from circuits/CELL.spice) into `ly`; returns its
+    cell and the current paths ({name: (a, b, dc)},
     each end a list of (metal, x, y) probe points). `bias_module` (default layout.pohreu_bias)
     draws the bias block: draw(ly) -> (cell, {net: (metal, box on its edge)}), at most 150 x 120
     um; its bottom pins (VDD, VSS, EN) on Metal2 to Metal4, as they run down across the rails."""
     if bias_module is None:
         from layout import pohreu_bias as bias_module
-    nl = netlist.core()
-    top = ly.create_cell("pohreu_core")
+    nl = netlist.core(cell)
+    top = ly.create_cell(cell)
+    stem = cell[:-len("_core")] if cell.endswith("_core") else cell   # the row cells' prefix
 
     def B(metal, x1, y1, x2, y2):
         P.box(top, ly, metal, x1, y1, x2, y2)
@@ -392,31 +455,115 @@ def draw(ly, bias_module=None):
     def dummy(like):
         return Device("dummy", like.wf, like.l, 1, dummy=True)
 
+    # ---- the top band, left to right: CIN at the IN edge, CM, M1's row, CC, M2's row, CB1, CB2,
+    # each placed from the one before it, so that a size moves only what lies right of it. The
+    # cmim variants are made first, in the order that the drawing has always made them
+    for name in ("XCIN", "XCM", "XCC"):
+        P.pcell(ly, "cmim", w=s(um(nl[name].params["w"])), l=s(um(nl[name].params["l"])))
+    sides = lambda name: (um(nl[name].params["w"]), um(nl[name].params["l"]))
+    # CM's bottom edge is fixed under M1's gate bus; CIN hangs from near the top edge, or is
+    # centred on CM's middle where it would not reach it (CIN's TopMetal1 strap at CM's middle)
+    cm_y = TOP - 37.5
+    cmy = cm_y + sides("XCM")[1] / 2
+    cin_y = TOP - 10.0 - sides("XCIN")[1]
+    if cin_y > cmy - 3.0:
+        cin_y = cmy - sides("XCIN")[1] / 2
+    cin = mim(top, ly, nl["XCIN"], 1.2, cin_y)
+    cm = mim(top, ly, nl["XCM"], cin["mim"].right + 4.8, cm_y)
+    # the bias block's top pins (VB1, VB2, TR) rise on Metal4 to their tracks, as do the feeds of
+    # XCV1 and XCV2 (see below): the corridors that carry VB1, TR and VB2 up keep RISER_GAP from
+    # those x (the block drawn once in a scratch layout for its pins)
+    scratch = P.new_layout()
+    b0, pins0 = bias_module.draw(scratch)
+    shift = BIAS_ORIGIN[0] - b0.dbbox().left
+    risers = [pins0[n][1].center().x + shift for n in ("VB1", "VB2", "TR")]
+    risers += [max(risers[:2]) + 3.0, max(risers[:2]) + 8.0]
+
+    def clear(x, *offsets):
+        """The least x' >= x with x' + each offset RISER_GAP or more from every riser."""
+        while True:
+            bad = [r - o + RISER_GAP for o in offsets or (0.0,) for r in risers
+                   if abs(x + o - r) < RISER_GAP]
+            if not bad:
+                return x
+            x = max(bad)
+
+    # the ESD clamps at G1 go between CM's SRC strap and M1's ring (see below): their Activ widths
+    xcl = {k: nl[k] for k in ("XCL1", "XCL2", "XCL3", "XCL4", "XCL5")}
+    wf = {k: um(i.params["w"]) / int(i.params["ng"]) for k, i in xcl.items()}
+    aw = {k: activ_w(ly, i) for k, i in xcl.items()}
+
     # ---- M1's row: gate bus below (filled up to TopMetal1), source on the inner bus, drain (TANK)
-    # on the outer one, filled up to TopMetal2
-    m1 = mos("XM1", exits={"g": "left", "s": "left"}, stacks={"g": "TopMetal1", "d": "TopMetal2"})
+    # on the outer one, filled up to TopMetal2. Where that drain path would count more than
+    # SWAP_OHM (its strips' two cut levels, Via1 and Via2 on every strip of the outer terminal,
+    # and the outer bus's arrays: a narrow M1) and the source's strips count less, the two change
+    # places: the drain on the inner bus (Via1 alone), out over the ring's top bar on Metal2 into a
+    # pad filled up to TopMetal2 (see TANK), the source on the outer bus filled up to Metal5, its
+    # pad's arrays beside the bus's (see SRC). The row starts 13 um right of CM
+    # (the SRC pad between), or further where the clamps at G1 need it: XCL1 (over XCL2) and XCL3
+    # side by side, 3.7 um right of CM's SRC strap (6.6 um wide) and 0.7 um left of the ring
+    m1 = mos("XM1")
+    width = bus_width(ly, dummy(m1), m1)   # the PCells made in the row's order
+    per_strip = P.fit(m1.wf, 0.19, 0.22, 0.05)
+    two = lambda strips: (LEF["Via1"][0] + LEF["Via2"][0]) / (strips * per_strip)
+    drain, source = two((m1.ng + 1) // 2), two(m1.ng // 2 + 1)
+    outer_fill = fill_ohm(db.DBox(0.0, 0.0, width, 4.0), "Metal3", "TopMetal2")
+    swap = drain + outer_fill > SWAP_OHM and source < drain
+    outer1 = "s" if swap else "d"
+    m1 = mos("XM1", exits=dict({"g": "left", "s": "left"}, **({"d": "up"} if swap else {})),
+             stacks={"g": "TopMetal1", outer1: "Metal5" if swap else "TopMetal2"})
     m1r = mos("XM1R", exits={"g": "right", "s": "right", "d": "right"}, to_ring=("s",))
-    row1 = row(ly, "pohreu_m1_row", [dummy(m1), m1, m1r, dummy(m1)], outer="d", outer_h=4.0,
-               gate_h=3.5)
-    r1 = place_row(top, *row1, db.DCplxTrans(M1_ROW[0], M1_ROW[1]))
+    row1 = row(ly, f"{stem}_m1_row", [dummy(m1), m1, m1r, dummy(m1)], outer=outer1, outer_h=4.0,
+               gate_h=3.5, gate_ohm=GATE_OHM)
+    ring_left = row1[1][("ring", "box")][1].left          # the ring's left edge, in the row's frame
+    clamps_w = max(aw["XCL1"] + 0.7 + aw["XCL3"], aw["XCL2"]) + 0.7
+    x_m1 = max(cm["mim"].right + 13.0, cm["m5"].left + 6.6 + 3.7 + clamps_w - ring_left)
+    ring_right = row1[1][("ring", "box")][1].right
+    x_m1 = clear(x_m1 + ring_right + 2.5) - ring_right - 2.5    # VB1's corridor (see below)
+    r1 = place_row(top, *row1, db.DCplxTrans(x_m1, M1_ROW_Y))
     ring1 = r1[("ring", "box")]
-    cin = mim(top, ly, nl["XCIN"], 1.2, TOP - 50.0)
-    cm = mim(top, ly, nl["XCM"], 46.0, TOP - 37.5)
-    cc = mim(top, ly, nl["XCC"], ring1.right + 8.0, TOP - 60.0)
 
     # ---- M2's row turned upright: gate bus left (to CC), drain inner, source outer (TAP, to CB1);
-    # M2R and MD at the top end, M2's drain leaves at the bottom end
+    # M2R and MD at the top end, M2's drain leaves at the bottom end. Its top end sits at
+    # TOP - 29, or lower where the row is short: D2's pad (the bottom end) then sits D2_UNDER_CB
+    # under CB1's bottom plate, so that D2's TopMetal2 strap to COUT and its clamps pass under CB
+    x_cc = ring1.right + 8.0
     m2r = mos("XM2R", exits={"g": "left", "d": "left", "s": "left"}, join_gate=True)
     md = mos("XMD", diode=True, exits={"s": ("left", "Metal4")})
     m2 = mos("XM2", exits={"d": "right"}, stacks={"g": "TopMetal1", "s": "TopMetal1"})
-    row2 = row(ly, "pohreu_m2_row", [dummy(m2), m2r, md, m2, dummy(m2)], outer="s", outer_h=3.0,
-               gate_h=2.5)
-    r2 = place_row(top, *row2, db.DCplxTrans(1.0, 270, False, cc["mim"].right + 5.0, TOP - 29.0))
+    row2 = row(ly, f"{stem}_m2_row", [dummy(m2), m2r, md, m2, dummy(m2)], outer="s", outer_h=3.0,
+               gate_h=2.5, gate_ohm=GATE_OHM)
+    cb_y = [TOP - 4.4 - sides(n)[1] for n in ("XCB1", "XCB2")]
+    # its ring 0.85 um right of CC's plate (x grows with the gate bus, below the row in its frame)
+    x2 = x_cc + sides("XCC")[0] + 0.85 - row2[1][("ring", "box")][1].bottom
+    ring2_right = row2[1][("ring", "box")][1].top   # in the row's frame: its right edge turned
+    x2 = clear(x2 + ring2_right, 1.7, 3.7) - ring2_right   # TR's and VB2's corridors (see below)
+    d2_top = (db.DCplxTrans(1.0, 270, False, x2, TOP - 29.0) * row2[1][("XM2", "d")][1]).bottom \
+        + D2_PAD[1]
+    drop = max(0.0, round(d2_top - (cb_y[0] - 0.6 - D2_UNDER_CB), 3))
+    r2 = place_row(top, *row2, db.DCplxTrans(1.0, 270, False, x2, TOP - 29.0 - drop))
     ring2 = r2[("ring", "box")]
-    cb = [mim(top, ly, nl["XCB1"], ring2.right + 7.2, TOP - 61.4)]
-    cb.append(mim(top, ly, nl["XCB2"], cb[0]["mim"].right + 3.2, TOP - 61.4))
-    cout = mim(top, ly, nl["XCOUT"], WIDTH - 0.6 - um(nl["XCOUT"].params["w"]), TOP - 150.0)
-    cdec = [mim(top, ly, nl["XCDEC1"], 158.6, 12.0), mim(top, ly, nl["XCDEC2"], 242.4, 12.0)]
+    # CC: its top 1 um under M2's row's top end (TANK's strap passes over it), or centred on M2's
+    # gate bus where its top plate would meet less than 4 um of the bus
+    g2 = r2[("XM2", "g")]
+    cc_top = TOP - 30.0 - drop
+    l_cc = sides("XCC")[1]
+    if min(g2.top, cc_top - 1.0) - max(g2.bottom, cc_top - l_cc + 1.0) < 4.0:
+        cc_top = g2.center().y + l_cc / 2
+    cc = mim(top, ly, nl["XCC"], x_cc, cc_top - l_cc)
+    cb = [mim(top, ly, nl["XCB1"], ring2.right + 7.2, cb_y[0])]
+    cb.append(mim(top, ly, nl["XCB2"], cb[0]["mim"].right + 3.2, cb_y[1]))
+    # COUT at the RFOUT edge, its top 8.33 um under D2's pad top (the strap reaches it from above)
+    # and no higher than TOP - 75; CDEC1 and CDEC2 at the bottom right, 26.8 um apart
+    w_out, l_out = sides("XCOUT")
+    y_out = min(TOP - 75.0, d2_top - drop - 8.33) - l_out
+    cout = mim(top, ly, nl["XCOUT"], WIDTH - 0.6 - w_out, y_out)
+    x_cdec2 = WIDTH - 0.6 - sides("XCDEC2")[0]
+    cdec = [mim(top, ly, nl["XCDEC1"], x_cdec2 - 26.8 - sides("XCDEC1")[0], 12.0),
+            mim(top, ly, nl["XCDEC2"], x_cdec2, 12.0)]
+    if cb[1]["m5"].right > WIDTH:
+        raise ValueError(f"the top band does not fit in {WIDTH:g} um: CB2 ends at "
+                         f"x = {cb[1]['m5'].right:.1f} um")
 
     # ---- the bias block, bottom left above the rails -------------------------------------------
     bias, pins = bias_module.draw(ly)
@@ -430,11 +577,15 @@ def draw(ly, bias_module=None):
 
     # ---- IN on CIN's bottom plate; G1: the top plates of CIN and CM on TopMetal1 straight onto
     # M1's gate bus; RB1 below the ring, on the bus's Metal2
-    P.port(top, ly, "Metal5", 0.0, TOP - 40.0, 2.0, TOP - 20.0, "IN")
+    half = min(10.0, cin["m5"].height() / 2)            # the port, 20 um of CIN's plate at most
+    P.port(top, ly, "Metal5", 0.0, cin["mim"].center().y - half, 2.0, cin["mim"].center().y + half,
+           "IN")
     g1 = r1[("XM1", "g")]
     B("TopMetal1", cm["mim"].right - 1.0, g1.bottom, g1.left + 1.0, g1.top)
     cmy = cm["mim"].center().y
-    B("TopMetal1", cin["mim"].right - 1.0, cmy - 2.0, cm["mim"].left + 1.0, cmy + 2.0)
+    # CIN's strap across CM's plate to G1's (a small plate's TopMetal1 leaves no notch: TM1.b)
+    hl = min(2.0, cm["mim"].height() / 2)
+    B("TopMetal1", cin["mim"].right - 1.0, cmy - hl, cm["mim"].right - 1.0, cmy + hl)
     g1_m1 = r1[("XM1", "gate_m1")]
     x = g1_m1.left + 2.0
     rb1 = resistor(top, ly, "rhigh", nl["XRB1"], (x, ring1.bottom - 1.5), pad=1)
@@ -442,50 +593,100 @@ def draw(ly, bias_module=None):
     B("Metal2", x - 0.15, ring1.bottom - 1.5, x + 0.15, g1_m1.bottom + 0.3)
 
     # ---- SRC: M1's source bus out to a pad between CM and the ring; the pad's via array from
-    # Metal2 to Metal5 joins it to CM's bottom plate, whose strap runs down to the port
+    # Metal2 to Metal5 joins it to CM's bottom plate, whose strap runs down to the port (at
+    # TOP - 60, or 2.4 um under CIN's bottom plate where CIN reaches lower). A CM whose plate ends
+    # under the pad's middle gets a Metal5 plate over it from the pad down to the strap
     src = r1[("XM1", "s")]
     pad = db.DBox(cm["m5"].right + 0.5, src.center().y - 5.0, ring1.left - 1.5,
                   src.center().y + 5.0)
-    B("Metal2", pad.right - 0.5, src.bottom, src.left + 0.5, src.top)
+    # the source's bus metal out to the pad; on the outer bus (swap) Metal3 and Metal4 as well, so
+    # that the pad's cut arrays join the bus's in parallel
+    metal = row1[1][("XM1", "s")][0]
+    B(metal, pad.right - 0.5, src.bottom, src.left + 0.5, src.top)
+    if swap:
+        for m in ("Metal3", "Metal4"):
+            B(m, pad.right - 0.5, src.bottom, src.right, src.top)
     B("Metal5", cm["m5"].right - 0.5, pad.bottom, pad.left + 0.5, pad.top)
     P.fill(top, ly, pad, "Metal2", "Metal5")
-    B("Metal5", cm["m5"].left, TOP - 60.0, cm["m5"].left + 6.6, cm["m5"].bottom)
-    src_port = db.DBox(0.0, TOP - 60.0, cm["m5"].left + 6.6, TOP - 53.0)
+    if cm["m5"].top < pad.center().y:
+        B("Metal5", cm["m5"].left, cm["m5"].bottom, pad.left + 0.5, pad.top)
+    src_y = min(TOP - 60.0, cin["m5"].bottom - 9.4)
+    B("Metal5", cm["m5"].left, src_y, cm["m5"].left + 6.6, cm["m5"].bottom)
+    src_port = db.DBox(0.0, src_y, cm["m5"].left + 6.6, src_y + 7.0)
     P.port(top, ly, "Metal5", *corners(src_port), "SRC")
 
     # ---- TANK: M1's drain bus (filled to TopMetal2) up to the port; CC's bottom plate, CT's top
-    # plate and RT beside it on TopMetal2
+    # plate and RT beside it on TopMetal2. CT hangs 4 um under the top edge, RT 3.5 um under CT's
+    # bottom plate and no lower than RT_FLOOR (clear of VB1's and TAPR's wires at TOP - 21 and
+    # TOP - 23): a taller CT lifts the top edge (top_y) above TOP, and the TANK and TAP ports with
+    # it. With the drain on the inner bus (swap), TANK is a pad over the ring's top bar, on the
+    # drain's Metal2 exit, filled up to TopMetal2 and tall enough that its cuts count PAD_OHM or
+    # less; CC's strap leaves it 2.5 um tall at its foot, RT's TopMetal2 2 um (TM2.b) over that
+    # strap, and
+    # CT and RT right of the pad
     tank = r1[("XM1", "d")]
-    tank_port = db.DBox(tank.left, tank.bottom, tank.left + 4.0, TOP)
+    rt_floor = RT_FLOOR
+    if swap:
+        h = 2.5
+        w = max(tank.width(), 4.0)
+        while fill_ohm(db.DBox(0.0, 0.0, w, h), "Metal2", "TopMetal2") > PAD_OHM:
+            h += 0.5
+        tank = db.DBox(tank.left, ring1.top + 0.4, tank.left + w, ring1.top + 0.4 + h)
+        P.fill(top, ly, tank, "Metal2", "TopMetal2")
+        band = (tank.bottom, tank.bottom + 2.5)
+        rt_floor = max(RT_FLOOR, band[1] + 2.0 + 1.05)
+    else:
+        band = (tank.bottom, tank.top)
+    l_ct = sides("XCT")[1]
+    ct_top = max(TOP - 4.0, rt_floor + 3.5 + 0.6 + l_ct)
+    top_y = max(TOP, ct_top + 4.0, cin["mim"].top + 10.0, cm["m5"].top + 4.0)
+    tank_port = db.DBox(tank.left, tank.bottom, tank.left + 4.0, top_y)
     P.port(top, ly, "TopMetal2", *corners(tank_port), "TANK")
-    cc_tank = db.DBox(cc["mim"].left, tank.bottom, cc["mim"].left + 4.0, tank.top)
-    B("TopMetal2", tank.right - 1.0, tank.bottom, cc_tank.right, tank.top)
+    cc_tank = db.DBox(cc["mim"].left, band[0], cc["mim"].left + 4.0, band[1])
+    B("TopMetal2", tank.right - 1.0, band[0], cc_tank.right, band[1])
     B("Metal5", cc_tank.left, cc["m5"].top - 0.1, cc_tank.right, cc_tank.top)
     P.fill(top, ly, cc_tank, "Metal5", "TopMetal2")
-    ct = mim(top, ly, nl["XCT"], tank_port.right + 4.0, TOP - 4.0 - um(nl["XCT"].params["l"]))
+    x_t = tank.right if swap else tank_port.right    # CT and RT right of this
+    ct = mim(top, ly, nl["XCT"], x_t + 4.0, ct_top - l_ct)
     cty = ct["mim"].center().y
+    if ct["m5"].right > cb[0]["m5"].left - 4.0:
+        raise ValueError(f"CT ({l_ct:g} um) does not fit between the TANK port and CB1: its plate "
+                         f"ends at x = {ct['m5'].right:.1f} um")
     B("TopMetal2", tank_port.left, cty - 1.5, ct["mim"].right - 1.0, cty + 1.5)
     tv2(top, ly, ct["mim"].enlarged(-0.5, -0.5))
     rt_y = ct["m5"].bottom - 3.5
-    rt_tap, rt_tank = resistor(top, ly, "rppd", nl["XRT"], (tank_port.right + 2.5, rt_y), rot=90,
-                               pad=1)
-    for p in (rt_tap, rt_tank):
-        stack(top, ly, p.center().x, rt_y, "Metal1", "TopMetal2")
-    B("TopMetal2", tank_port.left, rt_y - 1.0, rt_tank.center().x + 1.0, rt_y + 1.0)
+    # (RT's via stack 3 um right of the pad: its TopMetal1 1.64 um clear of the pad's, TM1.b)
+    rt_tap, rt_tank = resistor(top, ly, "rppd", nl["XRT"], (x_t + (3.0 if swap else 2.5), rt_y),
+                               rot=90, pad=1)
+    # each head's via stack up to TopMetal2; on a short RT the TAP one moves right on Metal1, so
+    # that the two nets' TopMetal2 lines stand 2 um apart (TM2.b)
+    x_rtank = rt_tank.center().x
+    x_rtap = max(rt_tap.center().x, x_rtank + 4.2)
+    if x_rtap > rt_tap.center().x:
+        B("Metal1", rt_tap.left, rt_tap.bottom, x_rtap + 0.15, rt_tap.top)
+    for x in (x_rtap, x_rtank):
+        stack(top, ly, x, rt_y, "Metal1", "TopMetal2")
+    B("TopMetal2", tank_port.left, rt_y - 1.0, x_rtank + 1.0, rt_y + 1.0)
 
-    # ---- TAP: M2's source bus (filled to TopMetal1) onto CB1's top plate (CB2's beside it); the
-    # port on TopVia2 over CB1; CT's bottom plate, RT's other end
+    # ---- TAP: M2's source bus (filled to TopMetal1) onto CB1's top plate (CB2's beside it, joined
+    # over TOP - 45 to TOP - 25, or over what both plates share); the port on TopVia2 over CB1 from
+    # TOP - 38 (or CB1's bottom) up; CT's bottom plate, RT's other end
     tap = r2[("XM2", "s")]
     B("TopMetal1", tap.left, tap.bottom, cb[0]["mim"].left + 1.0, tap.top)
-    B("TopMetal1", cb[0]["mim"].right - 1.0, TOP - 45.0, cb[1]["mim"].left + 1.0, TOP - 25.0)
+    lo = max(c["mim"].bottom for c in cb) + 1.0
+    hi = min(c["mim"].top for c in cb) - 1.0
+    if min(hi, TOP - 25.0) - max(lo, TOP - 45.0) >= 4.0:
+        lo, hi = max(lo, TOP - 45.0), min(hi, TOP - 25.0)
+    B("TopMetal1", cb[0]["mim"].right - 1.0, lo, cb[1]["mim"].left + 1.0, hi)
     xt = cb[0]["mim"].left + 8.0
-    tap_port = db.DBox(xt, TOP - 38.0, xt + 4.0, TOP)
-    tv2(top, ly, db.DBox(xt, TOP - 38.0, xt + 4.0, cb[0]["mim"].top - 1.0))
+    yt = max(TOP - 38.0, cb[0]["mim"].bottom + 1.0)
+    tap_port = db.DBox(xt, yt, xt + 4.0, top_y)
+    tv2(top, ly, db.DBox(xt, yt, xt + 4.0, cb[0]["mim"].top - 1.0))
     P.port(top, ly, "TopMetal2", *corners(tap_port), "TAP")
     B("Metal5", ct["m5"].right - 0.5, cty - 2.5, cb[0]["m5"].left - 1.4, cty + 2.5)
     stack(top, ly, cb[0]["m5"].left - 2.4, cty, "Metal5", "TopMetal2")
     B("TopMetal2", cb[0]["m5"].left - 3.4, cty - 1.0, xt + 4.0, cty + 1.0)
-    B("TopMetal2", rt_tap.center().x - 1.0, rt_y - 1.0, xt + 4.0, rt_y + 1.0)
+    B("TopMetal2", x_rtap - 1.0, rt_y - 1.0, xt + 4.0, rt_y + 1.0)
 
     # ---- G2: CC's top plate on TopMetal1 straight onto M2's gate bus; RB2 below the ring ------
     g2 = r2[("XM2", "g")]
@@ -502,21 +703,28 @@ def draw(ly, bias_module=None):
     # head reaches down on Metal1 to the VDD pad, filled up to TopMetal2 and the VDD trunk
     d2 = r2[("XM2", "d")]
     dx = d2.center().x
-    d2_pad = db.DBox(dx - 3.0, d2.bottom - 5.5, dx + 3.0, d2.bottom + 0.5)
+    d2_pad = db.DBox(dx - 3.0, d2.bottom - D2_PAD[0], dx + 3.0, d2.bottom + D2_PAD[1])
     rm_vdd, rm_d2 = resistor(top, ly, "rppd", nl["XRM"], (dx, d2_pad.bottom + 0.15), pad=1)
     P.fill(top, ly, d2_pad, "Metal1", "TopMetal2")
     vdd_pad = db.DBox(dx - 4.0, rm_vdd.bottom - 11.0, dx + 4.0, rm_vdd.bottom - 3.0)
     B("Metal1", rm_vdd.left, vdd_pad.top - 0.5, rm_vdd.right, rm_vdd.top)
     P.fill(top, ly, vdd_pad, "Metal1", "TopMetal2")
     B("TopMetal2", dx - 2.4, RAIL_VDD[0], dx + 2.4, vdd_pad.bottom + 0.5)
+    # D2's strap on TopMetal2 to COUT: down a link 28 um wide (or COUT's width less 2 um), 8 um in
+    # from COUT's left edge where it fits, into TopVia2 over COUT's top 20 um (or its height)
     xo, yo = cout["mim"].left, cout["mim"].top
-    B("TopMetal2", d2_pad.left, d2_pad.top - 4.8, xo + 16.0, d2_pad.top)
-    B("TopMetal2", xo + 8.0, yo - 20.0, xo + 36.0, d2_pad.top)
-    tv2(top, ly, db.DBox(xo + 9.0, yo - 19.0, xo + 35.0, yo - 1.0))
+    link_w = min(28.0, w_out - 2.0)
+    x_link = xo + min(8.0, (w_out - link_w) / 2)
+    B("TopMetal2", d2_pad.left, d2_pad.top - 4.8, x_link + min(8.0, link_w), d2_pad.top)
+    B("TopMetal2", x_link, max(yo - 20.0, cout["mim"].bottom), x_link + link_w, d2_pad.top)
+    tv2(top, ly, db.DBox(x_link + 1.0, max(yo - 19.0, cout["mim"].bottom + 1.0),
+                         x_link + link_w - 1.0, yo - 1.0))
     y = cout["mim"].center().y
-    P.port(top, ly, "Metal5", WIDTH - 2.0, y - 15.0, WIDTH, y + 15.0, "RFOUT")
+    half = min(15.0, cout["m5"].height() / 2)
+    P.port(top, ly, "Metal5", WIDTH - 2.0, y - half, WIDTH, y + half, "RFOUT")
 
     # ---- VDD, VSS, EN: the bias block's bottom pins down to the rails and the bottom edge -------
+    rail_x = cdec[0]["mim"].right - 12.6       # the VDD rail's end, over CDEC1, and its link up
     for net, y in (("VSS", 3.0), ("VDD", 9.0), ("EN", 0.0)):
         metal, pb = pin[net]
         x, x0 = pb.center().x, max(0.0, pb.center().x - 1.5)
@@ -528,22 +736,48 @@ def draw(ly, bias_module=None):
             P.port(top, ly, "Metal5", *corners(vss_port), "VSS")
         elif net == "VDD":
             join(top, ly, x, y, metal, "TopMetal2")
-            B("TopMetal2", x0, RAIL_VDD[0], 203.0, RAIL_VDD[1])
+            B("TopMetal2", x0, RAIL_VDD[0], rail_x, RAIL_VDD[1])
             vdd_port = db.DBox(x0, 0.0, x + 1.5, RAIL_VDD[1])
             P.port(top, ly, "TopMetal2", *corners(vdd_port), "VDD")
         else:
             P.port(top, ly, metal, pb.left, 0.0, pb.right, 1.0, "EN")
-    # VDD over CDEC1 and CDEC2 (TopVia2 onto their top plates), to the rail and to RM's trunk
-    B("TopMetal2", dx - 2.4, 25.0, 298.0, 45.0)
+    # VDD over CDEC1 and CDEC2 (TopVia2 onto their top plates), to the rail and to RM's trunk:
+    # a band from y 25 to 45, or over what both plates share
+    lo = max(c["mim"].bottom for c in cdec) + 1.0
+    hi = min(c["mim"].top for c in cdec) - 1.0
+    if min(hi, 45.0) - max(lo, 25.0) >= 4.0:
+        lo, hi = max(lo, 25.0), min(hi, 45.0)
+    B("TopMetal2", dx - 2.4, lo, WIDTH - 2.0, hi)
     for c in cdec:
-        tv2(top, ly, db.DBox(c["mim"].left + 2.0, 26.0, c["mim"].right - 2.0, 44.0))
-    B("TopMetal2", 197.0, RAIL_VDD[0], 203.0, 45.0)
+        tv2(top, ly, db.DBox(c["mim"].left + 2.0, lo + 1.0, c["mim"].right - 2.0, hi - 1.0))
+    B("TopMetal2", rail_x - 6.0, RAIL_VDD[0], rail_x, hi)
     # VSS: CDEC's bottom plates on the rail, a trunk up to CB's, M2's ring to CB1's
     for c in cdec:
         B("Metal5", c["m5"].left + 2.0, RAIL_VSS[1] - 0.1, c["m5"].right - 2.0,
           c["m5"].bottom + 0.1)
-    B("Metal5", 216.0, cdec[0]["m5"].top - 1.0, 222.0, cb[1]["m5"].bottom + 1.0)
-    B("Metal5", cb[0]["m5"].right - 1.0, TOP - 55.0, cb[1]["m5"].left + 1.0, TOP - 10.0)
+    # (the trunk 6 um wide from CDEC1's right edge up to the CB plate over it, or, where no CB
+    # plate is over that, the right-most 6 um that a CDEC plate and a CB plate share)
+    # (clear of COUT's bottom plate, RFOUT, which lies between them on the right)
+    x_trunk, under = cdec[0]["m5"].right - 0.2, cdec[0]
+    x_max = cout["m5"].left - 0.6 - 6.0
+    over = [c for c in cb[::-1] if c["m5"].left <= x_trunk <= x_max
+            and x_trunk + 6.0 <= c["m5"].right]
+    if not over:
+        shared = [(min(d["m5"].right, c["m5"].right, x_max + 6.2) - 6.2, d, c)
+                  for d in cdec for c in cb
+                  if min(d["m5"].right, c["m5"].right, x_max + 6.2)
+                  - max(d["m5"].left, c["m5"].left) >= 6.4]
+        if not shared:
+            raise ValueError("no CB plate over a CDEC plate for the VSS trunk between them")
+        x_trunk, under, c = max(shared, key=lambda k: k[0])
+        over = [c]
+    trunk = db.DBox(x_trunk, under["m5"].top - 1.0, x_trunk + 6.0, over[0]["m5"].bottom + 1.0)
+    B("Metal5", *corners(trunk))
+    lo = max(c["m5"].bottom for c in cb) + 1.0
+    hi = min(c["m5"].top for c in cb) - 1.0
+    if min(hi, TOP - 10.0) - max(lo, TOP - 55.0) >= 4.0:
+        lo, hi = max(lo, TOP - 55.0), min(hi, TOP - 10.0)
+    B("Metal5", cb[0]["m5"].right - 1.0, lo, cb[1]["m5"].left + 1.0, hi)
     x_r, y_r = ring2.right - 0.4, cb[0]["m5"].bottom + 3.0
     stack(top, ly, x_r, y_r, "Metal1", "Metal5")
     B("Metal5", x_r - 0.35, y_r - 1.0, cb[0]["m5"].left + 1.0, y_r + 1.0)
@@ -586,7 +820,11 @@ def draw(ly, bias_module=None):
                  (vb1_m2r.center().x, vb1_m2r.top - 0.3)], 0.3)
     # TAPR: M1R's drain to M2R's source on Metal3
     x = cor["VB1"] + 2.0
-    B("Metal3", tapr_m1r.left, tapr_m1r.bottom, x + 0.3, tapr_m1r.top)
+    x0 = tapr_m1r.left
+    if row1[1][("XM1R", "d")][0] == "Metal2":   # the inner bus: up to Metal3 at the exit's end,
+        x0 = tapr_m1r.right - 0.7                # clear of VB1's Metal2 in its corridor
+        join(top, ly, x0 + 0.35, tapr_m1r.center().y, "Metal2", "Metal3")
+    B("Metal3", x0, tapr_m1r.bottom, x + 0.3, tapr_m1r.top)
     W("Metal3", [(x, tapr_m1r.center().y), (x, TOP - 23.0), (tapr_m2r.center().x, TOP - 23.0),
                  (tapr_m2r.center().x, tapr_m2r.top - 0.3)])
     # TR: MD's source (Metal4) to its corridor
@@ -630,9 +868,7 @@ def draw(ly, bias_module=None):
     # return into M1's own substrate. The gates of XCL1 and XCL2 (VDD, no current) by a Metal3
     # line from the VDD pad
     esd = []
-    xcl = {k: nl[k] for k in ("XCL1", "XCL2", "XCL3", "XCL4", "XCL5")}
-    wf = {k: um(i.params["w"]) / int(i.params["ng"]) for k, i in xcl.items()}
-    aw = {k: activ_w(ly, i) for k, i in xcl.items()}
+    strike = esd_ma(nl)
     g1_top = cm["m5"].bottom - 0.3           # the bus's Metal5 clear of CM's bottom plate (SRC)
     ya = g1_top - 2.4 - wf["XCL1"]           # XCL1 and XCL3: Activ's bottom
     x3 = ring1.left - 0.7 - aw["XCL3"]
@@ -655,16 +891,17 @@ def draw(ly, bias_module=None):
     B("TopMetal1", tab.left, tab.bottom, tab.right, g1.bottom + 0.35)
     for name, c in (("XCL1", cl1), ("XCL3", cl3)):
         esd.append(budget(f"G1 to {name}", dict(cuts, Via1=c["via1"]["up"]),
-                          {"TopMetal1": tab.width()}, esd_need("G1")))
+                          {"TopMetal1": tab.width()}, esd_need(strike["G1"])))
     # CX: XCL1's drain and n-well, XCL2's source
     B("Metal2", x1, cx_y[0], x1 + aw["XCL1"], cx_y[1])
     esd.append(budget("CX, XCL1 to XCL2", {"Via1": min(cl1["via1"]["down"], cl2["via1"]["up"])},
-                      {"Metal2": aw["XCL1"]}, esd_need("G1")))
+                      {"Metal2": aw["XCL1"]}, esd_need(strike["G1"])))
     # the n-wells: CX's and its ntap over XCL1's top 2 um (its nBuLay 2.2 um or more from the
     # n-well at VSS, NBL.d); the VSS one's over XCL2's bottom 2 um
     for c, y0, y1, top_part in ((cl1, ya, ya + wf["XCL1"], True),
                                 (cl2, y2, y2 + wf["XCL2"], False)):
-        t = db.DBox(x1 - 1.5, y1 - 2.0 if top_part else y0, x1 - 0.5, y1 if top_part else y0 + 2.0)
+        th = min(2.0, y1 - y0 - 0.1)          # on a short finger, clear of XCL1's gate bar
+        t = db.DBox(x1 - 1.5, y1 - th if top_part else y0, x1 - 0.5, y1 if top_part else y0 + th)
         tie(top, ly, "ntap1", t)
         # joined to the first strip on Metal1, down over its Via1 column's landing (M1.b)
         B("Metal1", t.right - 0.1, t.bottom - 0.1 if top_part else t.bottom + 0.1,
@@ -676,7 +913,8 @@ def draw(ly, bias_module=None):
         bus = db.DBox(c["down"][0].left - 0.12, y - 1.0, ring_strap, y + 1.0)
         cuts = P.fill(top, ly, bus, "Metal2", "Metal5")
         esd.append(budget(f"{name} to VSS", dict(cuts, Via1=c["via1"]["down"]),
-                          {"Metal5": min(bus.height(), ring_strap - ring1.left)}, esd_need("G1")))
+                          {"Metal5": min(bus.height(), ring_strap - ring1.left)},
+                          esd_need(strike["G1"])))
     # VDD to the gates of XCL1 and XCL2: Metal3 from the VDD pad, left under the middle and up
     x_vdd = x1 - 2.6
     y_vdd = vdd_pad.bottom + 2.0
@@ -709,7 +947,7 @@ def draw(ly, bias_module=None):
                        "TopMetal1", "TopMetal2"))
     for name, c in (("XCL4", cl4), ("XCL5", cl5)):
         esd.append(budget(f"D2 to {name}", dict(cuts, Via1=c["via1"]["up"]),
-                          {"TopMetal2": d2_pad.top - strap_y}, esd_need("D2")))
+                          {"TopMetal2": d2_pad.top - strap_y}, esd_need(strike["D2"])))
     # VDD: XCL4's n-well and ntap, its bus, out on TopMetal2 to the VDD pad
     vdd_bus = db.DBox(x4 - 0.3, bus_y[0], cl4["down"][-1].right + 0.12, bus_y[1])
     t = db.DBox(x4, bus_y[0] + 1.0, x4 + aw["XCL4"], bus_y[0] + 2.0)
@@ -722,16 +960,20 @@ def draw(ly, bias_module=None):
     cuts.update(P.fill(top, ly, link, "TopMetal1", "TopMetal2"))
     B("TopMetal2", vdd_pad.right - 1.0, link.bottom, link.left + 1.0, link.top)
     cuts["Via1"] = cl4["via1"]["down"]
-    esd.append(budget("XCL4 to VDD", cuts, {"TopMetal2": link.height()}, esd_need("D2")))
+    esd.append(budget("XCL4 to VDD", cuts, {"TopMetal2": link.height()}, esd_need(strike["D2"])))
     # VSS: XCL5's ptap and bus, up on Metal5 into CB1's bottom plate
     vss_bus = db.DBox(cl5["down"][0].left - 0.12, bus_y[0], cl5["activ"].right + 0.12, bus_y[1])
     tie(top, ly, "ptap1", db.DBox(x5, t.bottom, x5 + aw["XCL5"], t.top))
     cuts = P.fill(top, ly, vss_bus, "Metal1", "Metal5")
     x_up = d2_fill.right + 0.6
+    if not (cb[0]["m5"].left <= x_up and x_up + 7.0 <= cb[0]["m5"].right):
+        raise ValueError(f"XCL5's VSS riser at x = {x_up:.1f} um is not under CB1's bottom plate")
+    if trunk.left < d2_fill.right + 0.6 and trunk.right > d2_pad.left - 0.6:
+        raise ValueError(f"the VSS trunk at x = {trunk.left:.1f} um meets D2's pad or clamps")
     B("Metal5", vss_bus.right - 0.5, vss_bus.bottom, x_up + 7.0, vss_bus.top)
     B("Metal5", x_up, vss_bus.bottom, x_up + 7.0, cb[0]["m5"].bottom + 0.5)
     cuts["Via1"] = cl5["via1"]["down"]
-    esd.append(budget("XCL5 to VSS", cuts, {"Metal5": 7.0}, esd_need("D2")))
+    esd.append(budget("XCL5 to VSS", cuts, {"Metal5": 7.0}, esd_need(strike["D2"])))
 
     # ---- the current paths, for the count of their via cuts (python3 -m layout.pohreu_core) ----
     def at(metal, b):
@@ -752,6 +994,9 @@ def draw(ly, bias_module=None):
         "cm_gate": ([at("TopMetal1", cm["mim"])], [at("Metal1", g1_m1)], False),
         "cc_gate": ([at("TopMetal1", cc["mim"])], [at("Metal1", g2_m1)], False),
     }
+    b = top.dbbox()
+    if b.left < 0.0 or b.bottom < 0.0 or b.right > CORE_MAX or b.top > CORE_MAX:
+        raise ValueError(f"the core is {b}, not within {CORE_MAX:g} x {CORE_MAX:g} um")
     return top, paths, esd
 
 
@@ -760,29 +1005,33 @@ def corners(b):
     return b.left, b.bottom, b.right, b.top
 
 
-def write_paths(path, paths):
+def write_paths(path, paths, cell="pohreu_core"):
     """The current paths as JSON beside the GDS (OUT.paths.json), for the count of their cuts."""
     rows = [json.dumps({"name": name, "a": [list(p) for p in a], "b": [list(p) for p in b],
                         "dc": dc}) for name, (a, b, dc) in paths.items()]
-    head = json.dumps({"cell": "pohreu_core", "stack_ma": STACK_MA})[:-1]
+    head = json.dumps({"cell": cell, "stack_ma": STACK_MA})[:-1]
     path.write_text(head + ', "paths": [\n' + ",\n".join(rows) + "\n]}\n")
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or not argv[0].endswith(".gds"):
-        print("usage: python3 -m layout.pohreu_core OUT.gds")
-        return 2
+    ap = argparse.ArgumentParser(prog="python3 -m layout.pohreu_core",
+                                 description=__doc__.split("\n")[0])
+    ap.add_argument("gds", help="the GDS to write (OUT.gds; OUT.paths.json is written beside it)")
+    ap.add_argument("--cell", default="pohreu_core", choices=CELLS,
+                    help="the core to draw, from circuits/CELL.spice (default pohreu_core)")
+    args = ap.parse_args(sys.argv[1:] if argv is None else argv)
+    if not args.gds.endswith(".gds"):
+        ap.error("the output's name ends in .gds")
     P.kit_env()
     ly = P.new_layout()
-    top, paths, esd = draw(ly)
-    out = pathlib.Path(argv[0])
+    top, paths, esd = draw(ly, cell=args.cell)
+    out = pathlib.Path(args.gds)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     side = out.with_name(out.name[:-len(".gds")] + ".paths.json")
-    write_paths(side, paths)
+    write_paths(side, paths, args.cell)
     b = top.dbbox()
-    print(f"pohreu_core: {b.width():.1f} x {b.height():.1f} um -> {out}, {side.name}")
+    print(f"{args.cell}: {b.width():.1f} x {b.height():.1f} um -> {out}, {side.name}")
     for line in esd:
         print(f"  {line}")
     return 0

@@ -1,5 +1,5 @@
 """layout/antenna.py: the kit's antenna deck run on a drawn case that breaks Ant.b (a small gate
-under a large Metal1 plate) and on the built core, and its report reader on made-up reports."""
+under a large Metal1 plate) and on both built cores, and its report reader on made-up reports."""
 import pathlib
 
 import klayout.db as db
@@ -9,7 +9,7 @@ from layout import antenna
 from layout import parts as P
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CORE = ROOT / "build" / "gds" / "pohreu_core.gds"
+CORES = ["pohreu_core", "pohreu5_core"]   # the 2.45 GHz core and the 5 GHz variant's
 
 
 def antenna_case(path, plate_um):
@@ -38,10 +38,12 @@ def test_a_small_plate_passes(tmp_path, capsys):
     assert capsys.readouterr().out.splitlines()[-1] == "antenna: PASS"
 
 
-def test_the_built_core(tmp_path, capsys):
-    if not CORE.is_file():
-        pytest.fail(f"{CORE.relative_to(ROOT)} is missing: `make gds` writes it")
-    assert antenna.main([str(CORE), "--run-dir", str(tmp_path / "run")]) == 0
+@pytest.mark.parametrize("cell", CORES)
+def test_the_built_core(cell, tmp_path, capsys):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds.relative_to(ROOT)} is missing: `make gds` writes it")
+    assert antenna.main([str(gds), "--cell", cell, "--run-dir", str(tmp_path / "run")]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == "antenna: PASS"
 
 

@@ -18,8 +18,7 @@ from layout import rules
 from tests.cases import CASES, draw, edges, paths_file
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CORE = ROOT / "build" / "gds" / "pohreu_core.gds"
-CORE_PATHS = paths_file(CORE)
+CORES = ["pohreu_core", "pohreu5_core"]   # the 2.45 GHz core and the 5 GHz variant's, one script
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 DECKS = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
 GEOMETRY_RULES = ["LU.b"] + [s[0] for s in rules.SPACING] + ["MIM.dev"]
@@ -379,12 +378,18 @@ def write_layout(ly, path):
     return str(path)
 
 
+def core_gds(cell):
+    return ROOT / "build" / "gds" / f"{cell}.gds"
+
+
+@pytest.mark.parametrize("cell", CORES)
 @pytest.mark.parametrize("rule", GEOMETRY_RULES)
-def test_built_core(rule, capsys):
-    """Every rule passes on the built core (one test a rule, so that the report names each)."""
-    if not CORE.is_file():
-        pytest.fail(f"{CORE.relative_to(ROOT)} is missing: `make gds` writes it")
-    code = rules.main([str(CORE), "--cell", "pohreu_core"])
+def test_built_core(rule, cell, capsys):
+    """Every rule passes on each built core (one test a rule, so that the report names each)."""
+    gds = core_gds(cell)
+    if not gds.is_file():
+        pytest.fail(f"{gds.relative_to(ROOT)} is missing: `make gds` writes it")
+    code = rules.main([str(gds), "--cell", cell])
     out = capsys.readouterr().out
     assert code in (0, 1), out
     line = next(ln for ln in out.splitlines() if ln.startswith(f"{rule}: "))
@@ -395,13 +400,16 @@ def test_built_core(rule, capsys):
         assert "no Metal1" not in line, line
 
 
-def test_built_core_paths(capsys):
-    """The core's current paths, from the paths file the layout script writes beside the GDS:
+@pytest.mark.parametrize("cell", CORES)
+def test_built_core_paths(cell, capsys):
+    """Each core's current paths, from the paths file the layout script writes beside the GDS:
     every path 1 ohm or less, no cut over half its limit, at least one path a dc path."""
-    if not CORE_PATHS.is_file():
-        pytest.fail(f"{CORE_PATHS.relative_to(ROOT)} is missing: the layout script writes it "
+    gds = core_gds(cell)
+    side = paths_file(gds)
+    if not side.is_file():
+        pytest.fail(f"{side.relative_to(ROOT)} is missing: the layout script writes it "
                     f"beside the GDS (`make gds`)")
-    code = rules.main([str(CORE), "--cell", "pohreu_core", "--paths", str(CORE_PATHS)])
+    code = rules.main([str(gds), "--cell", cell, "--paths", str(side)])
     out = capsys.readouterr().out
     assert "PATH.r: 0 violations (" in out and "PATH.i: 0 violations (" in out, out
     assert " dc paths at " in out and " 0 dc paths at " not in out, out
