@@ -95,10 +95,12 @@ XRM VDD D2 VSS rppd w=4u l=0.75u
 * COUT: output DC block, 8.4 pF as in the 2.45 GHz core. 3 pF would do at 5.8 GHz, but it leaves
 * |S22| near 1 at 0.1 GHz: |delta| reached 0.978 at ff_cold (limit 1), 0.88 with 8.4 pF.
 XCOUT D2 RFOUT cap_cmim w=75u l=75u
-* Secondary ESD clamp at M2's drain (review R17), as in the 2.45 GHz core, half as wide (40 um
-* each, about 49 fF at D2, -j560 ohm at 5.8 GHz beside RM).
-XCL4 VDD D2 D2 VDD sg13_lv_pmos w=40u l=0.13u ng=10
-XCL5 D2 VSS VSS VSS sg13_lv_nmos w=40u l=0.13u ng=10
+* Secondary ESD clamp at M2's drain (review R17), as in the 2.45 GHz core (80 um each, 98 fF at
+* D2, -j280 ohm at 5.8 GHz beside RM): COUT is the same 8.4 pF, so D2 receives the same 50 to
+* 130 mA of a strike, and the layout's wiring budget for that current (layout/pohreu_core.py)
+* refused 40 um (Via1 25 cuts, 10 mA against 13 mA).
+XCL4 VDD D2 D2 VDD sg13_lv_pmos w=80u l=0.13u ng=20
+XCL5 D2 VSS VSS VSS sg13_lv_nmos w=80u l=0.13u ng=20
 * CDEC: supply decoupling, as in the 2.45 GHz core.
 XCDEC1 VDD VSS cap_cmim w=57u l=57u
 XCDEC2 VDD VSS cap_cmim w=57u l=57u
