@@ -64,9 +64,9 @@ DRAWN := $(GDS) $(PAD_GDS) $(PAD_NETLIST)
 GDS5 := build/gds/pohreu5_core.gds
 DRAWN5 := $(GDS5) $(PAD_GDS) $(PAD_NETLIST)
 OSDI := build/pohreu.osdi
-CROSSINGS = $(shell awk '/^\[\[corner\]\]/{f=1;next} f&&/^name = /{gsub(/name = |"/,"");print;f=0}' signoff/crossings.toml | paste -sd, -)
+CROSSINGS = $(shell awk '/^\[\[corner\]\]/{f=1;next} f&&/^name = /{gsub(/name = |"/,"");print;f=0}' signoff/crossing_corners.toml | paste -sd, -)
 
-.PHONY: venv sim test design gds antenna model compression mismatch-ff-hot crossings crossings-compression \
+.PHONY: venv sim test design gds antenna model compression mismatch-ff-hot crossings crossings5 crossings-compression \
 	s2p gm-temp sensitivity ygate bracket signoff plots clean esd \
 	sim5 compression5 mismatch-ff-hot5 s2p5 signoff5 plots5
 
@@ -160,6 +160,10 @@ mismatch-ff-hot5: $(DRAWN5)
 crossings: $(DRAWN)
 	signoff sim signoff/crossings.toml sparam noise supply --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 	$(PYTHON) -m pohreu.table build/crossings
+
+crossings5: $(DRAWN5)
+	signoff sim signoff/crossings5.toml sparam noise supply --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings5
+	$(PYTHON) -m pohreu.table build/crossings5
 
 crossings-compression: $(DRAWN)
 	signoff sim signoff/crossings.toml compression --corner ff_cold_low,ss_cold_rw_cb,ff_cold_rw_cw --samples 0 -j $(JOBS) --out build/crossings-compression

@@ -910,3 +910,137 @@ What the pads and clamps did cost: S22, about 250 fF more at RFOUT (the pad's 11
 XCL5's 98 fF, 34 fF of their wiring) beside RM: -10.2 to -8.4 dB at tt, -9.7 to -8.0 dB at
 ff_hot; no row judges it, and the datasheet says it. The leakage with EN low at ff_hot rose from
 1.13 to 1.82 uA (the clamps and the pads' diodes at 125 C).
+
+## The 5 GHz variant (pohreu5, pohreu5_core; review R18)
+
+The variant serves the 5 GHz ISM band, 5.725 to 5.875 GHz, every row at 5.8 GHz, inductors Q 10
+at 5.8 GHz (`ind_q10 fq=5.8e9`). "Tuning run" in this section means `signoff sim` of a scratch
+configuration under build/ with the locked corners of `signoff/pohreu5.limits.toml`, its own
+deck (S-parameters over 0.1 to 20 GHz, the band and 2.3 to 9.3 GHz, and .noise at 5.8 GHz) and
+the inductors as `--at` parameters; not kept in the repository. "Extracted" there means the
+variant's core drawn by `layout/pohreu_core.py --cell pohreu5_core` and extracted by signoff, with
+the pad's own netlist, as the sign-off run does.
+
+### The bias block shared, the replicas moved into the cores
+
+The variant's M2 must shrink (R18), and its replica M2R (1/8) and MD (1/192) follow it; they sat
+inside `pohreu_bias`. M1R, M2R and MD moved into each core's file (they were drawn in M1's and
+M2's rows already), and `pohreu_bias` gained the port TR (MD's source into the bias's rppd
+resistor): both variants instantiate one unchanged bias block. The 2.45 GHz core's GDS is the
+same to the layer after the move (a KLayout XOR against 4a9c964's: no difference on any of 38
+layers), and its schematic S21 at tt is the same to the printed digit (9.7922 dB).
+
+### First cut at 5.8 GHz: 2.2 dB (tuning runs, schematic, tt)
+
+The first cut kept M1 (96 um), halved M2 (96 um), and took CM 37 fF, CT 24 fF, RT 2 kohm, CC
+0.6 pF, CIN 1.2 pF, COUT 3 pF, Lg 3.9, Ls 0.7 and L1 3.9 nH from hand figures: S21 2.2 dB, the
+S21 peak at 4.5 GHz, Re Zin 14.6 ohm. Cause: the kit's RF card puts about 2.1 fF of gate overlap
+on each finger to its source and 2.0 fF to its drain (an operating-point print of one finger:
+cgsol, cgdol), so M1's 24 fingers hold 49 fF of Cgd1, whose Miller part loads both the input
+loop and the tank, and the tank held about 0.3 pF, not the 0.17 pF guessed. Retuning the
+inductors alone gave 6.1 dB at best, 3.2 dB with the input matched (S11 -13.6 dB).
+
+Fix: M1 smaller, for wT/w (gm1 over Cgg at 5.8 GHz) and less Cgd1. Grid runs of Lg, Ls and L1
+each (tuning runs, schematic, tt), best S21 with the band's S11 -7 dB or better:
+
+| M1 / M2 fingers | other changes | S21 (dB) | band S11 (dB) |
+|---|---|---|---|
+| 24 / 24 | first cut | 6.1 (matched: 3.2) | -5.8 (-13.6) |
+| 16 / 16 | | 7.0 | -10.3 |
+| 8 / 8 | | 7.8 (S11 never under -7) | -1.7 |
+| 8 / 16 | | 10.6 | -7.7 |
+| 8 / 16 | RT 4 kohm | 11.3 | -8.0 |
+| 8 / 16 | RT 4 kohm, CC 1.35 pF, CM 3 um | 11.7 | -11.4 |
+
+The design script (`python3 -m pohreu.design --variant 5`) finds the same lever by hand: at its
+budgets (M1R 1 um2 or more in whole fingers, loaded Q 3) its picks give S21 7.8 dB at tt and
+6.8 dB at ff_hot, under the row; M1 at 8 fingers gives 11.9 and 10.8 dB. Cgd1's Miller part caps
+Gm Req at 1 / (2 Rs w Cgd1).
+
+### Rollett K under 1 with a small Ls (tuning runs, schematic)
+
+Ls of 0.6 to 0.8 nH gave up to 12.9 dB, and Rollett K -0.2 to -5.9 near 5 GHz: the input loop's
+negative resistance through Cgd1 with too little degeneration. Fix: Ls 1.1 to 1.2 nH, K 2 or
+more on the schematic and 4.5 or more extracted.
+
+### |delta| near 1 at 0.1 GHz with a small COUT (tuning run, schematic, ff_cold)
+
+COUT of 3 pF is -j9 ohm at 5.8 GHz, but at 0.1 GHz it leaves |S22| near 1 as |S11| is: |delta|
+0.978 at ff_cold (limit 1). Fix: COUT 8.4 pF as in the 2.45 GHz core: 0.885.
+
+### VB2 at ss_cold with M2 at 64 um (design script, tuning runs)
+
+M2 at 16 fingers gave 0.2 dB more S21 than 24, but its higher density raises VGS2: VB2 0.944 V at
+ss_cold against VDD - 0.15 V = 0.930 V (the headroom budget of the bias's VB2 feeds). Fix: M2 24
+fingers (96 um), VB2 0.916 V (0.164 V under VDD at ss_cold, 0.147 V at ss_hot, extracted tuning
+run), M2R 3 fingers, MD 0.5 um.
+
+### The supply bench's EN edge (A/B start-up transient, schematic, tt)
+
+With the 2.45 GHz bench's 0.1 us largest step, the variant's case B stopped with "timestep too
+small" at its EN edge (200.7 us), in the RF pad's diode at RFIN: at that edge VB1 swings to 1.1 V
+for about a microsecond (one replica finger charges the 1 pF on VB1 less quickly) and the stack
+draws up to 6 mA before it settles at 0.95 mA. With 0.05 us and 0.02 us the transient runs and
+ends at the same current. Fix: the band file sets the supply bench's step (0.05 us for pohreu5,
+0.1 us for pohreu as before).
+
+### The drawn variant (layout/pohreu_core.py --cell pohreu5_core)
+
+The same script draws both cores from their circuit files. Failures on the way, each fixed in the
+script so that a size change needs no hand edit:
+- M1 at 8 fingers: TANK's path counted 2.1 ohm (the drain strips' two via levels alone 1.0 ohm);
+  for a narrow M1 the script puts the drain on the inner bus, out to a TANK pad over the ring,
+  and the source on the outer bus: TANK 0.80 ohm, M1's source 0.86 ohm (budget 1 ohm).
+- MD at 0.33 um (a try with M2 at 64 um) shorted TR to VB2 in LVS and left its Metal1 under the
+  minimum area; MD is 0.5 um now, and the script sizes the diode's strap to the finger.
+- CM at 3 um notched its TopMetal1 strap; M2's taller gate bus pushed the ring under CC; both
+  derived from the sizes now.
+- D2's clamp at 40 um (a first cut with COUT 3 pF) failed the script's ESD wiring budget once
+  COUT was back at 8.4 pF (Via1 25 cuts, 10 mA against 13 mA): the clamp is 80 um as in the
+  2.45 GHz core. The script's strike currents for the variant are scaled from the 2.45 GHz
+  bench's by the coupling MIMs' area, not run.
+
+### Departures from the plan's budgets
+
+- M1R is one finger (0.52 um2, sigma VT 5.4 mV) against the plan's 1 um2: whole fingers at
+  M1's width give N = 8 with one finger, or N = 4 for 119 uA more bias current (0.14 mW). The
+  mismatch runs judge it: extracted tuning runs, 20 seeds, S21 10.76 to 11.78 dB at tt (sigma
+  0.28 dB) and 9.53 to 10.44 dB at ff_hot (sigma 0.26 dB), over the 8.5 dB aimed at.
+- The tank's loaded Q is about 4.6 (plan: 3 or less): the tank's capacitance is the devices'
+  (M1's drain and Cgd, CC in series with M2's gate), not a MIM's, so the MIM corner's +-10 % moves
+  it little; RT 4 kohm instead of 2 kohm bought 1.2 dB.
+- S22 is -5.4 to -6.3 dB (no row; -8.0 to -8.6 dB at 2.45 GHz): the pad's 118 fF and the D2
+  clamp's 98 fF are -j230 and -j280 ohm at 5.8 GHz beside RM's 66 ohm.
+
+### Crossings of the variant (`make crossings5` at dd97a99, extracted core and pads)
+
+The 20 crossings of `signoff/crossing_corners.toml` (the same file as the 2.45 GHz LNA's
+`make crossings` now reads), sparam, noise and supply, extracted, 336 s on 6 jobs. Every locked
+row is met at each (nf_typ and s11_typ are stretch rows of tt alone; nf_typ's 3.5 dB is passed
+at 9 hot crossings, 3.83 dB at most, which judges nothing there):
+
+| crossing | S21 (dB) | NF (dB) | band S11 (dB) | K least | abs(delta) | power (mW) | stack (mA) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_rb_cb | 11.42 | 3.78 | -17.36 | 6.13 | 0.887 | 1.61 | 1.30 |
+| ss_hot_rb_cw | 11.38 | 3.72 | -15.08 | 6.03 | 0.847 | 1.61 | 1.30 |
+| ss_hot_rw_cb | 10.79 | 3.83 | -12.85 | 5.24 | 0.876 | 1.24 | 1.00 |
+| ss_cold_rb_cb | 11.62 | 2.46 | -16.48 | 5.28 | 0.885 | 1.14 | 0.92 |
+| ss_cold_rb_cw | 11.44 | 2.42 | -12.93 | 5.18 | 0.843 | 1.14 | 0.92 |
+| ss_cold_rw_cb | 10.95 | 2.52 | -16.52 | 4.63 | 0.873 | 0.90 | 0.72 |
+| ff_cold_rw_cw | 10.24 | 2.50 | -12.54 | 4.68 | 0.827 | 1.10 | 0.73 |
+| ff_cold_rb_cw | 10.88 | 2.43 | -11.82 | 5.31 | 0.842 | 1.40 | 0.93 |
+| ff_cold_rw_cb | 10.43 | 2.54 | -15.31 | 4.73 | 0.873 | 1.10 | 0.73 |
+| ff_hot_rb_cb | 10.79 | 3.80 | -18.37 | 6.09 | 0.888 | 1.51 | 1.22 |
+| ff_hot_rw_cw | 9.91 | 3.83 | -14.94 | 5.26 | 0.831 | 1.15 | 0.93 |
+| ff_hot_rb_cw | 10.70 | 3.75 | -14.22 | 5.99 | 0.847 | 1.51 | 1.22 |
+| sf_cold | 10.95 | 2.47 | -14.64 | 4.90 | 0.857 | 1.01 | 0.81 |
+| sf_hot | 11.08 | 3.75 | -17.25 | 5.51 | 0.861 | 1.40 | 1.14 |
+| fs_cold | 10.12 | 2.53 | -14.04 | 5.12 | 0.857 | 0.95 | 0.76 |
+| fs_hot | 10.47 | 3.80 | -16.56 | 5.64 | 0.860 | 1.32 | 1.07 |
+| ff_hot_typ | 10.38 | 3.80 | -16.35 | 5.59 | 0.861 | 1.31 | 1.06 |
+| tt_low | 10.86 | 3.01 | -15.46 | 5.16 | 0.859 | 1.12 | 0.91 |
+| tt_high | 11.49 | 2.96 | -15.20 | 5.02 | 0.858 | 1.46 | 0.97 |
+| ff_cold_low | 9.76 | 2.60 | -15.60 | 4.84 | 0.873 | 0.84 | 0.68 |
+
+S21 9.76 dB at least (ff_cold_low: fast, cold, 1.08 V, the least stack current), over the 9 dB
+aimed at; the band's S11 -11.82 dB at worst.
