@@ -197,12 +197,17 @@ def fit(f, s, f0):
     y = y_from_s(s)
     zin = Z0 * (1 + s[:, 0, 0]) / (1 - s[:, 0, 0])
     zout = Z0 * (1 + s[:, 1, 1]) / (1 - s[:, 1, 1])
-    # start: the short-circuit admittances, with cf from |Y12| and no feedback
+    # start: the short-circuit admittances, with cf from |Y12| and no feedback; Y21 is gm times
+    # the gate gain H = 1 / (j w cin Zs), so gm starts at |Y21| / |H| of the start's own series
+    # network. (Starting at |Y21| itself, the input loop's Q times too high, the 5.8 GHz
+    # variant's first |S12| and |S21| steps ran gm away, to a negative cout: its start |H| is
+    # 9.7 against 4.0 at 2.45 GHz, where both starts settle on the same parameters.)
     cf = float(np.sum(np.abs(y[:, 0, 1]) * w) / np.sum(w * w))
     rin, lin, cin = _fit_series(f, 1 / (y[:, 0, 0] - 1j * w * cf), f0)
     gout, cout = _fit_shunt(f, y[:, 1, 1] - 1j * w * cf)
-    p = Params(gm=float(np.mean(np.abs(y[:, 1, 0]))), rin=rin, lin=lin, cin=cin, gout=gout,
-               cout=cout, cf=cf)
+    p = Params(gm=1.0, rin=rin, lin=lin, cin=cin, gout=gout, cout=cout, cf=cf)
+    gate = np.abs(1 / (1j * w * cin * series_impedance(p, f)))
+    p.gm = float(np.mean(np.abs(y[:, 1, 0]) / gate))
     for _ in range(ROUNDS):
         old = dataclasses.astuple(p)
         p.cf = _fit_scale(lambda c: db(s_matrix(dataclasses.replace(p, cf=c), f)[:, 0, 1])

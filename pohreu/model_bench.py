@@ -365,7 +365,7 @@ def write_params(path, p, tr, s_m, nf_m, ip1_m, band):
     lines = [f"# Pohreu model (model/pohreu.va) of {band.lna}, fitted at {at} and {where}, "
              "on the judged netlist",
              "# python3 -m pohreu.model_bench; SI units as in the Verilog-A",
-             p.model_line(f"pohreu_{corner or 'fit'}"),
+             p.model_line(f"{band.lna}_{corner or 'fit'}"),
              "#",
              f"# {'figure':<24} {'transistors':>12} {'model':>12}"]
     for name, a, b in rows:

@@ -178,6 +178,24 @@ def test_fit_recovers_a_model(which):
         assert getattr(got, name) == pytest.approx(getattr(p, name), rel=1e-6), name
 
 
+def test_fit_settles_on_the_variants_transistors():
+    # the variant's transistors over its band (tests/data: S of pohreu5 at tt on the schematic,
+    # the model bench's own S-parameter run): an input loop of Q near 10, where the fit that
+    # started gm at |Y21| itself ran gm away to a negative cout. The fit settles, inside the
+    # model's ranges, with its S21 within 0.1 dB of the transistors' over the band
+    d = np.loadtxt(mb.ROOT / "tests" / "data" / "pohreu5_band_s_tt.csv", delimiter=",")
+    f = d[:, 0]
+    s = np.empty((f.size, 2, 2), dtype=complex)
+    for k, (i, j) in enumerate(((0, 0), (1, 0), (0, 1), (1, 1))):
+        s[:, i, j] = d[:, 1 + 2 * k] + 1j * d[:, 2 + 2 * k]
+    assert f.min() == BAND5.fband_lo and f.max() == BAND5.fband_hi
+    p = model.fit(f, s, BAND5.f0)
+    q = 1 / (2 * np.pi * BAND5.f0 * p.cin * p.rin)
+    assert 5 < q < 15
+    got = model.s_matrix(p, f)
+    assert np.max(np.abs(rf.db(got[:, 1, 0]) - rf.db(s[:, 1, 0]))) < 0.1
+
+
 @pytest.mark.parametrize("which", FITTED)
 def test_verilog_a_is_the_closed_form(tmp_path, which):
     # the fit's equations are the Verilog-A's: every S-parameter at the band's f0, with feedback
