@@ -84,7 +84,8 @@ def patch(dest, source=SOURCE):
     path.write_text(f"* {source.name} with M1 and M2 each as one instance (pohreu.bracket)\n"
                     + text)
     before = netlist.fingers(netlist.instances(source, "pohreu_core"))
-    after = netlist.instances(path, "pohreu_core")
+    # the replicas (XM1R, XM2R) stay fingers in the copy, as in the circuit: both read as groups
+    after = netlist.fingers(netlist.instances(path, "pohreu_core"))
     if set(before) != set(after):
         raise ValueError(f"{path}: devices {sorted(set(before) ^ set(after))} differ")
     for name in GROUPS:
