@@ -1,10 +1,12 @@
 Pohreu: the design review's findings and what closes them
 ==========================================================
 
-One row for each finding of the three design review rounds (``../shared/design-review.md`` holds
+One row for each finding of the four design review rounds (``../shared/design-review.md`` holds
 the findings in full): R1 to R9 on the plan before any circuit existed, R10 to R14 on its
 corners, wire loads, layout and model, R15 to R24 on the signed-off design (the kit's RF
-transistors, the drawn current paths, the pads, the 5 GHz variant, the model and the datasheet). Each row gives the failing case, its severity, the fix (or
+transistors, the drawn current paths, the pads, the 5 GHz variant, the model and the datasheet),
+R25 to R31 on the LNA through its pads (CI's Python, parallel GDS builds, and the plan for
+pin-triggered clamps, their leakage and the output match). Each row gives the failing case, its severity, the fix (or
 the reason for none), the test or run that covers it with its figure, and its status.
 
 Runs named here, all on the commit that last changed this table (2026-12-24):
@@ -14,6 +16,8 @@ Runs named here, all on the commit that last changed this table (2026-12-24):
   inductors, five corners, 20 mismatch seeds at tt, the planted faults;
 - *core run*: ``signoff run signoff/pohreu_core.toml``: DRC, LVS, extraction, ``s21_core`` and
   the planted layout fault;
+- *variant's sign-off run* and *variant's core run*: the same for the 5 GHz variant,
+  ``signoff run signoff/pohreu5.toml`` and ``signoff run signoff/pohreu5_core.toml``;
 - *compression*: ``make compression`` (the compression bench at the five corners, extracted);
 - *schematic run*: ``signoff sim signoff/pohreu.toml sparam noise supply --schematic
   --samples 0`` (five corners);
@@ -205,10 +209,17 @@ check could pass falsely or a run grows slow.
    * - R18
      - the 5 GHz variant cannot reach its S21 with the 2.45 GHz M2
      - high
-     - the variant sizes its own M2, CC, CM, CIN, CT and RT; the design script budgets its tank
-       (plan)
-     - not built
-     - open (``signoff/pending``: review_r18, pohreu5)
+     - the variant sizes its own M2 (96 um), CC, CM, CIN, CT and RT, and M1 (32 um: at 5.8 GHz
+       Cgd1's Miller part caps Gm Req); the replicas follow in each core's file, the bias block
+       is shared; the design script budgets the tank, Req, Gm, S21 and NF at tt and ff_hot
+     - design script: ``python3 -m pohreu.design --variant 5`` and its tests in
+       ``tests/test_design.py`` (R18's tank 248 fF with the devices alone; at the plan's budgets
+       S21 7.8 dB at tt, 6.8 dB at ff_hot; M1 at 8 fingers 11.9 and 10.8 dB); variant's sign-off
+       run at e70c068, SIGNOFF PASS: S21 9.94 (ff_hot) to 11.20 dB, NF 2.98 dB at tt (3.90 dB at
+       worst), band S11 -13.11 dB at worst, mismatch 10.76 dB at worst at tt; ``make
+       mismatch-ff-hot5`` 9.53 dB at worst; ``make crossings5`` S21 9.76 dB at least; variant's
+       core run SIGNOFF PASS (s21_core 10.15 to 11.35 dB)
+     - closed
    * - R19
      - the system-designer model is fitted where it is not judged, and its noise fit is loose
      - medium
@@ -258,3 +269,54 @@ check could pass falsely or a run grows slow.
        README, the datasheet and this table
      - the rest not built
      - open (``signoff/pending``: review_r24)
+   * - R25
+     - CI pip-installs into whatever ``python3`` it finds: a distribution's refuses (PEP 668)
+     - medium
+     - a virtual environment under ``build/venv`` made by the Makefile (``make venv``) from
+       ``/usr/bin/python3``, Debian's ``python3-venv`` installed where ``venv`` is missing, with
+       ``requirements.txt`` and KLayout's own-version ``klayout`` module; its ``bin`` leads PATH
+       in the Makefile and ``.ci/run``
+     - ``.ci/run`` in a fresh clone with ``../shared`` beside it, PATH
+       ``/usr/local/bin:/usr/bin:/bin`` and an empty HOME (the run is named in the README's
+       status and ``doc/design-notes.md``)
+     - closed
+   * - R26
+     - two GDS builds at once can collide in the kit's PCell library's one fixed temporary file
+     - low
+     - each layout script's run gets its own ``TMPDIR`` under its clone's ``build/tmp``
+       (``own_tmp`` in the Makefile)
+     - two clones' ``make gds`` at once, and ``make -j4 gds`` in one clone (both cores and the
+       pad side by side): each completed, at 2404011
+     - closed
+   * - R27
+     - a detector on VDD fires late or never
+     - high
+     - clamps triggered from their own pin (plan)
+     - not built
+     - open (``signoff/pending``: review_r27, esd)
+   * - R28
+     - the clamps' widths do not fit today's capacitance
+     - medium
+     - widths from current and gate drive at ss_hot, or less current (plan)
+     - not built
+     - open (``signoff/pending``: review_r28)
+   * - R29
+     - the leakage replica's feed resistor puts a pole in the VB1 loop
+     - medium
+     - a MIM of about 0.5 pF across it (plan)
+     - not built
+     - open (``signoff/pending``: review_r29)
+   * - R30
+     - S22 of -10 dB costs S21 that the margins cannot pay twice
+     - medium
+     - the cost paid in the plan's order (plan); today S22 -8.0 to -8.6 dB at 2.45 GHz and -5.55
+       to -6.27 dB at 5.8 GHz (sign-off runs at e70c068, no row)
+     - not built
+     - open (``signoff/pending``: review_r30)
+   * - R31
+     - D2's clamp leakage is not the bias's to cancel
+     - medium
+     - D2's leakage budgeted as supply current (plan); today EN low draws 1.82 uA (2.45 GHz) and
+       1.67 uA (5.8 GHz) at ff_hot (sign-off runs at e70c068)
+     - not built
+     - open (``signoff/pending``: review_r31)

@@ -1044,3 +1044,58 @@ at 9 hot crossings, 3.83 dB at most, which judges nothing there):
 
 S21 9.76 dB at least (ff_cold_low: fast, cold, 1.08 V, the least stack current), over the 9 dB
 aimed at; the band's S11 -11.82 dB at worst.
+
+### The variant signed off, beside the design script
+
+Sign-off runs at e70c068 (`signoff run signoff/pohreu5.toml` and `signoff/pohreu5_core.toml`,
+each SIGNOFF PASS; the same commit's `signoff/pohreu.toml`, `pohreu_core.toml` and
+`pohreu_pad.toml` also SIGNOFF PASS, their figures the same to the printed digit as at 2ae2b0d),
+against the design script's figures for the same circuit (`python3 -m pohreu.design --variant 5`
+at 2404011: its small-signal model of the whole variant, in its schematic view and its
+extracted view, the devices and wiring estimated from the 2.45 GHz core's drawing):
+
+| figure | design script, schematic view | design script, extracted view | sign-off run (extracted) | schematic run (2404011) |
+|---|---|---|---|---|
+| S21 at tt (dB) | 11.74 | 12.44 | 11.20 | 11.34 |
+| S21 at ff_hot (dB) | 11.00 | 11.06 | 9.94 | 10.44 |
+| NF at tt (dB) | 3.47 | 3.13 | 2.98 | 3.21 |
+| band S11, tt / ff_hot (dB) | -13.4 / -10.5 | -12.1 / -7.3 | -15.31 / -13.11 | -13.72 / -12.28 |
+| S21 peak at tt (GHz) | 5.57 | 5.72 | 5.62 | 5.57 |
+| loaded Q of the tank | 4.59 | 4.60 | | |
+
+The script is within 0.3 to 1.2 dB of the runs on S21 (optimistic at ff_hot, where it leaves the
+corner's lower stack current and hotter devices out of its device table), and its extracted view
+misplaces the input match (its wiring estimate, taken from the 2.45 GHz core, puts more
+capacitance on G1 than the variant's drawing has). At the plan's budgets (M1R 1 um2 or more in
+whole fingers, loaded Q 3) its own picks give S21 7.78 dB at tt and 6.82 dB at ff_hot, under the
+row: the two budgets the variant departs from (above) are what buy its gain.
+
+All five corners, extracted (sign-off run at e70c068):
+
+| pohreu5 | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| S21 (dB) | 11.20 | 10.79 | 10.77 | 11.10 | 9.94 |
+| S11, band's worst (dB) | -15.31 | -15.67 | -13.78 | -14.68 | -13.11 |
+| NF (dB) | 2.98 | 3.76 | 2.47 | 2.47 | 3.90 |
+| K least / abs(delta) greatest | 5.08 / 0.859 | 5.18 / 0.831 | 4.58 / 0.828 | 5.41 / 0.885 | 5.31 / 0.876 |
+| stack current after the ramp (mA) | 0.938 | 1.001 | 0.725 | 0.927 | 0.928 |
+| model IP1dB (dBm) / model_s21 (dB) | -31.04 / 0.008 | -30.15 / 0.009 | -32.09 / 0.010 | -31.12 / 0.008 | -30.34 / 0.009 |
+| S21 peak (GHz) | 5.620 | 5.649 | 5.562 | 5.581 | 5.726 |
+| S22 (dB, no row) | -5.94 | -5.65 | -5.90 | -6.27 | -5.55 |
+
+Power 1.29 mW at tt (1.074 mA: stack 0.938, bias 0.136 mA), the same as the 2.45 GHz LNA.
+Margins aimed at: S21 9 dB or more at every corner (9.94 dB at least), 8.5 dB or more in every
+mismatch sample at tt (10.76 dB, sigma 0.27 dB) and at ff_hot (`make mismatch-ff-hot5` at
+2404011: 9.53 to 10.44 dB, sigma 0.25 dB), the band's S11 -10 dB or better (-13.11 dB), NF 4 dB
+or less at tt (2.98 dB). ESD (`make esd` at dd97a99, both LNAs): the variant's G1 1.96 V over
+SRC and D2 2.05 V over VSS on the positive strikes, over the kit's 1.6 V as the 2.45 GHz LNA's;
+they join the listed `esd` row.
+
+### Run time of the variant's sign-off (review R14)
+
+The variant's model bench simulates its transistors' compression at 5.8 GHz with 3.4 ps steps
+(51 points a period, as at 2.45 GHz): 94,000 points for the eight 40 ns power steps, against
+40,000 at 2.45 GHz, on a core with a third of the fingers. The whole-LNA runs of both LNAs, run
+side by side on 8 cores, took about 24 minutes each (e70c068). `.ci/run` therefore starts the
+variant's run beside the others; CI's wall time is printed by `.ci/run` and recorded in the
+README's status.
