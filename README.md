@@ -25,7 +25,9 @@ extraction pass on the core and the pad; the kit's antenna deck finds no violati
 not run. The 5 GHz variant is drawn by the same layout script from its own circuit file and meets
 every row of its locked `signoff/pohreu5.limits.toml` and `pohreu5_core.limits.toml` the same
 way, at 1.29 mW. The five sign-off runs (`pohreu_core`, `pohreu_pad`, `pohreu`, `pohreu5_core`,
-`pohreu5`) end **SIGNOFF PASS**. Not met: the human-body model (`make esd`) leaves 2.07 V on M1's
+`pohreu5`) end **SIGNOFF PASS** (`.ci/run` in a fresh clone of b5f93b1 with `../shared` beside it,
+only the system's tools on PATH, `/usr/local/bin:/usr/bin:/bin`, and an empty HOME: green in
+1663 s on 8 cores, `make test` 498 passed, `make esd` OVER as the listed miss). Not met: the human-body model (`make esd`) leaves 2.07 V on M1's
 gate oxide and 2.05 V on M2's drain (the variant: 1.96 and 2.05 V), over the kit's 1.6 V (three
 recorded attempts; `signoff/pending`: esd). `signoff/pending` also holds the open review
 findings, whose parts are not built yet (the system designers' model, the datasheet's readings,

@@ -1097,5 +1097,6 @@ The variant's model bench simulates its transistors' compression at 5.8 GHz with
 (51 points a period, as at 2.45 GHz): 94,000 points for the eight 40 ns power steps, against
 40,000 at 2.45 GHz, on a core with a third of the fingers. The whole-LNA runs of both LNAs, run
 side by side on 8 cores, took about 24 minutes each (e70c068). `.ci/run` therefore starts the
-variant's run beside the others; CI's wall time is printed by `.ci/run` and recorded in the
-README's status.
+variant's run beside the others. Its fresh-clone run at b5f93b1 (PATH `/usr/local/bin:/usr/bin:
+/bin`, empty HOME, the venv made from the distribution's `/usr/bin/python3`, review R25): green in
+1663 s, within the 30 minutes, every configuration SIGNOFF PASS; no run moved to a make target.
