@@ -141,7 +141,7 @@ compression5: $(DRAWN5)
 # the extraction adds only wiring capacitance (fF beside the tester's 100 pF and 1.5 kohm). Both
 # output folders are emptied first, and the check runs whatever each simulation left: a case not
 # run is its ERROR, so a failed run never reads as a pass; the check's verdict is make's
-esd: $(DRAWN)
+esd: $(DRAWN) $(GDS5)
 	rm -rf build/esd build/esd5
 	-signoff sim $(CONFIG) esd --corner tt --schematic --samples 0 --at case=1,2,3,4,5,6,7,8 -j $(JOBS) \
 		--out build/esd

@@ -10,7 +10,8 @@
 .include ../circuits/ind_q10.spice
 .include ../circuits/pohreu_pad.spice
 * both LNAs' top circuits; the band file's variant picks the one that is instantiated (the other's
-* core is not in the netlist, and ngspice leaves a subcircuit that nothing instantiates alone)
+* core is not in the netlist: ngspice expands the instance lines of an inactive .if branch too, so
+* the band file holds an empty stub of that core)
 .include ../circuits/pohreu.spice
 .include ../circuits/pohreu5.spice
 

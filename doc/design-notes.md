@@ -1100,3 +1100,20 @@ side by side on 8 cores, took about 24 minutes each (e70c068). `.ci/run` therefo
 variant's run beside the others. Its fresh-clone run at b5f93b1 (PATH `/usr/local/bin:/usr/bin:
 /bin`, empty HOME, the venv made from the distribution's `/usr/bin/python3`, review R25): green in
 1663 s, within the 30 minutes, every configuration SIGNOFF PASS; no run moved to a make target.
+
+### Failures of the shared benches and scripts on the way
+
+- One set of decks for both LNAs (`.if (variant == 5)` around the DUT line): the 2.45 GHz runs
+  stopped with "unknown subckt pohreu5_core". ngspice expands the instance lines of an inactive
+  `.if` branch too, and the configuration holds only its own core. Fix: each band file holds an
+  empty stub of the other LNA's core, which the dropped branch alone uses; the 2.45 GHz raw files
+  came out bit-identical before and after (schematic, tt).
+- The model bench's fit on the variant stopped at "fitted cout = -0.00056 is outside the model's
+  range": it started gm at |Y21|, which at 5.8 GHz, with the input network's voltage gain at the
+  gate well over 1, put the start far from the answer and the least-squares fit ran off to a
+  negative output capacitance. Fix: gm starts at |Y21| over the start network's own gate gain;
+  the 2.45 GHz fit settles on the same card (its 10th digit moves) and the variant's
+  model_s21 is 0.010 dB at worst.
+- `make bracket`'s one-instance copy of the core checked that it read back as the same devices,
+  and failed once the replicas (XM1R, XM2R) moved into the core's file: it compared the circuit's
+  finger groups with the copy's raw instances. Fix: both read as groups of fingers.
