@@ -155,8 +155,8 @@ leakage with EN low 0.04 uA at tt, 1.67 uA at ff_hot. Its run plants
 `tests/faults/rfout_load_unit5.patch` (the same slip in `circuits/pohreu5.spice`), caught by
 s21_low; its core's run (`signoff run signoff/pohreu5_core.toml`, SIGNOFF PASS) passes DRC, LVS
 and extraction and catches the shared `tests/faults/m1_source_via.patch` by LVS. `make antenna`
-finds no violation on its core; the rule script's paths on its GDS are 1 ohm or less (`make
-test`). Mismatch at ff_hot (`make mismatch-ff-hot5` at 2404011, 20 seeds, extracted): 9.53 to
+finds no violation on its core, and the rule script finds every listed path on its GDS 1 ohm or
+less (`make antenna` and `make test` in the CI run at b5f93b1 named above). Mismatch at ff_hot (`make mismatch-ff-hot5` at 2404011, 20 seeds, extracted): 9.53 to
 10.44 dB, sigma 0.25 dB. Its 20 crossings (`make crossings5` at dd97a99, extracted) meet every
 row (S21 9.76 dB at least). The design script's variant case (`python3 -m pohreu.design
 --variant 5`) and the design notes give why its sizes are what they are (review R18): at
