@@ -25,7 +25,8 @@
 *    both loops, so no zero-current state (of either loop) is a DC solution; running, S is at VSS.
 * 6. Enable: an inverter makes ENB; EN gates the rails, the start-up and the gate pull-downs.
 * Bias current 136 uA at tt (budget 130 uA: stack/8 and 15 uA for the cells, doc/design-notes.md);
-* leakage with EN low 40 nA at tt, 1.1 uA at ff_hot.
+* with EN low the whole LNA (this block, the core, its clamps and the pads' diodes) draws 0.04 uA
+* at tt and 1.82 uA at ff_hot (pohreu5: 1.67 uA; sign-off runs at e70c068).
 * Stack current spread (kit mismatch, 20 seeds at tt, extracted): sigma 3.9 %, 0.87 to 1.01 mA;
 * M1R's 3 mV sigma VT is the main term.
 *

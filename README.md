@@ -88,17 +88,20 @@ The two LNAs' sizes (the reasons stand beside each device in the circuit files):
 ## Results
 
 Every locked row of `signoff/pohreu.limits.toml` (at 2.45 GHz) and of
-`signoff/pohreu5.limits.toml` (the 5 GHz variant, at 5.8 GHz), with 50 ohm ports, from the
-sign-off runs `signoff run signoff/pohreu.toml` and `signoff run signoff/pohreu5.toml` (as
-`.ci/run` calls them) at commit e70c068 (2026-12-24, each SIGNOFF PASS; the 2.45 GHz figures are
-the same to the printed digit as at 2ae2b0d, before the variant). Every figure marked
-**extracted** is on the drawn core and both drawn RF pads (`build/gds/pohreu_core.gds` or
-`pohreu5_core.gds` with capacitance-only extraction by signoff;
+`signoff/pohreu5.limits.toml` (the 5 GHz variant, at 5.8 GHz), with 50 ohm ports and VSS at
+their ground, from the sign-off runs `signoff run signoff/pohreu.toml` and `signoff run
+signoff/pohreu5.toml` (as `.ci/run` calls them) at commit e70c068 (2026-12-24, each SIGNOFF
+PASS; the 2.45 GHz figures are the same to the printed digit as at 2ae2b0d, before the variant).
+Every figure marked **extracted** is on the drawn core and both drawn RF pads
+(`build/gds/pohreu_core.gds` or `pohreu5_core.gds` with capacitance-only extraction by signoff;
 `build/extracted_own/pohreu_pad.spice`, the pad's own netlist) inside the lumped inductors and the
 routes' wire loads; **schematic** marks the `--schematic` run of the same benches (`signoff sim
 signoff/pohreu.toml sparam noise supply --schematic --samples 0` at 2ae2b0d; the same for
 `signoff/pohreu5.toml` at 2404011); the model's rows are from the model bench (the Verilog-A
-model fitted at each corner to the extracted LNA, at its band's centre).
+model fitted at each corner to the extracted LNA, at its band's centre). Both LNAs need VSS at
+the ground of the source and load: inductance between them (a bond wire) feeds the output back
+into the input and can make the LNA oscillate, and the 5 GHz variant is the more sensitive of the
+two (the datasheet's pin table, VSS).
 
 | row | limit | 2.45 GHz: tt | ss_hot | ss_cold | ff_cold | ff_hot | 5.8 GHz: tt | ss_hot | ss_cold | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

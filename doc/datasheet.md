@@ -26,8 +26,8 @@ the series loss of Q = 10 at 2.45 GHz in every figure here).
 | RFIN | input | RF input, 50 ohm; to the core's IN through Lg (8.7 nH); DC-blocked inside (CIN) |
 | RFOUT | output | RF output, 50 ohm, DC-blocked inside (COUT); drives a 50 ohm load |
 | VDD | supply | 1.08 to 1.32 V (1.2 V typical); 1.08 mA at tt, enabled |
-| VSS | ground | ground and substrate |
-| EN | input | static CMOS level at VDD: high runs the LNA; low holds the bias off (both gates at VSS), and the LNA draws leakage only (0.04 uA at tt, 1.1 uA at ff_hot) |
+| VSS | ground | ground and substrate. Every figure here has VSS at the ground of the 50 ohm source and load, with no inductance between them. The input stage's degeneration and the output's return share VSS, so inductance there (a bond wire) feeds the output back into the input and can make the LNA oscillate: give VSS a low-inductance connection to the RF ground (many down-bonds, an exposed pad or flip-chip) |
+| EN | input | static CMOS level at VDD: high runs the LNA; low holds the bias off (both gates at VSS), and the LNA draws leakage only (0.04 uA at tt, 1.82 uA at ff_hot, run S) |
 
 The drawn core `pohreu_core` (`layout/pohreu_core.py`, 300 x 240 um, 0.072 mm2 without pads or
 inductors) has the ports below; the three inductors and the routes to them and to the pads are
